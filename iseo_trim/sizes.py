@@ -1,0 +1,53 @@
+import tomllib
+from pathlib import Path
+
+
+class SizesError(ValueError):
+    pass
+
+
+def load(path):
+    path = Path(path)
+    try:
+        with open(path, "rb") as handle:
+            data = tomllib.load(handle)
+    except FileNotFoundError:
+        raise SizesError(f"{path}: sizes file not found") from None
+    except tomllib.TOMLDecodeError as error:
+        raise SizesError(f"{path}: not valid TOML ({error})") from None
+    return Sizes(path, data)
+
+
+class Sizes:
+    """Typed look-ups into a sizes file; every failure names the file and the key."""
+
+    def __init__(self, path, data):
+        self.path = path
+        self.data = data
+
+    def _get(self, key):
+        node = self.data
+        for part in key.split("."):
+            if not isinstance(node, dict) or part not in node:
+                raise SizesError(f"{self.path}: key {key} is missing")
+            node = node[part]
+        return node
+
+    def length(self, key, low=0.13, high=100.0):
+        """A dimension in um."""
+        value = self._get(key)
+        if isinstance(value, bool) or not isinstance(value, (int, float)):
+            raise SizesError(f"{self.path}: key {key} must be a number of um, got {value!r}")
+        if not low <= value <= high:
+            raise SizesError(f"{self.path}: key {key} = {value} is outside {low} to {high} um")
+        if abs(round(value / 0.005) * 0.005 - value) > 1e-9:
+            raise SizesError(f"{self.path}: key {key} = {value} is off the 0.005 um grid")
+        return float(value)
+
+    def count(self, key, low=1, high=1000):
+        value = self._get(key)
+        if isinstance(value, bool) or not isinstance(value, int):
+            raise SizesError(f"{self.path}: key {key} must be a whole number, got {value!r}")
+        if not low <= value <= high:
+            raise SizesError(f"{self.path}: key {key} = {value} is outside {low} to {high}")
+        return value
