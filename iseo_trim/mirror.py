@@ -125,7 +125,9 @@ def build(layout, mirror):
     for extra in mirror.extra_rows:
         units = [devices.mos_unit(layout, mirror.kind, s.width, s.length, s.fingers) for s in extra]
         slots = [Slot(u, s.name, s.gate, s.source, s.drain) for u, s in zip(units, extra)]
-        rows.append([dummy(units[0])] + slots + [dummy(units[-1])])
+        small = min(extra, key=lambda s: (s.fingers, s.name))
+        end = devices.mos_unit(layout, mirror.kind, 2 * small.width / small.fingers, small.length)
+        rows.append([dummy(end)] + slots + [dummy(end)])
 
     cell = layout.create_cell(mirror.name)
     tracks = {}           # net -> list of (x_start, y)
