@@ -98,6 +98,11 @@ def row_positions(slots, gap=GAP):
     return positions
 
 
+def smallest(singles):
+    """Device whose two-finger copy ends the row as its dummy."""
+    return min(singles, key=lambda single: (single.fingers, single.width, single.name))
+
+
 def row_height(slots):
     """Tallest active in the row; the channel starts above it."""
     return max(slot.unit.active.height() for slot in slots)
@@ -125,7 +130,7 @@ def build(layout, mirror):
     for extra in mirror.extra_rows:
         units = [devices.mos_unit(layout, mirror.kind, s.width, s.length, s.fingers) for s in extra]
         slots = [Slot(u, s.name, s.gate, s.source, s.drain) for u, s in zip(units, extra)]
-        small = min(extra, key=lambda s: (s.fingers, s.name))
+        small = smallest(extra)
         end = devices.mos_unit(layout, mirror.kind, 2 * small.width / small.fingers, small.length)
         rows.append([dummy(end)] + slots + [dummy(end)])
 

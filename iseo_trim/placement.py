@@ -84,7 +84,7 @@ def common_centroid(counts, rows, cols, seed=1, swaps=400):
     if odd and cells % 2 == 0:
         raise ValueError(f"{odd[0]} has an odd count but a {rows} x {cols} grid has no centre cell")
 
-    # Seed pattern
+    # SEED PATTERN
     names = sorted(counts)
     pair_counts = {name: counts[name] // 2 for name in names if counts[name] > 1}
     empty_pairs = (cells - sum(counts.values())) // 2
@@ -98,7 +98,7 @@ def common_centroid(counts, rows, cols, seed=1, swaps=400):
     if odd:
         grid[rows // 2][cols // 2] = odd[0]
 
-    # Pair swaps
+    # PAIR SWAPS
     if len(pairs) < 2:
         return grid
     rng = random.Random(seed)

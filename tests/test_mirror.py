@@ -45,6 +45,13 @@ def test_row_height_is_the_tallest_in_either_order():
     assert mirror.row_height([tall, short]) == 1500
 
 
+def test_end_dummy_copies_the_smallest_device_in_either_order():
+    small = mirror.Single("MNC0", "D", "G", "S", 2.0, 0.5, 2)
+    large = mirror.Single("MNC1", "D", "G", "S", 8.0, 0.5, 8)
+    assert mirror.smallest([small, large]) is small
+    assert mirror.smallest([large, small]) is small
+
+
 # DRAWN MIRRORS
 
 @pytest.fixture(scope="module")
