@@ -1,7 +1,7 @@
 Design review
 =============
 
-Findings R1 to R7 come from the first review of the plan, made by hand calculation against the kit's model files and, for R3, a short transient on the kit's tt models. T1 comes from a second review, made by reading the plan and the specification. Nothing was simulated for T1, and this project has not simulated it yet because the trim flow is not built. The table gives the fix taken for each and what covers it. Where the covering part is not built yet, the entry names that part and its row in ``signoff/pending``.
+Findings R1 to R7 come from the first review of the plan, which recomputed its budgets against the kit's model files and ran a short transient on the kit's tt models for R3. T1 comes from a second review, made by reading the plan and the specification. Nothing was simulated for T1, and this project has not simulated it yet because the trim flow is not built. The table gives the fix taken for each and what covers it. Where the covering part is not built yet, the entry names that part and its row in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
