@@ -72,7 +72,8 @@ class Slot:
     y: int = 0
 
     def strip_nets(self):
-        return [self.source if index % 2 == 0 else self.drain for index in range(len(self.unit.strips))]
+        nets = {"S": self.source, "D": self.drain}
+        return [nets[self.unit.terminal(index)] for index in range(len(self.unit.strips))]
 
     def end_nets(self):
         nets = self.strip_nets()

@@ -8,6 +8,8 @@ KIT = "ihp-sg13g2"
 DBU = 0.001
 GRID = 5  # nm, manufacturing grid
 
+_rules = None
+
 LAYERS = {
     "Activ": (1, 0),
     "GatPoly": (5, 0),
@@ -29,17 +31,6 @@ LAYERS = {
     "Substrate": (40, 0),
 }
 
-# Values the generators use when the kit's file is missing. Names follow the
-# kit's rule names (Act.b is Act_b).
-FALLBACK_RULES = {
-    "Act_b": 0.21, "Cnt_a": 0.16, "Cnt_b": 0.18, "Cnt_c": 0.07, "Cnt_d": 0.07,
-    "Cnt_f": 0.11, "Gat_b": 0.18, "Gat_e": 0.09, "M1_a": 0.16, "M1_b": 0.18,
-    "M1_c1": 0.05, "M1_d": 0.09, "V1_a": 0.19, "V1_b": 0.22, "V1_c1": 0.05,
-    "Mn_a": 0.2, "Mn_b": 0.21, "Mn_c1": 0.05, "Mn_d": 0.144, "NW_c": 0.31,
-    "NW_e": 0.24, "pSD_c": 0.03, "pSD_d": 0.18,
-}
-
-
 def pdk_root():
     root = os.environ.get("PDK_ROOT")
     if not root:
@@ -51,16 +42,22 @@ def pdk_root():
 
 
 def kit_rules(path=None):
-    """Rule values from the kit's PCell technology file."""
+    """Rule values (um) from the kit's PCell technology file, keyed as Act_b for Act.b."""
     if path is None:
         path = pdk_root() / "libs.tech/klayout/python/sg13g2_pycell_lib/sg13g2_tech.json"
     with open(path) as handle:
         params = json.load(handle)["techParams"]
-    return {name: float(params[name]) for name in FALLBACK_RULES if name in params}
+    return {name: float(value) for name, value in params.items()
+            if isinstance(value, (int, float)) and not isinstance(value, bool)}
 
 
 def rule(name):
-    return _RULES.get(name, FALLBACK_RULES[name])
+    global _rules
+    if _rules is None:
+        _rules = kit_rules()
+    if name not in _rules:
+        raise KeyError(f"the kit's technology file has no rule {name}")
+    return _rules[name]
 
 
 def nm(value_um):
@@ -72,9 +69,3 @@ def nm(value_um):
 def layer(layout, name):
     number, datatype = LAYERS[name]
     return layout.layer(db.LayerInfo(number, datatype, name))
-
-
-try:
-    _RULES = kit_rules()
-except (RuntimeError, OSError, KeyError, ValueError):
-    _RULES = {}

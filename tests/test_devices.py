@@ -20,6 +20,11 @@ def test_rules_come_from_the_kit():
     assert tech.kit_rules()["M1_b"] == pytest.approx(0.18)
 
 
+def test_unknown_rule_fails():
+    with pytest.raises(KeyError, match="no rule Act_zz"):
+        tech.rule("Act_zz")
+
+
 def test_garbled_rule_file_fails(tmp_path):
     path = tmp_path / "tech.json"
     path.write_text("{not json")
