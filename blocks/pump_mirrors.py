@@ -42,13 +42,21 @@ def nmos_mirror(table):
 
 
 def pmos_mirror(table):
+    finger = table.length("pmos.cascode.finger_w")
+    cascode_l = table.length("pmos.cascode.l")
+
+    def cascode(name, drain, source):
+        fingers = table.count(f"pmos.cascode.{name}", high=64)
+        return Single(name, drain, "PCAS", source, finger * fingers, cascode_l, fingers)
+
     return mirror.Mirror(
         name="pump_pmos_mirror", kind="pmos", rail="VDD",
-        ports=["PBIAS", "SP0", "SP1", "UPOUT", "VDD"],
+        ports=["PBIAS", "PCAS", "SP0", "SP1", "UPOUT", "VDD"],
         unit_width=table.length("pmos.unit_w"), unit_length=table.length("pmos.unit_l"),
-        matched=[Matched("MP0", "PBIAS", "PBIAS", "SP0", table.count("pmos.MP0")),
-                 Matched("MP1", "UPOUT", "PBIAS", "SP1", table.count("pmos.MP1"))],
+        matched=[Matched("MP0", "UP0", "PBIAS", "SP0", table.count("pmos.MP0")),
+                 Matched("MP1", "UP1", "PBIAS", "SP1", table.count("pmos.MP1"))],
         rows=table.count("pmos.rows"), cols=table.count("pmos.cols"),
+        extra_rows=[[cascode("MPC0", "PBIAS", "UP0"), cascode("MPC1", "UPOUT", "UP1")]],
         seed=table.count("placement.seed", low=0, high=2**31),
         swaps=table.count("placement.swaps", low=0, high=100000))
 
