@@ -1,0 +1,46 @@
+supply: largest VDD current of the charge pump over the four UP/DN states after the trim search
+* IBIAS is drawn from VDD, so the figure holds the pump's bias input as well.
+.param vctrl=0.6
+
+VDD vdd 0 {vdd}
+VSS vss 0 0
+VUP up 0 0
+VDN dn 0 0
+VC vctrl 0 {vctrl}
+IBIAS vdd ibias 2.5u
+XDUT vdd vss up dn vctrl ibias charge_pump
+
+.include trim_search.inc
+
+.control
+setplot const
+let supply = @vdd[dc]
+let largest = 0
+foreach state 00 10 01 11
+  if $state = 10 | $state = 11
+    alter vup dc = $&supply
+  else
+    alter vup dc = 0
+  end
+  if $state = 01 | $state = 11
+    alter vdn dc = $&supply
+  else
+    alter vdn dc = 0
+  end
+  op
+  let drawn = -i(vdd)
+  echo "state $state draws $&drawn A"
+  if drawn > const.largest
+    let const.largest = drawn
+  end
+end
+let supply_ua = const.largest * 1e6
+if $trim_ok
+  echo "trim_code = $trim_code"
+  echo "supply_ua = $&supply_ua"
+else
+  echo "trim_code = failed"
+  echo "supply_ua = failed"
+end
+.endc
+.end

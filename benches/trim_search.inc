@@ -1,0 +1,49 @@
+* Trim search of the pump benches. Included after the bench's sources (VDD, VUP, VDN, VC and
+* IBIAS), it leaves IBIAS at the code whose mean of UP alone and DN alone at VCTRL = 0.6 V is
+* nearest 10 uA, and that code in the variable trim_code. IBIAS stands in for the reference's
+* trim DAC, 2.5 uA x (B + code) / (B + 7.5) with B = 38. VC is put back to its own level.
+* A target more than half a code beyond code 0 or code 15 is out of range: trim_ok is then 0
+* and the bench prints every figure as failed.
+.control
+let supply = @vdd[dc]
+let held = @vc[dc]
+let base = 38
+let unit = 2.5e-6 / (base + 7.5)
+let first = unit * (base - 1)
+let last = unit * (base + 15.5)
+
+* Each sweep starts one code early and drops that point. With DN off, the node between MN1
+* and its cascode is held only by currents under ngspice's tolerance, so the first operating
+* point of an analysis can leave it above VDD.
+alter vc dc = 0.6
+alter vup dc = $&supply
+alter vdn dc = 0
+dc ibias $&first $&last $&unit
+set upplot = $curplot
+alter vup dc = 0
+alter vdn dc = $&supply
+dc ibias $&first $&last $&unit
+let iu = {$upplot}.vc#branch[1,16]
+let id = -vc#branch[1,16]
+let miss = abs((iu + id) / 2 - 10e-6)
+let best = 0
+let code = 1
+while code < 16
+  if miss[code] < miss[best]
+    let best = code
+  end
+  let code = code + 1
+end
+set trim_code = $&best
+let step = abs(iu[15] + id[15] - iu[0] - id[0]) / 30
+set trim_ok = 1
+let missed = miss[best]
+if missed > step / 2
+  set trim_ok = 0
+  echo "trim search: code $&best misses 10 uA by $&missed A, more than half a code"
+end
+let chosen = unit * (base + best)
+alter ibias dc = $&chosen
+alter vdn dc = 0
+alter vc dc = $&held
+.endc

@@ -1,0 +1,55 @@
+updn: charge pump UP and DN currents after the trim search
+.param vctrl=0.6
+
+VDD vdd 0 {vdd}
+VSS vss 0 0
+VUP up 0 0
+VDN dn 0 0
+VC vctrl 0 {vctrl}
+IBIAS vdd ibias 2.5u
+XDUT vdd vss up dn vctrl ibias charge_pump
+
+.include trim_search.inc
+
+.control
+let supply = @vdd[dc]
+let held = @vc[dc]
+set at = $&held
+
+* SWEEP AT THE CHOSEN CODE
+* The first point of each sweep is dropped, as in the search.
+alter vup dc = $&supply
+alter vdn dc = 0
+dc vc 0.39 0.8 0.01
+set upplot = $curplot
+alter vup dc = 0
+alter vdn dc = $&supply
+dc vc 0.39 0.8 0.01
+let iu = {$upplot}.vc#branch[1,41]
+let id = -vc#branch[1,41]
+let mismatch = abs(iu - id) / ((iu + id) / 2) * 100
+let mismatch_pct = vecmax(mismatch)
+let point = 20
+let up_ua = iu[point] * 1e6
+let dn_ua = id[point] * 1e6
+let pump_current_ua = (up_ua + dn_ua) / 2
+let point = floor(($at - 0.4) / 0.01 + 0.5)
+let mismatch_signed_pct = (iu[point] - id[point]) / ((iu[point] + id[point]) / 2) * 100
+
+if $trim_ok
+  echo "trim_code = $trim_code"
+  echo "pump_current_ua = $&pump_current_ua"
+  echo "up_ua = $&up_ua"
+  echo "dn_ua = $&dn_ua"
+  echo "mismatch_pct = $&mismatch_pct"
+  echo "mismatch_signed_pct = $&mismatch_signed_pct"
+else
+  echo "trim_code = failed"
+  echo "pump_current_ua = failed"
+  echo "up_ua = failed"
+  echo "dn_ua = failed"
+  echo "mismatch_pct = failed"
+  echo "mismatch_signed_pct = failed"
+end
+.endc
+.end
