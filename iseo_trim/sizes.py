@@ -51,3 +51,27 @@ class Sizes:
         if not low <= value <= high:
             raise SizesError(f"{self.path}: key {key} = {value} is outside {low} to {high}")
         return value
+
+
+def dump(data, path, header):
+    """Write nested tables of numbers back as TOML, tables after the plain keys of each level."""
+    lines = [f"# {line}" for line in header]
+
+    def value(item):
+        if isinstance(item, bool) or not isinstance(item, (int, float)):
+            raise SizesError(f"{path}: only numbers can be written, got {item!r}")
+        return repr(item)
+
+    def table(node, prefix):
+        plain = [(key, item) for key, item in node.items() if not isinstance(item, dict)]
+        if plain or not prefix:
+            lines.append("")
+            if prefix:
+                lines.append(f"[{prefix}]")
+            lines.extend(f"{key} = {value(item)}" for key, item in plain)
+        for key, item in node.items():
+            if isinstance(item, dict):
+                table(item, f"{prefix}.{key}" if prefix else key)
+
+    table(data, "")
+    Path(path).write_text("\n".join(lines).replace("\n\n\n", "\n\n") + "\n")

@@ -1,0 +1,59 @@
+import argparse
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from iseo_trim import sim, sizes, sizing  # noqa: E402
+
+FIGURES = [("updn", "trim_code"), ("updn", "pump_current_ua"), ("updn", "mismatch_pct"),
+           ("updn", "up_ua"), ("updn", "dn_ua"), ("ripple", "ripple_mv"), ("supply", "supply_ua"),
+           ("charge", "q_up_fc"), ("charge", "q_dn_fc"), ("charge", "charge_up_fc"),
+           ("charge", "charge_dn_fc")]
+
+
+OPERATING = ["leak_na", "v_ibias", "v_pbias", "v_park", "v_ncas", "v_pcas", "nmos_park_v", "pmos_park_v",
+             "mn0_vds", "mn1_vds", "mn1_vdsat", "mp1_vsd", "mp1_vdsat", "gm_i_mn1", "gm_i_mp1",
+             "switch_n_mv", "switch_p_mv"]
+
+
+def table(values, corners, figures):
+    lines = ["| figure | " + " | ".join(corner.name for corner in corners) + " |",
+             "|---" * (len(corners) + 1) + "|"]
+    for bench, name in figures:
+        cells = [values.get((bench, corner.name), {}).get(name) for corner in corners]
+        lines.append(f"| {bench}.{name} | " + " | ".join("failed" if value is None else f"{value:.4g}"
+                                                        for value in cells) + " |")
+    return "\n".join(lines) + "\n"
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--sizes", default=str(ROOT / "blocks/charge_pump.sizes.toml"))
+    parser.add_argument("--corners", default="typical,slow_cold,fast_hot")
+    parser.add_argument("--workers", type=int, default=2)
+    parser.add_argument("--out", default=str(ROOT / "build/benches"))
+    args = parser.parse_args()
+
+    corners = [sim.corner(name) for name in args.corners.split(",")]
+    if not any(corner.process == "tt" for corner in corners):
+        raise SystemExit("the corners must include the typical one")
+    result = sizing.evaluate(sizes.load(args.sizes), args.out, corners, args.workers)
+    operating = [sim.Run(f"operating_{corner.name}", sim.BENCHES / "operating.sp", corner, wanted=tuple(OPERATING))
+                 for corner in corners]
+    sim.batch(operating, [Path(args.out) / "charge_pump.spice"], Path(args.out) / "operating", args.workers)
+    values = dict(result.values)
+    values.update({("operating", run.corner.name): run.values for run in operating if not run.error})
+    errors = result.errors + [run.error for run in operating if run.error]
+
+    text = table(values, corners, FIGURES) + "\n" + table(values, corners, [("operating", name) for name in OPERATING])
+    (Path(args.out) / "table.md").write_text(text)
+    print(text)
+    if errors:
+        print("\n".join(errors), file=sys.stderr)
+        raise SystemExit(f"{len(errors)} bench runs failed")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,279 @@
+import copy
+import math
+import re
+import statistics
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from . import sim, sizes, tech
+
+# Rows of the locked specification that the schematic benches measure, and the bench figure of each.
+SPEC_ROWS = {"updn_mismatch": "updn.mismatch_pct", "pump_current": "updn.pump_current_ua",
+             "ripple": "ripple.ripple_mv", "supply_current": "supply.supply_ua"}
+
+# Budgets of the plan that no row of the specification holds.
+CHARGE_BUDGET_FC = 9.0          # charge per pulse and side that returns to VCTRL
+RANDOM_TARGET_PCT = 2.0         # 3 sigma of UP/DN on the schematic, half the row
+AREA_LIMIT_UM2 = 30000.0
+MIRROR_AREA_PER_GATE = 8.0      # drawn mirror area over gate area, from the first mirror cells
+CAP_PITCH_UM = 0.6              # spacing added to each cap_cmim unit side
+
+# Figures that each bench must print for a run to count.
+BENCHES = {"updn": ("trim_code", "pump_current_ua", "mismatch_pct", "up_ua", "dn_ua"),
+           "ripple": ("ripple_mv",), "supply": ("supply_ua",),
+           "charge": ("q_up_fc", "q_dn_fc", "charge_up_fc", "charge_dn_fc")}
+
+# Searched sizes: key, low, high, step.
+PARAMETERS = [
+    ("nmos.unit_w", 1.0, 6.0, 0.5),
+    ("nmos.unit_l", 3.0, 16.0, 1.0),
+    ("pmos.unit_w", 2.0, 10.0, 0.5),
+    ("pmos.unit_l", 2.0, 12.0, 1.0),
+    ("bias.MNB.l", 4.0, 30.0, 1.0),
+    ("bias.MPQ.l", 4.0, 30.0, 1.0),
+    ("decap.IBIAS", 2, 16, 2),
+    ("decap.PBIAS", 2, 16, 2),
+]
+NMOS_MIN_GATE = 12.0
+
+
+class SizingError(RuntimeError):
+    pass
+
+
+# MARGINS
+
+@dataclass(frozen=True)
+class Margin:
+    row: str
+    corner: str
+    value: float
+    margin: float
+
+
+def normalised(value, low=None, high=None, magnitude=False):
+    """Distance to the nearest limit over the limit's own scale; negative outside."""
+    if value is None or not math.isfinite(value):
+        raise SizingError(f"no finite value to hold against the limits ({value!r})")
+    if magnitude:
+        value = abs(value)
+    if low is not None and high is not None:
+        return min(value - low, high - value) / ((high - low) / 2)
+    if high is not None:
+        return (high - value) / abs(high)
+    if low is not None:
+        return (value - low) / abs(low)
+    raise SizingError("a margin needs a limit")
+
+
+def worst(margins):
+    """The smallest margin; on a tie the first in the list."""
+    if not margins:
+        raise SizingError("no margins to choose from")
+    least = margins[0]
+    for margin in margins[1:]:
+        if margin.margin < least.margin:
+            least = margin
+    return least
+
+
+def spec_limits(path=sim.LIMITS):
+    """{row: (low, high)} of the rows that sizing holds, from the locked limits."""
+    try:
+        data = tomllib.loads(Path(path).read_text())
+    except FileNotFoundError:
+        raise SizingError(f"{path}: limits file not found") from None
+    except tomllib.TOMLDecodeError as error:
+        raise SizingError(f"{path}: not valid TOML ({error})") from None
+    found = {row["name"]: (row.get("min"), row.get("max")) for row in data.get("spec", [])}
+    missing = [name for name in SPEC_ROWS if name not in found]
+    if missing:
+        raise SizingError(f"{path}: no [[spec]] rows {missing}")
+    return {name: found[name] for name in SPEC_ROWS}
+
+
+# ESTIMATES
+
+def kit_mismatch():
+    """Pelgrom coefficients of sg13_lv_nmos and sg13_lv_pmos from the kit's mismatch library."""
+    text = (tech.pdk_root() / "libs.tech/ngspice/models/sg13g2_moslv_mismatch.lib").read_text()
+    found = {}
+    for kind in ("nmos", "pmos"):
+        for name in ("delvto_mm", "factuo_mm"):
+            match = re.search(rf"^\.param\s+sg13g2_lv_{kind}_{name}\s*=\s*({sim.NUMBER})", text, re.M)
+            if not match:
+                raise SizingError(f"the kit's mismatch library has no sg13g2_lv_{kind}_{name}")
+            found[kind, name] = float(match[1])
+    return found
+
+
+def random_3sigma(table, gm_i, coefficients):
+    """3 sigma of (Iup - Idn) / I in %, from the pairs MN2:MN1 and MP1:MP0.
+
+    gm_i holds gm/I in 1/V of nmos and pmos at the typical corner. The kit's threshold and
+    current-factor terms (per um of the square root of gate area) add in quadrature. Its
+    width and length draws are left out: they are under 0.2 % for units of 2 um and more."""
+    variance = 0.0
+    for kind, small, large in (("nmos", "MN2", "MN1"), ("pmos", "MP0", "MP1")):
+        unit = table.length(f"{kind}.unit_w") * table.length(f"{kind}.unit_l")
+        inverse = 1 / (unit * table.count(f"{kind}.{small}")) + 1 / (unit * table.count(f"{kind}.{large}"))
+        threshold = coefficients[kind, "delvto_mm"] * gm_i[kind]
+        current = coefficients[kind, "factuo_mm"]
+        variance += (threshold ** 2 + current ** 2) * inverse
+    return 300 * math.sqrt(variance)
+
+
+def area_estimate(table):
+    """um2 of the pump: cap_cmim units on their pitch and mirrors at the drawn ratio to gate area."""
+    cap = (table.length("filter.unit") + CAP_PITCH_UM) ** 2 * table.count("filter.units", high=1024)
+    decaps = sum(value for value in table.data["decap"].values() if isinstance(value, int))
+    cap += (table.length("decap.unit") + CAP_PITCH_UM) ** 2 * decaps
+    gate = 0.0
+    for kind, names in (("nmos", ("MN0", "MN1", "MN2")), ("pmos", ("MP0", "MP1"))):
+        unit = table.length(f"{kind}.unit_w") * table.length(f"{kind}.unit_l")
+        gate += unit * (sum(table.count(f"{kind}.{name}") for name in names) + 2 * table.count(f"{kind}.rows"))
+    return cap + MIRROR_AREA_PER_GATE * gate
+
+
+# EVALUATION
+
+@dataclass
+class Evaluation:
+    table: sizes.Sizes
+    values: dict = field(default_factory=dict)     # (bench, corner) -> figures
+    errors: list = field(default_factory=list)
+    margins: list = field(default_factory=list)
+
+    @property
+    def least(self):
+        return worst(self.margins)
+
+
+def with_values(data, values, path="sizing trial"):
+    """A copy of the sizes data with each dotted key replaced."""
+    data = copy.deepcopy(data)
+    for key, value in values.items():
+        node = data
+        parts = key.split(".")
+        for part in parts[:-1]:
+            if part not in node:
+                raise SizingError(f"{path}: no table {part} for {key}")
+            node = node[part]
+        if parts[-1] not in node:
+            raise SizingError(f"{path}: no key {key}")
+        node[parts[-1]] = value
+    return sizes.Sizes(Path(path), data)
+
+
+def evaluate(table, folder, corners, workers, benches_folder=sim.BENCHES):
+    """Write the schematic from the table, run every bench at every corner, and hold the figures."""
+    from blocks import charge_pump
+
+    folder = Path(folder)
+    netlist = charge_pump.write(table, folder)
+    runs = [sim.Run(f"{bench}_{corner.name}", f"{benches_folder}/{bench}.sp", corner, wanted=wanted)
+            for bench, wanted in BENCHES.items() for corner in corners]
+    typical = next(corner for corner in corners if corner.process == "tt")
+    runs.append(sim.Run("operating_typical", f"{benches_folder}/operating.sp", typical,
+                        wanted=("gm_i_mn1", "gm_i_mp1")))
+    sim.batch(runs, [netlist], folder / "runs", workers)
+    result = Evaluation(table)
+    for run in runs:
+        if run.error:
+            result.errors.append(run.error)
+        else:
+            result.values[Path(run.bench).stem, run.corner.name] = run.values
+    result.margins = margins(result, corners)
+    return result
+
+
+def margins(result, corners, limits=None):
+    """Every row at every corner, and the estimates at typical; a missing figure is a margin of -1."""
+    limits = limits or spec_limits()
+    found = []
+    for corner in corners:
+        for row, figure in SPEC_ROWS.items():
+            bench, name = figure.split(".")
+            value = result.values.get((bench, corner.name), {}).get(name)
+            low, high = limits[row]
+            found.append(Margin(row, corner.name, value, normalised(value, low, high) if value is not None else -1.0))
+        for side in ("up", "dn"):
+            value = result.values.get(("charge", corner.name), {}).get(f"charge_{side}_fc")
+            found.append(Margin(f"charge_{side}", corner.name, value,
+                                normalised(value, high=CHARGE_BUDGET_FC, magnitude=True) if value is not None else -1.0))
+    typical = next(corner for corner in corners if corner.process == "tt")
+    operating = result.values.get(("operating", typical.name))
+    if operating:
+        gm_i = {"nmos": operating["gm_i_mn1"], "pmos": operating["gm_i_mp1"]}
+        estimate = random_3sigma(result.table, gm_i, kit_mismatch())
+        found.append(Margin("random_3sigma", typical.name, estimate, normalised(estimate, high=RANDOM_TARGET_PCT)))
+    else:
+        found.append(Margin("random_3sigma", typical.name, None, -1.0))
+    area = area_estimate(result.table)
+    found.append(Margin("area", "-", area, normalised(area, high=AREA_LIMIT_UM2)))
+    return found
+
+
+# MONTE CARLO
+
+def monte_carlo(netlist, folder, corner, samples, workers, points=(0.4, 0.6, 0.8), bench=sim.BENCHES / "updn.sp"):
+    """mismatch_signed_pct of each sample at each VCTRL; seeds 1 to samples."""
+    runs = [sim.Run(f"mc_{index:02d}_{int(point * 100)}", bench, corner, seed=index,
+                    params={"vctrl": point}, wanted=("mismatch_signed_pct", "trim_code"))
+            for index in range(1, samples + 1) for point in points]
+    sim.batch(runs, [netlist], folder, workers)
+    failed = [run.error for run in runs if run.error]
+    if failed:
+        raise SizingError(f"{len(failed)} Monte Carlo runs failed, first: {failed[0]}")
+    out = {}
+    for point in points:
+        values = [run.values["mismatch_signed_pct"] for run in runs if run.params["vctrl"] == point]
+        out[point] = spread(values)
+    return out, runs
+
+
+def spread(values):
+    """mean, sigma and the larger of |mean - 3 sigma| and |mean + 3 sigma|."""
+    if len(values) < 2:
+        raise SizingError(f"a spread needs two samples or more, got {len(values)}")
+    if not all(math.isfinite(value) for value in values):
+        raise SizingError("a sample is not finite")
+    mean, sigma = statistics.fmean(values), statistics.stdev(values)
+    return mean, sigma, max(abs(mean - 3 * sigma), abs(mean + 3 * sigma))
+
+
+# REPORT
+
+def report(args, records, best, result, spread):
+    lines = [f"# Schematic sizing of charge_pump, run {args.run}", ""]
+    lines += [f"Command: `python blocks/size_pump.py --trials {args.trials} --seed {args.seed} "
+              f"--samples {args.samples} --workers {args.workers}`. Optuna TPE with seed {args.seed}, "
+              f"{args.trials} trials, the first of them the sizes file as it stood. Every trial ran the benches "
+              f"updn, ripple, supply and charge at the seven corners of the specification and operating at "
+              f"typical, on the schematic netlist with the bench's IBIAS source. Trial {best} had the largest "
+              f"least margin and was written to the sizes file.", ""]
+    lines += ["| trial | least margin | row | corner | " + " | ".join(key for key, *_ in PARAMETERS) + " |",
+              "|---" * (4 + len(PARAMETERS)) + "|"]
+    for number, values, trial, note in records:
+        if trial is None:
+            lines.append(f"| {number} | refused | {note} | | " + " | ".join(f"{values[key]:g}" for key, *_ in PARAMETERS) + " |")
+            continue
+        least = trial.least
+        lines.append(f"| {number} | {least.margin:.3f} | {least.row} | {least.corner} | "
+                     + " | ".join(f"{values[key]:g}" for key, *_ in PARAMETERS) + " |")
+    lines += ["", f"## Margins of trial {best}", "",
+              "Margins are normalised to each limit: (limit - value) / limit for a maximum, and the distance "
+              "to the nearer end over half the range for pump_current. The charge rows hold the plan's 9 fC a pulse "
+              "and side, random_3sigma the 2 % sizing target (a Pelgrom estimate from the kit's coefficients and "
+              "gm/I at typical), and area an estimate against the 30,000 um2 row.", "",
+              "| row | corner | value | margin |", "|---|---|---|---|"]
+    for margin in result.margins:
+        lines.append(f"| {margin.row} | {margin.corner} | {margin.value:.4g} | {margin.margin:.3f} |")
+    lines += ["", f"## Monte Carlo at typical, trial {best}", "",
+              f"{args.samples} samples of local mismatch (the kit's mismatch sections, seeds 1 to {args.samples}), "
+              "each trimmed by the bench's own code search, updn bench on the schematic.", "",
+              "| VCTRL (V) | mean (%) | sigma (%) | larger of abs(mean -/+ 3 sigma) (%) |", "|---|---|---|---|"]
+    for point, (mean, sigma, value) in spread.items():
+        lines.append(f"| {point:g} | {mean:.3f} | {sigma:.3f} | {value:.3f} |")
+    return "\n".join(lines) + "\n"
