@@ -6,7 +6,7 @@ import pytest
 from blocks import pump_mirrors
 from iseo_trim import devices, mirror, sizes, tech
 
-SIZES = "blocks/charge_pump.sizes.toml"
+SIZES = "tests/cases/first_cut.sizes.toml"
 
 
 def fake_unit(strips, width=1000, height=1000):

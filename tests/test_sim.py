@@ -1,0 +1,145 @@
+import re
+from pathlib import Path
+
+import pytest
+
+from iseo_trim import sim
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = Path(__file__).parent / "cases"
+LIMITS = ROOT / "signoff/fll_pump.limits.toml"
+CORNER = '[[corner]]\nname = "typical"\nprocess = "tt"\nvdd = {vdd}\ntemp = 27\n'
+
+
+def limits(tmp_path, text):
+    path = tmp_path / "limits.toml"
+    path.write_text(text)
+    return path
+
+
+def log(**changes):
+    text = (CASES / "updn_typical.log").read_text()
+    for name, value in changes.items():
+        text = re.sub(rf"^{name} = .*$", f"{name} = {value}", text, flags=re.M)
+    return text
+
+
+# CORNERS
+
+def test_signoff_corners():
+    found = sim.corners(LIMITS)
+    assert len(found) == 7
+    assert found[0].name == "typical"
+    assert (found[0].process, found[0].vdd, found[0].temp) == ("tt", 1.2, 27.0)
+    assert sim.corner("slow_cold", LIMITS).res == "wcs"
+
+
+def test_missing_limits_file(tmp_path):
+    with pytest.raises(sim.SimError, match="gone.toml: limits file not found"):
+        sim.corners(tmp_path / "gone.toml")
+
+
+def test_garbled_limits_file(tmp_path):
+    with pytest.raises(sim.SimError, match="not valid TOML"):
+        sim.corners(limits(tmp_path, CORNER.format(vdd=1.2).replace("[[corner]]", "[[corner]")))
+
+
+def test_corner_without_vdd(tmp_path):
+    with pytest.raises(sim.SimError, match="a corner lacks 'vdd'"):
+        sim.corners(limits(tmp_path, CORNER.replace("vdd = {vdd}\n", "")))
+
+
+def test_limits_without_corners(tmp_path):
+    with pytest.raises(sim.SimError, match="no \\[\\[corner\\]\\]"):
+        sim.corners(limits(tmp_path, 'kind = "analog"\n'))
+
+
+def test_corner_with_text_vdd(tmp_path):
+    with pytest.raises(sim.SimError, match="limits.toml"):
+        sim.corners(limits(tmp_path, CORNER.format(vdd='"high"')))
+
+
+def test_unknown_corner():
+    with pytest.raises(sim.SimError, match="no corner named typical_hot"):
+        sim.corner("typical_hot", LIMITS)
+
+
+# LOG FIGURES
+
+def test_clean_log():
+    found = sim.figures(log(), wanted=("trim_code", "pump_current_ua"))
+    assert found == {"trim_code": 7.0, "pump_current_ua": 10.0213, "up_ua": 10.0528, "dn_ua": 9.98979,
+                     "mismatch_pct": 1.18476, "mismatch_signed_pct": 0.62876}
+
+
+def test_error_line():
+    text = log() + 'Error: RHS "(iup + idn) / 2 * 1e6" invalid\n'
+    with pytest.raises(sim.SimError, match="ngspice reported: Error: RHS"):
+        sim.figures(text)
+
+
+def test_failed_figure():
+    with pytest.raises(sim.SimError, match="trim_code = failed"):
+        sim.figures(log(trim_code="failed"))
+
+
+def test_wanted_figure_missing():
+    with pytest.raises(sim.SimError, match="no value printed for ripple_mv"):
+        sim.figures(log(), wanted=("trim_code", "ripple_mv"))
+
+
+def test_nan_is_no_value():
+    text = log(mismatch_pct="nan")
+    assert "mismatch_pct" not in sim.figures(text)
+    with pytest.raises(sim.SimError, match="no value printed for mismatch_pct"):
+        sim.figures(text, wanted=("mismatch_pct",))
+
+
+def test_overflow_is_not_finite():
+    with pytest.raises(sim.SimError, match="mismatch_pct is not finite"):
+        sim.figures(log(mismatch_pct="1e999"))
+
+
+# DECKS
+
+def test_bench_without_title(tmp_path):
+    bench = tmp_path / "updn.sp"
+    bench.write_text("* updn bench\nVDD vdd 0 {vdd}\n.end\n")
+    with pytest.raises(sim.SimError, match="title"):
+        sim.deck(bench, [], sim.corner("typical", LIMITS))
+
+
+def test_include_of_missing_file(tmp_path):
+    bench = tmp_path / "updn.sp"
+    bench.write_text("updn: pump currents\nVDD vdd 0 {vdd}\n.include gone.inc\n.end\n")
+    with pytest.raises(sim.SimError, match="no file .*gone.inc"):
+        sim.deck(bench, [], sim.corner("typical", LIMITS))
+
+
+def test_deck_params_follow_the_bench():
+    text = sim.deck(ROOT / "benches/charge.sp", [CASES / "fake_pump.spice"], sim.corner("typical", LIMITS),
+                    params={"width": "2n", "vctrl": 0.4})
+    lines = text.split("\n")
+    assert lines[0].startswith("charge:")
+    assert lines.index(".param width=2n") > lines.index(".param width=200p")
+    assert lines.index(".param vctrl=0.4") > lines.index(".param vctrl=0.6")
+    assert ".param vdd=1.2" in lines
+    assert f'.include "{(ROOT / "benches/trim_search.inc").resolve()}"' in lines
+    assert f'.include "{(CASES / "fake_pump.spice").resolve()}"' in lines
+    assert lines.count(".end") == 1 and lines[-2] == ".end"
+
+
+def test_seeded_header():
+    typical = sim.corner("typical", LIMITS)
+    assert "mos_tt_mismatch" in sim.header(typical, seed=3)
+    assert ".option seed=3" in sim.header(typical, seed=3)
+    assert "mismatch" not in sim.header(typical)
+    assert ".option seed=1" in sim.header(typical)
+
+
+def test_short_include_gets_a_whole_path(tmp_path):
+    (tmp_path / "part.inc").write_text("* part\n")
+    bench = tmp_path / "bench.sp"
+    bench.write_text("bench\n.inc part.inc\n.end\n")
+    text = sim.deck(bench, [], sim.corner("typical", LIMITS))
+    assert f'.include "{(tmp_path / "part.inc").resolve()}"' in text
