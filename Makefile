@@ -2,17 +2,18 @@ VENV := .venv
 PYTHON := $(VENV)/bin/python
 SIGNOFF := signoff run signoff/fll_pump.toml
 
-.PHONY: all layouts views test pytest signoff clean
+.PHONY: all layouts views benches test pytest signoff clean
 
 all: layouts signoff
 
 $(VENV)/installed: pyproject.toml
 	python3 -m venv $(VENV)
-	$(VENV)/bin/pip install -q $$(python3 tools/requirements.py dev)
+	$(VENV)/bin/pip install -q $$(python3 tools/requirements.py dev sizing)
 	touch $@
 
 layouts: $(VENV)/installed
 	$(PYTHON) blocks/pump_mirrors.py --out build
+	$(PYTHON) blocks/charge_pump.py --out build
 
 # The package is not installed into the venv. Scripts and tests import it from the
 # work tree, so a patched copy of the project runs its own code.
@@ -24,10 +25,15 @@ views: layouts
 pytest: $(VENV)/installed
 	$(PYTHON) -m pytest -q tests
 
+# Short form of the pump benches on the schematic, three corners. signoff cannot hold the
+# pump rows yet: each of them is about fll_pump, which is not built.
+benches: layouts
+	$(PYTHON) blocks/pump_benches.py --corners typical,slow_cold,fast_hot --out build/benches
+
 signoff: layouts
 	$(SIGNOFF)
 
-test: pytest signoff
+test: pytest benches signoff
 
 clean:
 	rm -rf build

@@ -1,7 +1,7 @@
 Design review
 =============
 
-Findings R1 to R7 come from the first review of the plan, which recomputed its budgets against the kit's model files and ran a short transient on the kit's tt models for R3. T1 comes from a second review, made by reading the plan and the specification. Nothing was simulated for T1, and this project has not simulated it yet because the trim flow is not built. The table gives the fix taken for each and what covers it. Where the covering part is not built yet, the entry names that part and its row in ``signoff/pending``.
+Findings R1 to R7 come from the first review of the plan, which recomputed its budgets against the kit's model files and ran a short transient on the kit's tt models for R3. T1 comes from a second review, made by reading the plan and the specification. Nothing was simulated for T1, and this project has not simulated it yet because the trim flow is not built. S1 to S5 were found while the pump schematic was built and simulated on the kit's models, each by the bench named in its row. The table gives the fix taken for each and what covers it. Where the covering part is not built yet, the entry names that part and its row in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -52,3 +52,28 @@ Findings R1 to R7 come from the first review of the plan, which recomputed its b
      - high
      - A project test reads the extracted codes in signoff's report.json and fails unless typical is 7 or 8 and every corner lies from 2 to 13. Step 3 of the flow uses the same condition, and a round that misses it is not kept.
      - The trim-centre test, pending (``todo:check:trim_centre``). The rule is written into the flow's description in ``doc/trim_flow.rst``.
+   * - S1
+     - A cascode bias mirrored from the PMOS bias leg has a state with no current. The leg is MN2 under MNC2, whose gate is that bias, so at slow_cold the updn bench found 0.001 uA at every code, with IBIAS pushed above VDD.
+     - high
+     - MN3 copies IBIAS without a cascode into a PMOS diode (PB3), which feeds the NMOS cascode bias, the PMOS cascode bias and the park level. With no cascode current IBIAS rises and turns MN3 on.
+     - updn at the seven corners in every trial of the sizing run, and ``make benches`` in CI.
+   * - S2
+     - Without a PMOS cascode MP1's channel charge is drawn from VCTRL when its source switch closes. With source switches fast enough to pass the pulse, the ripple bench read 3.0 mV at typical and 3.5 mV at fast_hot against the 2 mV row.
+     - high
+     - MPC0 and MPC1 cascode the PMOS mirror, as the plan allows when they fit above VCTRL = 0.8 V at 1.14 V. They fit: at slow_cold and VCTRL = 0.6 V the operating bench gives MP1 0.28 V across it against 0.14 V of saturation (run 2026-12-19-pump-benches), and the updn sweep to 0.8 V holds.
+     - ripple at the seven corners in the sizing run and in ``make benches``. The 0.4 to 0.8 V sweep of updn covers the headroom.
+   * - S3
+     - A park level that leaves a parked current source less than about 0.25 V short of its on-state gate-source voltage lets it conduct at the hot corners. Levels set that way passed 22 nA through the parked sources at fast_hot (run 2026-12-19-pump-topology, step 3b), which is 22 fC a period on VCTRL.
+     - high
+     - One park level, VPARK, from a long NMOS diode (MNP) near 0.6 V, with its own cmim decoupling. On the sized schematic it sits 0.24 to 0.42 V above the NMOS gate line and between 0.07 V above and 0.24 V below the PMOS one, and the parked sources pass at most 0.33 nA (leak_na, run 2026-12-19-pump-benches).
+     - The charge rows (9 fC a pulse and side) at every corner in the sizing objective, and leak_na in the datasheet.
+   * - S4
+     - A 200 ps pulse passes less than the 2 fC that 10 uA gives, and not the same on both sides. The long current sources form their channels from their own cascode nodes when their source switches close, and those nodes recover only through the sources' own current. On the sized schematic UP passes 0.32 to 3.2 fC and DN 0.12 to 1.7 fC over the corners (run 2026-12-19-pump-benches). In lock the loop answers with one pulse wider than the other.
+     - medium
+     - None yet. The ripple row and the plan's 9 fC budget hold with this, and no row measures the pump's gain for short pulses. Before sizing, wider PMOS cascodes, shorter PMOS units and more gate-line decoupling moved the UP charge by under 0.1 fC (run 2026-12-19-pump-topology). The figures stand in the datasheet for the FLL's loop study.
+     - q_up_fc and q_dn_fc of the charge bench at every corner in ``doc/charge_pump.md``.
+   * - S5
+     - With DN off, the node between MN1 and MNC1 is held only by currents below ngspice's tolerance. The first operating point of a DC analysis left it at 1.9 V and read 4 % too little UP current at the first sweep point.
+     - low
+     - Every DC sweep of the benches starts one step early and drops that point.
+     - The trim search and the updn sweep, and ``tests/test_trim_search.py``.

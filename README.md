@@ -2,27 +2,34 @@
 
 iseo-trim is a Python library of analog layout primitives for IHP SG13G2, written on klayout.db. It places matched devices by gradient-aware common-centroid patterns, draws guard rings, dummies and diffusion breaks, and writes each block's schematic netlist from the same description as its layout. The library is proved on the source-switched charge pump of a crystal-less FLL and on the npn13G2 current reference that biases it through a 4-bit trim.
 
-The first cells are the pump's two current-source mirrors:
+The cells so far are the pump's two current-source mirrors, laid out, and the whole pump as a schematic:
 
-| cell | contents |
-|---|---|
-| pump_nmos_mirror | MN0, MN1, MN2 (2, 8 and 4 units) in one common-centroid array, cascodes MNC0 to MNC2, dummies, ptap ring |
-| pump_pmos_mirror | MP0, MP1 (4 and 8 units) in one common-centroid array, dummies, n-well tied only by its ntap ring |
+| cell | contents | views |
+|---|---|---|
+| pump_nmos_mirror | MN0, MN1, MN2 (2, 8 and 4 units) in one common-centroid array, cascodes MNC0 to MNC2, dummies, ptap ring | layout, schematic |
+| pump_pmos_mirror | MP0, MP1 (4 and 8 units) in one common-centroid array, cascodes MPC0 and MPC1, dummies, n-well tied only by its ntap ring | layout, schematic |
+| charge_pump | both mirrors, source switch pairs with park switches, replica switches, park and cascode bias, UP and DN drivers, cap_cmim loop filter | schematic |
 
-The unit sizes, unit counts and pattern seed are in `blocks/charge_pump.sizes.toml`. Placement reports and schematic netlists of both cells are committed under `views/`.
+The unit sizes, unit counts and pattern seed are in `blocks/charge_pump.sizes.toml`, which the sizing flow writes. Placement reports and schematic netlists are committed under `views/`. The pump's datasheet is `doc/charge_pump.md`.
+
+## Benches and sizing
+
+The pump benches are plain ngspice decks under `benches/` (updn, ripple, supply, charge and operating). They drive the pump's IBIAS from a bench source that stands in for the reference's trim DAC, 2.5 uA x (B + code) / (B + 7.5) with B = 38, and search the 16 codes themselves. `blocks/size_pump.py` sizes the pump on the schematic over the seven corners of the specification with Optuna and runs the 40-sample Monte Carlo at typical. `make benches` runs the short form of the benches at typical, slow_cold and fast_hot.
 
 ## Set-up and use
 
 On a fresh machine two commands do everything:
 
     make        # installs what is missing into .venv, builds every layout and netlist, runs the sign-off
-    make test   # pytest, then the same sign-off
+    make test   # pytest, the short form of the pump benches, then the same sign-off
 
 `make views` copies the built netlists and placement reports over the committed ones after a change of sizes or generator.
 
 ## Sign-off
 
 The project is signed off by `signoff`, a tool installed on the machine (it is not a Python package and is not installed by `make`). `make` and `make test` run `signoff run signoff/fll_pump.toml`. It runs the kit's KLayout DRC deck, LVS with Magic and Netgen, parasitic extraction, the benches on the extracted netlists over the specification's corners, the checks of committed views and the planted faults.
+
+Every pump row of the specification is about fll_pump, which is not built yet, so signoff cannot hold the pump's schematic figures to them. Until it can, `make benches` runs the pump benches with the project's own runner and prints their figures, and fails only when a run fails.
 
 Only a last line of `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which CI prints. The specification is `signoff/fll_pump.limits.toml`, a locked copy that is never edited.
 
@@ -34,7 +41,7 @@ Only a last line of `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that e
 | NumPy | the kit's PCell code | `make`, from PyPI into .venv |
 | psutil | the kit's PCell library reads the process chain with it | `make`, from PyPI into .venv |
 | pytest | tests | `make`, from PyPI into .venv |
-| spicelib, Optuna, SciPy | sizing flow | declared as the `sizing` extra; `make` installs them once the sizing flow is in the tree |
+| spicelib, Optuna | batch ngspice runs and the sizing search | `make`, from PyPI into .venv (the `sizing` extra) |
 | ngspice, Magic, Netgen, KLayout | simulation, extraction and rule decks, run by `signoff` | on the machine |
 | IHP SG13G2 kit | PCells, models and decks | on the machine under `$PDK_ROOT` |
 | GNU make, patch | build, planted faults | `.ci/run`, with apt-get where missing |
@@ -46,6 +53,7 @@ Only a last line of `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that e
 | iseo_trim/ | the library |
 | blocks/ | block descriptions, layout scripts and sizes files |
 | signoff/ | sign-off configuration, locked limits, pending list |
+| benches/ | ngspice decks of the pump benches and their shared trim search |
 | views/ | generated schematic netlists and placement reports |
 | doc/ | design review and datasheets |
 | runs/ | short reports of runs, each named by its run |

@@ -8,9 +8,9 @@ IBIAS enters MNC0's drain, which is also the gate of MN0, MN1 and MN2, so MN0 is
 
 | device | units or fingers | W/L (um) | role |
 |---|---|---|---|
-| MN0 | 2 units | 3/4 each | bias input, 2.5 uA |
-| MN1 | 8 units | 3/4 each | DN current source, 10 uA |
-| MN2 | 4 units | 3/4 each | PMOS bias leg, 5 uA |
+| MN0 | 2 units | 5/11 each | bias input, 2.5 uA |
+| MN1 | 8 units | 5/11 each | DN current source, 10 uA |
+| MN2 | 4 units | 5/11 each | PMOS bias leg, 5 uA |
 | MNC0, MNC1, MNC2 | 2, 8, 4 fingers | 1/0.5 a finger | cascodes, in the ratio of their sources |
 
 | port | direction | notes |
@@ -24,31 +24,31 @@ IBIAS enters MNC0's drain, which is also the gate of MN0, MN1 and MN2, so MN0 is
 
 ## pump_pmos_mirror
 
-MP0 is the diode of the bias leg and MP1 the UP current source. The n-well is tied to VDD only through the ntap ring around the array.
+MP0 is the bias leg's diode and MP1 the UP current source. Both are cascoded, MP0 through MPC0 as a low-voltage cascode like the NMOS side, so that MP1's channel charge stays off VCTRL (design review S2). The n-well is tied to VDD only through the ntap ring around the array.
 
-| device | units | W/L (um) | role |
+| device | units or fingers | W/L (um) | role |
 |---|---|---|---|
-| MP0 | 4 | 6/4 each | diode of the bias leg, 5 uA |
-| MP1 | 8 | 6/4 each | UP current source, 10 uA |
+| MP0 | 4 units | 6.5/5 each | diode of the bias leg, 5 uA |
+| MP1 | 8 units | 6.5/5 each | UP current source, 10 uA |
+| MPC0, MPC1 | 4, 8 fingers | 2/0.5 a finger | cascodes, in the ratio of their sources |
 
 | port | direction | notes |
 |---|---|---|
-| PBIAS | bias | MP0 drain and the mirror gate |
+| PBIAS | bias | MPC0 drain and the mirror gate |
+| PCAS | bias | cascode gate |
 | SP0, SP1 | inout | sources of MP0 and MP1, to their switches |
-| UPOUT | output | MP1 drain, UP current |
+| UPOUT | output | MPC1 drain, UP current |
 | VDD | supply | ntap ring, well, bodies and dummies |
 
 ## Figures
 
-These come from the sign-off run recorded in `runs/2026-12-19-signoff-mirrors.md`. Both cells pass DRC, LVS and extraction.
+The unit sizes are those of sizing run 2026-12-19-sizing (`doc/charge_pump.md`). These figures come from the sign-off run of this commit recorded in `runs/2026-12-19-signoff-pump-schematic.md`. Both cells pass DRC, LVS and extraction.
 
 | cell | outline (um) | area (um2) | wiring capacitance (fF) |
 |---|---|---|---|
-| pump_nmos_mirror | 96.09 x 21.85 | 2123.2 | 322.1 |
-| pump_pmos_mirror | 63.51 x 23.25 | 1546.7 | 162.4 |
+| pump_nmos_mirror | 222.09 x 23.85 | 5346.1 | 773.0 |
+| pump_pmos_mirror | 77.31 x 29.50 | 2366.7 | 269.7 |
 
-Every matched device has a zero centroid offset in both arrays, against up to 24.3 um (MN0) in the drawing-order baseline. The quadratic figures and dispersions are in the placement reports under `views/`.
+Every matched device has a zero centroid offset in both arrays, against up to 59.3 um (MN0) in the drawing-order baseline. The quadratic figures and dispersions are in the placement reports under `views/`.
 
-The two mirrors take 3670 um2 against the 3000 um2 that the area budget gives to mirrors. Most of the excess is the Metal2 channel above each row and the spine column. The area row (30,000 um2 for the whole pump) keeps a wide margin, so the layout is kept simple for now.
-
-The unit sizes are a first cut from the device table. The sizing flow will replace them, and no current, mismatch or headroom figure has been simulated for these cells yet.
+The NMOS units are now 11 um long, and the 2 x 7 pattern of the first cut makes that array 222 um long and 24 um high. The two mirrors take 7713 um2, far over the 3000 um2 that the area budget gives to mirrors. A squarer pattern and the Metal2 channel above each row are where the pump's layout will have to save area. The area row (30,000 um2 for the whole pump) still holds with the loop filter's 7,500 um2.
