@@ -40,6 +40,8 @@ alter vup dc = $&supply
 alter vdn dc = $&supply
 op
 let mn0_vds = v(xdut.dn0) - v(xdut.sn0)
+let mnc0_vds = v(ibias) - v(xdut.dn0)
+let mnc0_vdsat = @n.xdut.xmnc0.nsg13_lv_nmos[vdss]
 let mn1_vds = v(xdut.dn1) - v(xdut.sn1)
 let mn1_vdsat = @n.xdut.xmn1.nsg13_lv_nmos[vdss]
 let gm_i_mn1 = @n.xdut.xmn1.nsg13_lv_nmos[gm] / @n.xdut.xmn1.nsg13_lv_nmos[ids]
@@ -51,6 +53,8 @@ let mp1_vdsat = @n.xdut.xmp1.nsg13_lv_pmos[vdss]
 let switch_n_mv = v(xdut.sn1) * 1e3
 let switch_p_mv = (v(vdd) - v(xdut.sp1)) * 1e3
 echo "mn0_vds = $&mn0_vds"
+echo "mnc0_vds = $&mnc0_vds"
+echo "mnc0_vdsat = $&mnc0_vdsat"
 echo "mn1_vds = $&mn1_vds"
 echo "mn1_vdsat = $&mn1_vdsat"
 echo "gm_i_mn1 = $&gm_i_mn1"

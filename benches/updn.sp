@@ -35,6 +35,7 @@ let dn_ua = id[point] * 1e6
 let pump_current_ua = (up_ua + dn_ua) / 2
 let point = floor(($at - 0.4) / 0.01 + 0.5)
 let mismatch_signed_pct = (iu[point] - id[point]) / ((iu[point] + id[point]) / 2) * 100
+let gain_error_pct = ($gain_error / 10e-6 - 1) * 100
 
 if $trim_ok
   echo "trim_code = $trim_code"
@@ -43,6 +44,7 @@ if $trim_ok
   echo "dn_ua = $&dn_ua"
   echo "mismatch_pct = $&mismatch_pct"
   echo "mismatch_signed_pct = $&mismatch_signed_pct"
+  echo "gain_error_pct = $&gain_error_pct"
 else
   echo "trim_code = failed"
   echo "pump_current_ua = failed"
@@ -50,6 +52,7 @@ else
   echo "dn_ua = failed"
   echo "mismatch_pct = failed"
   echo "mismatch_signed_pct = failed"
+  echo "gain_error_pct = failed"
 end
 .endc
 .end

@@ -7,14 +7,15 @@ sys.path.insert(0, str(ROOT))
 
 from iseo_trim import sim, sizes, sizing  # noqa: E402
 
-FIGURES = [("updn", "trim_code"), ("updn", "pump_current_ua"), ("updn", "mismatch_pct"),
-           ("updn", "up_ua"), ("updn", "dn_ua"), ("ripple", "ripple_mv"), ("supply", "supply_ua"),
+FIGURES = [("updn", "trim_code"), ("updn", "pump_current_ua"), ("updn", "mismatch_pct"), ("updn", "gain_error_pct"),
+           ("updn", "up_ua"), ("updn", "dn_ua"), ("ripple", "ripple_mv"), ("ripple", "ripple_lock_mv"),
+           ("ripple", "lock_width_ps"), ("supply", "supply_ua"),
            ("charge", "q_up_fc"), ("charge", "q_dn_fc"), ("charge", "charge_up_fc"),
            ("charge", "charge_dn_fc")]
 
 
 OPERATING = ["leak_na", "v_ibias", "v_pbias", "v_park", "v_ncas", "v_pcas", "nmos_park_v", "pmos_park_v",
-             "mn0_vds", "mn1_vds", "mn1_vdsat", "mp1_vsd", "mp1_vdsat", "gm_i_mn1", "gm_i_mp1",
+             "mn0_vds", "mnc0_vds", "mnc0_vdsat", "mn1_vds", "mn1_vdsat", "mp1_vsd", "mp1_vdsat", "gm_i_mn1", "gm_i_mp1",
              "switch_n_mv", "switch_p_mv"]
 
 

@@ -14,13 +14,14 @@ SPEC_ROWS = {"updn_mismatch": "updn.mismatch_pct", "pump_current": "updn.pump_cu
 
 # Budgets of the plan that no row of the specification holds.
 CHARGE_BUDGET_FC = 9.0          # charge per pulse and side that returns to VCTRL
+GAIN_BUDGET_PCT = 1.1           # pump current at the nominal IBIAS against 4 x IBIAS, half a code
 RANDOM_TARGET_PCT = 2.0         # 3 sigma of UP/DN on the schematic, half the row
 AREA_LIMIT_UM2 = 30000.0
 MIRROR_AREA_PER_GATE = 8.0      # drawn mirror area over gate area, from the first mirror cells
 CAP_PITCH_UM = 0.6              # spacing added to each cap_cmim unit side
 
 # Figures that each bench must print for a run to count.
-BENCHES = {"updn": ("trim_code", "pump_current_ua", "mismatch_pct", "up_ua", "dn_ua"),
+BENCHES = {"updn": ("trim_code", "pump_current_ua", "mismatch_pct", "up_ua", "dn_ua", "gain_error_pct"),
            "ripple": ("ripple_mv",), "supply": ("supply_ua",),
            "charge": ("q_up_fc", "q_dn_fc", "charge_up_fc", "charge_dn_fc")}
 
@@ -30,6 +31,8 @@ PARAMETERS = [
     ("nmos.unit_l", 3.0, 16.0, 1.0),
     ("pmos.unit_w", 2.0, 10.0, 0.5),
     ("pmos.unit_l", 2.0, 12.0, 1.0),
+    ("nmos.cascode.finger_w", 0.5, 3.0, 0.5),
+    ("nmos.cascode.l", 0.3, 1.0, 0.1),
     ("bias.MNB.l", 4.0, 30.0, 1.0),
     ("bias.MPQ.l", 4.0, 30.0, 1.0),
     ("decap.IBIAS", 2, 16, 2),
@@ -198,6 +201,9 @@ def margins(result, corners, limits=None):
             value = result.values.get((bench, corner.name), {}).get(name)
             low, high = limits[row]
             found.append(Margin(row, corner.name, value, normalised(value, low, high) if value is not None else -1.0))
+        value = result.values.get(("updn", corner.name), {}).get("gain_error_pct")
+        found.append(Margin("gain_error", corner.name, value,
+                            normalised(value, -GAIN_BUDGET_PCT, GAIN_BUDGET_PCT) if value is not None else -1.0))
         for side in ("up", "dn"):
             value = result.values.get(("charge", corner.name), {}).get(f"charge_{side}_fc")
             found.append(Margin(f"charge_{side}", corner.name, value,
@@ -264,8 +270,9 @@ def report(args, records, best, result, spread):
                      + " | ".join(f"{values[key]:g}" for key, *_ in PARAMETERS) + " |")
     lines += ["", f"## Margins of trial {best}", "",
               "Margins are normalised to each limit: (limit - value) / limit for a maximum, and the distance "
-              "to the nearer end over half the range for pump_current. The charge rows hold the plan's 9 fC a pulse "
-              "and side, random_3sigma the 2 % sizing target (a Pelgrom estimate from the kit's coefficients and "
+              "to the nearer end over half the range for pump_current and gain_error. gain_error holds the pump's "
+              "current at the nominal IBIAS within half a trim code (1.1 %) of 10 uA, so that the pump spends little "
+              "of the trim range. The charge rows hold the plan's 9 fC a pulse and side, random_3sigma the 2 % sizing target (a Pelgrom estimate from the kit's coefficients and "
               "gm/I at typical), and area an estimate against the 30,000 um2 row.", "",
               "| row | corner | value | margin |", "|---|---|---|---|"]
     for margin in result.margins:
