@@ -24,6 +24,8 @@ let drift = 0
 let first = 150e-12
 let second = 350e-12
 let balanced = 0
+let second_width = 0
+let wide_drift = 0
 alter rhold = 1e15
 tran 5p 10u 0 20n
 meas tran pp_last pp v(vctrl) from=9u to=10u
@@ -41,7 +43,7 @@ let const.drift = end_last - start_last
 * IN LOCK
 * Equal pulses leave a net charge each period when the two sides pass different charges. The
 * loop would settle with the weaker side's pulse wider, so that side is widened until VCTRL
-* no longer drifts (a secant step from 200 ps and 400 ps), and the ripple is read again.
+* no longer drifts (two secant steps from 200 ps and 400 ps), and the ripple is read again.
 if const.drift < 0
   alter @vup[pulse] = [ 0 $&const.supply 0.5u 50p 50p $&const.second 1u ]
 else
@@ -50,8 +52,21 @@ end
 tran 5p 10u 0 20n
 meas tran wide_start find v(vctrl) at=9u
 meas tran wide_end find v(vctrl) at=10u
-let wide_drift = wide_end - wide_start
-let const.balanced = const.first + (const.second - const.first) * const.drift / (const.drift - wide_drift)
+let const.wide_drift = wide_end - wide_start
+let const.balanced = const.first + (const.second - const.first) * const.drift / (const.drift - const.wide_drift)
+if const.drift < 0
+  alter @vup[pulse] = [ 0 $&const.supply 0.5u 50p 50p $&const.balanced 1u ]
+else
+  alter @vdn[pulse] = [ 0 $&const.supply 0.5u 50p 50p $&const.balanced 1u ]
+end
+tran 5p 10u 0 20n
+meas tran near_start find v(vctrl) at=9u
+meas tran near_end find v(vctrl) at=10u
+let near_drift = near_end - near_start
+
+* A second secant step, from the wide run and the first estimate
+let const.second_width = const.balanced
+let const.balanced = const.second + (const.second_width - const.second) * const.wide_drift / (const.wide_drift - near_drift)
 if const.drift < 0
   alter @vup[pulse] = [ 0 $&const.supply 0.5u 50p 50p $&const.balanced 1u ]
 else

@@ -41,14 +41,20 @@ def main():
     if not any(corner.process == "tt" for corner in corners):
         raise SystemExit("the corners must include the typical one")
     result = sizing.evaluate(sizes.load(args.sizes), args.out, corners, args.workers)
-    operating = [sim.Run(f"operating_{corner.name}", sim.BENCHES / "operating.sp", corner, wanted=tuple(OPERATING))
-                 for corner in corners]
-    sim.batch(operating, [Path(args.out) / "charge_pump.spice"], Path(args.out) / "operating", args.workers)
-    values = dict(result.values)
-    values.update({("operating", run.corner.name): run.values for run in operating if not run.error})
-    errors = result.errors + [run.error for run in operating if run.error]
 
-    text = table(values, corners, FIGURES) + "\n" + table(values, corners, [("operating", name) for name in OPERATING])
+    # OPERATING POINTS AND 20 NS PULSES
+    extra = [("operating", sim.Run(f"operating_{corner.name}", sim.BENCHES / "operating.sp", corner,
+                                   wanted=tuple(OPERATING))) for corner in corners]
+    extra += [("charge_20ns", sim.Run(f"charge_20ns_{corner.name}", sim.BENCHES / "charge.sp", corner,
+                                      params={"width": "20n"}, wanted=("q_up_fc", "q_dn_fc"))) for corner in corners]
+    sim.batch([run for _, run in extra], [Path(args.out) / "charge_pump.spice"], Path(args.out) / "extra", args.workers)
+    values = dict(result.values)
+    values.update({(label, run.corner.name): run.values for label, run in extra if not run.error})
+    errors = result.errors + [run.error for _, run in extra if run.error]
+
+    text = (table(values, corners, FIGURES) + "\n"
+            + table(values, corners, [("charge_20ns", "q_up_fc"), ("charge_20ns", "q_dn_fc")]) + "\n"
+            + table(values, corners, [("operating", name) for name in OPERATING]))
     (Path(args.out) / "table.md").write_text(text)
     print(text)
     if errors:

@@ -46,13 +46,14 @@ def main():
     def objective(trial):
         values = suggest(trial, start)
         table = sizing.with_values(start.data, values)
-        gate = table.length("nmos.unit_w") * table.length("nmos.unit_l")
-        if gate < sizing.NMOS_MIN_GATE:
-            records.append((trial.number, values, None, f"nmos unit of {gate:g} um2"))
-            return -10.0
+        for kind, floor in (("nmos", sizing.NMOS_MIN_GATE), ("pmos", sizing.PMOS_MIN_GATE)):
+            gate = table.length(f"{kind}.unit_w") * table.length(f"{kind}.unit_l")
+            if gate < floor:
+                records.append((trial.number, values, None, f"{kind} unit of {gate:g} um2"))
+                return -2 * sizing.FIRST_FAILS
         result = sizing.evaluate(table, out / f"trial_{trial.number:03d}", corners, args.workers)
         least = result.least
-        score = least.margin + TIE_BREAK * sum(m.margin for m in result.margins) / len(result.margins)
+        score = sizing.score(result.margins) + TIE_BREAK * sum(m.margin for m in result.margins) / len(result.margins)
         records.append((trial.number, values, result, "; ".join(result.errors)))
         print(f"trial {trial.number}: least {least.row} at {least.corner} {least.margin:.3f}", file=sys.stderr)
         return score

@@ -1,7 +1,7 @@
 Design review
 =============
 
-Findings R1 to R7 come from the first review of the plan, which recomputed its budgets against the kit's model files and ran a short transient on the kit's tt models for R3. T1 comes from a second review, made by reading the plan and the specification. Nothing was simulated for T1, and this project has not simulated it yet because the trim flow is not built. S1 to S5 were found while the pump schematic was built and simulated on the kit's models, each by the bench named in its row. The table gives the fix taken for each and what covers it. Where the covering part is not built yet, the entry names that part and its row in ``signoff/pending``.
+Findings R1 to R7 come from the first review of the plan, which recomputed its budgets against the kit's model files and ran a short transient on the kit's tt models for R3. T1 comes from a second review, made by reading the plan and the specification. Nothing was simulated for T1, and this project has not simulated it yet because the trim flow is not built. S1 to S5 were found while the pump schematic was built and simulated on the kit's models, each by the bench named in its row. V1 to V6 come from a review of the sized pump schematic by a reviewer who had no part in it, who worked concrete cases through it with the project's runner. Each was then run again in the project, by the bench or test named in its row. The table gives the fix taken for each and what covers it. Where the covering part is not built yet, the entry names that part and its row in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -60,15 +60,15 @@ Findings R1 to R7 come from the first review of the plan, which recomputed its b
    * - S2
      - Without a PMOS cascode MP1's channel charge is drawn from VCTRL when its source switch closes. With source switches fast enough to pass the pulse, the ripple bench read 3.0 mV at typical and 3.5 mV at fast_hot against the 2 mV row.
      - high
-     - MPC0 and MPC1 cascode the PMOS mirror, as the plan allows when they fit above VCTRL = 0.8 V at 1.14 V. They fit: at slow_cold and VCTRL = 0.6 V the operating bench gives MP1 0.28 V across it against 0.14 V of saturation (run 2026-12-19-pump-benches), and the updn sweep to 0.8 V holds.
+     - MPC0 and MPC1 cascode the PMOS mirror, as the plan allows when they fit above VCTRL = 0.8 V at 1.14 V. They fit: at slow_cold and VCTRL = 0.6 V the operating bench gives MP1 0.21 V across it against 0.18 V of saturation (run 2026-12-19-pump-benches), and the updn sweep to 0.8 V holds.
      - ripple at the seven corners in the sizing run and in ``make benches``. The 0.4 to 0.8 V sweep of updn covers the headroom.
    * - S3
      - A park level that leaves a parked current source less than about 0.25 V short of its on-state gate-source voltage lets it conduct at the hot corners. Levels set that way passed 22 nA through the parked sources at fast_hot (run 2026-12-19-pump-topology, step 3b), which is 22 fC a period on VCTRL.
      - high
-     - One park level, VPARK, from a long NMOS diode (MNP) near 0.6 V, with its own cmim decoupling. On the sized schematic it sits 0.24 to 0.42 V above the NMOS gate line and between 0.07 V above and 0.24 V below the PMOS one, and the parked sources pass at most 0.33 nA (leak_na, run 2026-12-19-pump-benches).
+     - One park level, VPARK, from a long NMOS diode (MNP) near 0.6 V, with its own cmim decoupling. On the sized schematic it sits 0.22 to 0.39 V above the NMOS gate line and between 0.10 V above and 0.21 V below the PMOS one, and the parked sources pass at most 0.28 nA (leak_na, run 2026-12-19-pump-benches).
      - The charge rows (9 fC a pulse and side) at every corner in the sizing objective, and leak_na in the datasheet.
    * - S4
-     - A 200 ps pulse passes less than the 2 fC that 10 uA gives, and not the same on both sides. The long current sources form their channels from their own cascode nodes when their source switches close, and those nodes recover only through the sources' own current. On the sized schematic UP passes 0.32 to 3.2 fC and DN 0.12 to 1.7 fC over the corners (run 2026-12-19-pump-benches). In lock the loop answers with one pulse wider than the other.
+     - A 200 ps pulse passes less than the 2 fC that 10 uA gives, and not the same on both sides. The long current sources form their channels from their own cascode nodes when their source switches close, and those nodes recover only through the sources' own current. On the sized schematic UP passes 0.71 to 9.7 fC and DN 1.5 to 1.7 fC over the corners (run 2026-12-19-pump-benches). In lock the loop answers with one pulse wider than the other, by up to 490 ps at fast_hot.
      - medium
      - None yet. The ripple row and the plan's 9 fC budget hold with this, and no row measures the pump's gain for short pulses. Before sizing, wider PMOS cascodes, shorter PMOS units and more gate-line decoupling moved the UP charge by under 0.1 fC (run 2026-12-19-pump-topology). The figures stand in the datasheet for the FLL's loop study.
      - q_up_fc and q_dn_fc of the charge bench at every corner in ``doc/charge_pump.md``.
@@ -77,3 +77,33 @@ Findings R1 to R7 come from the first review of the plan, which recomputed its b
      - low
      - Every DC sweep of the benches starts one step early and drops that point.
      - The trim search and the updn sweep, and ``tests/test_trim_search.py``.
+   * - V1
+     - The ripple bench holds UP and DN at 200 ps, which is not lock when the two sides pass different charges. On the first sizing, at slow_hot and VCTRL = 0.8 V, a 200 ps UP pulse passes about a third of a DN pulse's charge, so lock needs UP at 575 ps, and VCTRL then moves 2.25 mV peak to peak in a period.
+     - high
+     - The ripple bench now also widens the weaker side until VCTRL stops drifting and prints that ripple as ripple_lock_mv. The row's own figure stays the 200 ps one that the plan defines. The third sizing run (2026-12-19-sizing-3) brought the lock ripple at slow_hot and 0.8 V to 1.66 mV, and at 0.6 V it is at most 0.12 mV (run 2026-12-19-pump-benches). The cause, V2 and V3, stays.
+     - ``tests/test_pump_pulses.py::test_ripple_in_lock_at_the_top_of_the_range``, and ripple_lock_mv in ``doc/charge_pump.md``.
+   * - V2
+     - Switching the sources kicks the mirror gate lines through Cgs, and the diodes bring them back only over about 200 ns. With VCTRL held at 0.6 V, 20 ns pulses of the first sizing passed 125 fC on UP and 109 fC on DN at typical, of the 200 fC that 10 uA gives. On the sized pump they pass 106 to 145 fC on UP and 108 to 120 fC on DN, up to 19 % apart at slow_hot (run 2026-12-19-pump-benches). updn measures at DC and cannot see this.
+     - high
+     - None in this schematic. Decoupling that holds the gate lines would have to be far larger than the pump's area allows, and a 1 uF test capacitor that held them let MN1's channel charge through to VCTRL instead. Keeping the sources always on and steering their current is an architecture change, and it needs the same review before it is drawn.
+     - ``tests/test_pump_pulses.py::test_long_pulses_pass_matched_charge``, a listed miss, and the charge bench at 20 ns in ``doc/charge_pump.md``.
+   * - V3
+     - The kit's MOS models are quasi-static, and the matched devices are 5 to 11 um long with an fT near 10 MHz. With each of them split into four segments in series, a 200 ps pulse of the sized pump passes 0.08 fC on UP and 0.003 fC on DN instead of 1.47 and 1.70 fC (run 2026-12-19-segments), so the figures of every 200 ps bench lie outside the model's range. The kit's non-quasi-static variant did not start a transient of this pump.
+     - high
+     - None in this schematic. The source-switched pump with long current sources has a dead zone longer than its pulses. ``blocks/pump_segments.py`` writes the segmented pump and measures it, so any new pump can be held to it.
+     - ``tests/test_pump_pulses.py::test_short_pulse_passes_charge_with_segmented_sources``, a listed miss, and the segment study in ``doc/charge_pump.md``.
+   * - V4
+     - The charge bench read the third period after the operating point. The parked node between MN1 and its cascode takes about five pulses to reach its level, so at slow_cold it read 0.12 fC for DN where the settled pulse passes 1.66 fC. At ngspice's default tolerances a charge could be off by 1.4 fC.
+     - medium
+     - The bench runs nine periods, reads the last, fails unless the last two agree within 0.05 fC and 0.5 %, and runs at reltol 1e-4.
+     - The charge bench at every corner in the sizing run, and ``tests/test_charge.py``.
+   * - V5
+     - NCAS sat so high that the input cascode MNC0 was in triode (10 mV across it against 250 mV of saturation at fast_hot). MN0 then ran at 0.25 V while MN1 ran at 0.43 V, and the pump's gain moved by 4.1 % over the corners, which the trim has to absorb on top of the reference's own spread.
+     - medium
+     - updn now prints gain_error_pct, the pump's current at the nominal IBIAS against 10 uA, and the sizing runs aim to hold it within half a code (1.1 %) at every corner, with the cascode sizes and NCAS searched. The third run reached 0.48 to 0.70 % at six corners and 2.5 % at fast_hot, where MNC0 still has 17 mV across it against 166 mV of saturation: with V(IBIAS) at 0.24 V there is no room for both MN0 and MNC0 to saturate.
+     - gain_error in the margins of sizing runs 2026-12-19-sizing-2 and -3, ``tests/test_pump_figures.py::test_gain_error_within_half_a_code_at_fast_hot`` (a listed miss), and mnc0_vds in the operating bench.
+   * - V6
+     - S3 claimed VPARK below the PMOS gate line at every corner. It sits 16 mV above it at slow_cold and 71 mV above at slow_hot. The drivers also overlap each source switch with its park switch on one edge, so one shared VPARK swings to 0.86 V after an UP pulse and 0.42 V after a DN pulse at typical.
+     - low
+     - S3 is corrected. The parked current stays under 0.3 nA at every corner. The overlap is left until the pump's next topology, since V2 and V3 change the switches anyway.
+     - leak_na of the operating bench at every corner in ``doc/charge_pump.md``.

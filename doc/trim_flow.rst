@@ -12,3 +12,8 @@ A round of sizing, layout and extraction is kept only when its extracted trim co
 - every corner lies from code 2 to code 13, so two codes of margin remain at either end.
 
 The same condition is checked by a project test on the codes that signoff writes into report.json, so a flow that stops on an off-centre range fails CI. Neither the flow nor the test is built yet. Both stand in ``signoff/pending`` (``todo:table:trim`` and ``todo:check:trim_centre``).
+
+The pump's own gain
+-------------------
+
+The trim range also carries the pump's own gain spread, the current at the nominal IBIAS against four times IBIAS. An input cascode that runs out of headroom at fast_hot moved it by 4.1 % in the first sizing (design review V5), which is close to two codes. The pump's sizing therefore aims to hold it within half a code (1.1 %) at every corner. Sizing run 2026-12-19-sizing-3 met that at every corner but fast_hot, where it reads 2.5 %, and that case stands in ``signoff/pending`` as ``todo:miss:pump_gain``. The updn bench prints the figure as ``gain_error_pct``, and the pump's datasheet gives it per corner.

@@ -86,3 +86,25 @@ def subckt(name, ports, devices, generator):
     lines += [device.line() for device in devices]
     lines.append(f".ends {name}")
     return "\n".join(lines) + "\n"
+
+
+def segmented(devices, names, count):
+    """Each named MOS device as count devices of length L / count in series, source first.
+
+    A quasi-static model forms a long channel at once. Series segments let the charge travel
+    along it, so a study can see when the model no longer holds for a fast edge."""
+    if isinstance(count, bool) or not isinstance(count, int) or count < 1:
+        raise ValueError(f"segment count must be a whole number of 1 or more, got {count!r}")
+    unknown = set(names) - {device.name for device in devices}
+    if unknown:
+        raise ValueError(f"no devices named {sorted(unknown)}")
+    out = []
+    for device in devices:
+        if device.name not in names or count == 1:
+            out.append(device)
+            continue
+        nodes = [device.source] + [f"{device.name}_S{index}" for index in range(1, count)] + [device.drain]
+        for index in range(count):
+            out.append(Device(f"{device.name}_{index}", device.kind, nodes[index + 1], device.gate, nodes[index],
+                              device.body, device.width, device.length / count, device.fingers, device.units))
+    return out

@@ -15,7 +15,7 @@ SPEC_ROWS = {"updn_mismatch": "updn.mismatch_pct", "pump_current": "updn.pump_cu
 # Budgets of the plan that no row of the specification holds.
 CHARGE_BUDGET_FC = 9.0          # charge per pulse and side that returns to VCTRL
 GAIN_BUDGET_PCT = 1.1           # pump current at the nominal IBIAS against 4 x IBIAS, half a code
-RANDOM_TARGET_PCT = 2.0         # 3 sigma of UP/DN on the schematic, half the row
+RANDOM_TARGET_PCT = 1.5         # Pelgrom 3 sigma; the 2 % aim on the schematic less a 0.5 % systematic mean
 AREA_LIMIT_UM2 = 30000.0
 MIRROR_AREA_PER_GATE = 8.0      # drawn mirror area over gate area, from the first mirror cells
 CAP_PITCH_UM = 0.6              # spacing added to each cap_cmim unit side
@@ -39,6 +39,21 @@ PARAMETERS = [
     ("decap.PBIAS", 2, 16, 2),
 ]
 NMOS_MIN_GATE = 12.0
+PMOS_MIN_GATE = 16.0
+
+# Rows that rank trials after every other row passes: the pump's gain against the trim range.
+SECOND_ROWS = ("gain_error",)
+FIRST_FAILS = 10.0              # added below zero when a first row fails, so such a trial ranks last
+
+
+def score(margins):
+    """Least margin of the first rows; once they all pass, the least over every row.
+
+    A trial that misses a first row always ranks below one that meets them all."""
+    first = worst([margin for margin in margins if margin.row not in SECOND_ROWS])
+    if first.margin < 0:
+        return first.margin - FIRST_FAILS
+    return worst(margins).margin
 
 
 class SizingError(RuntimeError):
@@ -225,7 +240,7 @@ def margins(result, corners, limits=None):
 
 def monte_carlo(netlist, folder, corner, samples, workers, points=(0.4, 0.6, 0.8), bench=sim.BENCHES / "updn.sp"):
     """mismatch_signed_pct of each sample at each VCTRL; seeds 1 to samples."""
-    runs = [sim.Run(f"mc_{index:02d}_{int(point * 100)}", bench, corner, seed=index,
+    runs = [sim.Run(f"mc_{index:02d}_{round(point * 100)}", bench, corner, seed=index,
                     params={"vctrl": point}, wanted=("mismatch_signed_pct", "trim_code"))
             for index in range(1, samples + 1) for point in points]
     sim.batch(runs, [netlist], folder, workers)
@@ -255,10 +270,12 @@ def report(args, records, best, result, spread):
     lines = [f"# Schematic sizing of charge_pump, run {args.run}", ""]
     lines += [f"Command: `python blocks/size_pump.py --trials {args.trials} --seed {args.seed} "
               f"--samples {args.samples} --workers {args.workers}`. Optuna TPE with seed {args.seed}, "
-              f"{args.trials} trials, the first of them the sizes file as it stood. Every trial ran the benches "
+              f"{args.trials} trials, the first of them the sizes file as it stood. Units under {NMOS_MIN_GATE:g} um2 (NMOS) "
+              f"or {PMOS_MIN_GATE:g} um2 (PMOS) were refused unsimulated. Every trial ran the benches "
               f"updn, ripple, supply and charge at the seven corners of the specification and operating at "
-              f"typical, on the schematic netlist with the bench's IBIAS source. Trial {best} had the largest "
-              f"least margin and was written to the sizes file.", ""]
+              f"typical, on the schematic netlist with the bench's IBIAS source. Trials rank by their least margin "
+              f"over every row but gain_error; once all of those pass, by the least over every row. Trial {best} "
+              f"ranked first and was written to the sizes file.", ""]
     lines += ["| trial | least margin | row | corner | " + " | ".join(key for key, *_ in PARAMETERS) + " |",
               "|---" * (4 + len(PARAMETERS)) + "|"]
     for number, values, trial, note in records:
@@ -272,8 +289,9 @@ def report(args, records, best, result, spread):
               "Margins are normalised to each limit: (limit - value) / limit for a maximum, and the distance "
               "to the nearer end over half the range for pump_current and gain_error. gain_error holds the pump's "
               "current at the nominal IBIAS within half a trim code (1.1 %) of 10 uA, so that the pump spends little "
-              "of the trim range. The charge rows hold the plan's 9 fC a pulse and side, random_3sigma the 2 % sizing target (a Pelgrom estimate from the kit's coefficients and "
-              "gm/I at typical), and area an estimate against the 30,000 um2 row.", "",
+              "of the trim range. The charge rows hold the plan's 9 fC a pulse and side, random_3sigma a Pelgrom estimate from the kit's coefficients and gm/I at typical against "
+              f"{RANDOM_TARGET_PCT:g} % (the 2 % aim less a systematic mean of about 0.5 %), and area an estimate "
+              "against the 30,000 um2 row.", "",
               "| row | corner | value | margin |", "|---|---|---|---|"]
     for margin in result.margins:
         lines.append(f"| {margin.row} | {margin.corner} | {margin.value:.4g} | {margin.margin:.3f} |")

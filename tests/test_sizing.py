@@ -154,3 +154,23 @@ def test_spec_limits_garbled_file(tmp_path):
     path.write_text("[[spec]\nname = 'ripple'\n")
     with pytest.raises(sizing.SizingError, match="not valid TOML"):
         sizing.spec_limits(path)
+
+
+# RANKING
+
+def test_score_is_least_margin_once_first_rows_pass():
+    margins = [sizing.Margin("ripple", "typical", 0.5, 0.3), sizing.Margin("gain_error", "fast_hot", 1.5, -0.4)]
+    assert sizing.score(margins) == pytest.approx(-0.4)
+    assert sizing.score(list(reversed(margins))) == pytest.approx(-0.4)
+
+
+def test_a_failed_first_row_ranks_below_any_pass():
+    failing = [sizing.Margin("ripple", "typical", 2.1, -0.05), sizing.Margin("gain_error", "typical", 0.0, 1.0)]
+    passing = [sizing.Margin("ripple", "typical", 0.5, 0.75), sizing.Margin("gain_error", "typical", 5.0, -3.5)]
+    assert sizing.score(failing) < sizing.score(passing)
+    assert sizing.score(list(reversed(failing))) < sizing.score(list(reversed(passing)))
+
+
+def test_score_just_past_zero():
+    assert sizing.score([sizing.Margin("ripple", "typical", 2.0, 0.0)]) == 0.0
+    assert sizing.score([sizing.Margin("ripple", "typical", 2.0, -0.001)]) < -sizing.FIRST_FAILS

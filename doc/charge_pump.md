@@ -17,26 +17,26 @@ This page covers the schematic only. The layout of the switch pairs, drivers, pa
 
 ## Devices
 
-Sizes are those of `blocks/charge_pump.sizes.toml`, written by sizing run 2026-12-19-sizing. Every element is a kit device.
+Sizes are those of `blocks/charge_pump.sizes.toml`, written by sizing run 2026-12-19-sizing-3. Every element is a kit device.
 
 | devices | role | size |
 |---|---|---|
-| MN0, MN1, MN2 | NMOS mirror, 2, 8 and 4 units | units of W/L 5/11 um (55 um2), 2 fingers |
-| MNC0, MNC1, MNC2 | NMOS cascodes | 1 um fingers of L 0.5 um, 2, 8 and 4 fingers |
-| MP0, MP1 | PMOS mirror, 4 and 8 units | units of W/L 6.5/5 um (32.5 um2), 2 fingers |
+| MN0, MN1, MN2 | NMOS mirror, 2, 8 and 4 units | units of W/L 6/11 um (66 um2), 2 fingers |
+| MNC0, MNC1, MNC2 | NMOS cascodes | 1.5 um fingers of L 0.4 um, 2, 8 and 4 fingers |
+| MP0, MP1 | PMOS mirror, 4 and 8 units | units of W/L 5/8 um (40 um2), 2 fingers |
 | MPC0, MPC1 | PMOS cascodes | 2 um fingers of L 0.5 um, 4 and 8 fingers |
 | MNS, MNK | DN source switch and its park switch | 64/0.13 and 16/0.13 um |
 | MPS, MPK | UP source switch and its park switch | 64/0.13 and 16/0.13 um |
 | MNR0, MNR2, MPR0 | replica switches, gates tied on | 16, 32 and 32 um at L 0.13 um |
 | MN3, MP3 | copy of IBIAS into PB3 | 1.5/4 and 3/4 um |
-| MPC, MNB | NCAS | 3/4 and 0.5/24 um |
-| MNQ, MPQ | PCAS | 1/4 and 1/26 um |
+| MPC, MNB | NCAS | 3/4 and 0.5/15 um |
+| MNQ, MPQ | PCAS | 1/4 and 1/20 um |
 | MPB, MNP | VPARK | 3/4 and 0.5/20 um |
 | MD* | drivers, three inverters on each of UP and DN | NMOS 4/0.13, PMOS 8/0.13 um |
 | CF | loop filter | 64 cap_cmim units of 10.2 um square, 10.1 pF at typical |
-| CVPARK, CNCAS, CPCAS, CIBIAS, CPBIAS | decoupling | 6, 2, 2, 2 and 14 units of the same cap_cmim |
+| CVPARK, CNCAS, CPCAS, CIBIAS, CPBIAS | decoupling | 6, 2, 2, 4 and 12 units of the same cap_cmim |
 
-The UP chain drives MPK from its second stage and MPS from its third, and the DN chain drives MNS from its second and MNK from its third. Each main switch therefore sees its edge one inverter after or before the other side's, as the plan allows.
+The UP chain drives MPK from its second stage and MPS from its third, and the DN chain drives MNS from its second and MNK from its third. Each main switch therefore sees its edge one inverter after or before the other side's, as the plan allows. Each source switch overlaps its park switch on one edge, which kicks VPARK (design review V6).
 
 ## Benches
 
@@ -44,13 +44,15 @@ The benches are plain ngspice decks under `benches/`. IBIAS comes from a bench c
 
 | bench | what it measures |
 |---|---|
-| updn | UP and DN currents from VCTRL = 0.4 to 0.8 V in 10 mV steps at the chosen code, mismatch_pct (largest abs(Iup - Idn) / mean), pump_current_ua at 0.6 V, mismatch_signed_pct at the parameter vctrl |
-| ripple | ten 1 us periods of 200 ps UP and DN pulses with 50 ps edges on the loop filter from 0.6 V, peak-to-peak VCTRL of the last period. It prints failed unless the last two periods agree within 10 %. |
+| updn | UP and DN currents from VCTRL = 0.4 to 0.8 V in 10 mV steps at the chosen code, mismatch_pct (largest abs(Iup - Idn) / mean), pump_current_ua at 0.6 V, mismatch_signed_pct at the parameter vctrl, gain_error_pct (the current at the nominal 2.5 uA of IBIAS against 10 uA) |
+| ripple | ten 1 us periods of 200 ps UP and DN pulses with 50 ps edges on the loop filter from 0.6 V, peak-to-peak VCTRL of the last period (ripple_mv). It prints failed unless the last two periods agree within 10 %. It then widens the weaker side's pulse by two secant steps until VCTRL stops drifting and reads the ripple in lock (ripple_lock_mv, lock_width_ps). |
 | supply | largest VDD current of the four UP/DN states, with the bench's IBIAS drawn from VDD |
-| charge | charge that one 200 ps pulse of one side gives a held VCTRL (q), and q less the side's DC current times the pulse width (charge). A last run lets VCTRL float on the loop filter, and its step checks q. |
+| charge | charge that one pulse of one side (200 ps unless the parameter width says otherwise) gives a held VCTRL in the ninth period (q), and q less the side's DC current times the pulse width (charge). It prints failed unless the last two periods agree. A last run lets VCTRL float on the loop filter, and its step checks q. |
 | operating | bias levels, park margins, headroom and gm/I at VCTRL = 0.6 V, on the schematic only |
 
-`tests/test_charge.py` holds q at a 2 ns pulse to the loop filter's capacitance, computed from the kit's cmim coefficients, times the VCTRL step. The two agreed within 0.1 % on the sized schematic in the test run of this commit (12.72 fC held against 12.72 fC from the step).
+`blocks/pump_segments.py` splits each long matched device into segments in series and runs the charge bench on the result, to see where the kit's quasi-static models stop holding.
+
+`tests/test_charge.py` holds q at a 2 ns pulse to the loop filter's capacitance, computed from the kit's cmim coefficients, times the VCTRL step. They agreed within 0.6 % on the sized schematic in the test run of this commit (22.17 fC held against 22.05 fC from the step). `tests/test_pump_figures.py` holds gain_error_pct to the trimmed current and its code, and the lock widths to a VCTRL that no longer drifts.
 
 ## Figures on the schematic
 
@@ -58,45 +60,70 @@ From run 2026-12-19-pump-benches, on the sized schematic with no layout parasiti
 
 | figure | limit | typical | slow_cold | slow_hot | fast_cold | fast_hot | slow_n_fast_p | fast_n_slow_p |
 |---|---|---|---|---|---|---|---|---|
-| trim code | | 7 | 7 | 7 | 7 | 5 | 7 | 7 |
-| pump current (uA) | 9.8 to 10.2 | 10.01 | 9.92 | 10.06 | 9.96 | 9.90 | 9.93 | 9.93 |
-| UP/DN mismatch, 0.4 to 0.8 V (%) | 3 | 0.50 | 0.33 | 0.63 | 0.56 | 1.80 | 0.40 | 0.40 |
-| ripple (mV) | 2 | 0.078 | 0.078 | 0.116 | 0.072 | 0.109 | 0.080 | 0.081 |
-| supply, pump and IBIAS (uA) | 40 with the reference | 20.5 | 19.8 | 20.4 | 20.8 | 20.9 | 20.1 | 20.4 |
-| UP charge a pulse (fC) | | 0.90 | 0.56 | 3.18 | 0.32 | 1.37 | 0.73 | 0.80 |
-| DN charge a pulse (fC) | | 1.69 | 0.12 | 1.60 | 0.91 | 1.52 | 0.26 | 0.61 |
-| UP excess (fC) | 9 (plan's budget) | -1.11 | -1.42 | 1.17 | -1.67 | -0.62 | -1.26 | -1.18 |
-| DN excess (fC) | 9 (plan's budget) | -0.32 | -1.87 | -0.41 | -1.08 | -0.46 | -1.73 | -1.38 |
-| current of the parked sources (nA) | | 0.00 | 0.00 | 0.30 | 0.00 | 0.33 | 0.00 | 0.00 |
-| VPARK over the NMOS gate line (V) | | 0.33 | 0.24 | 0.38 | 0.27 | 0.42 | 0.25 | 0.26 |
-| PBIAS over VPARK (V) | | 0.08 | -0.02 | -0.07 | 0.24 | 0.18 | 0.06 | 0.04 |
-| MN1 drain-source over saturation (V) | | 0.32 / 0.16 | 0.20 / 0.13 | 0.36 / 0.19 | 0.26 / 0.13 | 0.42 / 0.18 | 0.22 / 0.13 | 0.24 / 0.13 |
-| MP1 source-drain over saturation (V) | | 0.39 / 0.17 | 0.28 / 0.14 | 0.41 / 0.19 | 0.36 / 0.14 | 0.47 / 0.19 | 0.30 / 0.14 | 0.33 / 0.14 |
-| gm/I of MN1 and MP1 (1/V) | | 13.2, 11.6 | 16.1, 13.5 | 10.9, 10.2 | 16.6, 13.6 | 11.3, 10.6 | 16.3, 13.6 | 16.5, 13.5 |
+| trim code | | 7 | 7 | 7 | 7 | 6 | 7 | 7 |
+| pump current (uA) | 9.8 to 10.2 | 9.95 | 9.96 | 9.95 | 9.95 | 9.91 | 9.95 | 9.94 |
+| UP/DN mismatch, 0.4 to 0.8 V (%) | 3 | 0.42 | 0.70 | 0.74 | 0.54 | 0.61 | 0.45 | 0.40 |
+| gain error (%) | 1.1 (sizing budget) | 0.61 | 0.70 | 0.63 | 0.62 | 2.53 | 0.57 | 0.48 |
+| ripple, 200 ps pulses (mV) | 2 | 0.025 | 0.083 | 0.118 | 0.045 | 0.442 | 0.076 | 0.081 |
+| ripple in lock (mV) | | 0.025 | 0.024 | 0.116 | 0.021 | 0.097 | 0.026 | 0.026 |
+| weaker side's pulse in lock (ps) | | 213 | 332 | 224 | 237 | 690 | 290 | 311 |
+| supply, pump and IBIAS (uA) | 40 with the reference | 19.9 | 19.4 | 19.7 | 20.2 | 20.4 | 19.6 | 19.8 |
+| UP charge, 200 ps (fC) | | 1.47 | 0.71 | 9.65 | 1.05 | 5.38 | 0.82 | 0.80 |
+| DN charge, 200 ps (fC) | | 1.70 | 1.66 | 1.59 | 1.60 | 1.50 | 1.68 | 1.63 |
+| UP excess (fC) | 9 (plan's budget) | -0.52 | -1.28 | 7.66 | -0.94 | 3.39 | -1.17 | -1.18 |
+| DN excess (fC) | 9 (plan's budget) | -0.29 | -0.33 | -0.40 | -0.39 | -0.48 | -0.31 | -0.36 |
+| UP charge, 20 ns (fC) | | 121 | 110 | 145 | 106 | 135 | 109 | 108 |
+| DN charge, 20 ns (fC) | | 114 | 110 | 120 | 108 | 117 | 109 | 109 |
+| current of the parked sources (nA) | | 0.00 | 0.00 | 0.25 | 0.00 | 0.28 | 0.00 | 0.00 |
+| VPARK over the NMOS gate line (V) | | 0.30 | 0.22 | 0.35 | 0.25 | 0.39 | 0.23 | 0.23 |
+| PBIAS over VPARK (V) | | 0.05 | -0.04 | -0.10 | 0.21 | 0.15 | 0.04 | 0.01 |
+| MNC0 drain-source over saturation (V) | | 0.09 / 0.12 | 0.24 / 0.10 | 0.08 / 0.14 | 0.12 / 0.10 | 0.02 / 0.17 | 0.21 / 0.10 | 0.16 / 0.10 |
+| MN1 drain-source over saturation (V) | | 0.22 / 0.15 | 0.13 / 0.12 | 0.25 / 0.18 | 0.18 / 0.12 | 0.30 / 0.18 | 0.14 / 0.12 | 0.16 / 0.12 |
+| MP1 source-drain over saturation (V) | | 0.29 / 0.21 | 0.21 / 0.18 | 0.31 / 0.24 | 0.27 / 0.18 | 0.36 / 0.23 | 0.22 / 0.18 | 0.25 / 0.18 |
+| gm/I of MN1 and MP1 (1/V) | | 14.1, 8.6 | 17.0, 9.7 | 11.6, 7.6 | 17.8, 9.9 | 12.0, 7.8 | 17.3, 9.8 | 17.6, 9.9 |
 
-The trim code is the pump's own, with an ideal IBIAS. It shows how far the mirror ratio moves over the corners (about 4 % at fast_hot), not the code that the reference will need.
+The trim code is the pump's own, with an ideal IBIAS. Its gain error, the current at the nominal IBIAS against 10 uA, stays under 0.7 % except at fast_hot. There V(IBIAS) is only 0.24 V, and MN0 and its cascode MNC0 cannot both saturate, so the pump reads 2.5 % high and takes about one code of the trim range (design review V5).
 
 The supply figure holds the pump and its 2.5 uA input. The reference adds its own current, budgeted at 6.5 uA, so fll_pump should draw about 27 uA of its 40 uA.
 
 ## Random mismatch
 
-The 40-sample Monte Carlo at typical of run 2026-12-19-sizing used the kit's local mismatch sections with seeds 1 to 40. Each sample was trimmed by the bench's own search.
+The 40-sample Monte Carlo at typical of run 2026-12-19-sizing-3 used the kit's local mismatch sections with seeds 1 to 40. Each sample was trimmed by the bench's own search.
 
 | VCTRL (V) | mean (%) | sigma (%) | larger of abs(mean - 3 sigma) and abs(mean + 3 sigma) (%) |
 |---|---|---|---|
-| 0.4 | 0.54 | 0.53 | 2.13 |
-| 0.6 | 0.20 | 0.53 | 1.79 |
-| 0.8 | -0.18 | 0.53 | 1.78 |
+| 0.4 | 0.47 | 0.49 | 1.93 |
+| 0.6 | 0.11 | 0.49 | 1.57 |
+| 0.8 | -0.21 | 0.49 | 1.66 |
 
-The row allows 4 %, and we size for 2 % on the schematic, because a 40-sample sigma is known only to about 25 % and extraction adds its own offset. At 0.4 V the schematic is 0.13 % over that target, mostly from the systematic 0.54 % of the mean. The sizing run's Pelgrom estimate from the kit's coefficients and gm/I at typical was 1.52 %, against the Monte Carlo's 3 sigma of 1.59 % about the mean.
+The row allows 4 %, and we size for 2 % on the schematic, because a 40-sample sigma is known only to about 25 % and extraction adds its own offset. The sizing run's Pelgrom estimate from the kit's coefficients and gm/I at typical was 1.36 % against the Monte Carlo's 3 sigma of 1.46 % about the mean. The systematic mean of about 0.5 % at 0.4 V is why the estimate is held to 1.5 %.
 
-## Charge per pulse
+## Sizing runs
 
-A 200 ps pulse passes less than the 2 fC that 10 uA gives (design review S4). When a source switch closes, the long current source forms its channel partly from its cascode node, which then recovers only through that source's own current. The two sides pass different charges, so in lock the loop settles with one pulse wider than the other, by up to about 200 ps at the cold corners. The ripple row and the plan's budget of 9 fC a pulse and side both hold. No row measures the pump's gain for short pulses, so the figures above are kept for the FLL's loop study.
+| run | ranking | outcome |
+|---|---|---|
+| 2026-12-19-sizing | least margin over every row | 3 sigma 2.13 %; gain error 4.8 % at fast_hot (trial 0 of the third run, which started from these sizes); superseded |
+| 2026-12-19-sizing-2 | least margin, with gain_error added | gain error 1.36 % bought with 4 um2 PMOS units, 3 sigma 3.49 %; not kept |
+| 2026-12-19-sizing-3 | least margin over every row but gain_error first, PMOS units of 16 um2 or more | 3 sigma 1.93 %, gain error 2.5 % at fast_hot; kept |
+
+## Pulses
+
+The charge that a pulse passes does not follow its width (design review S4, V2 and V3). A short pulse passes less or more than its current times its width, depending on the corner, because each long current source forms its channel from its own cascode node when its source switch closes. Long pulses pass too little, because the switched source kicks the mirror gate line through Cgs and the diode brings it back only over about 200 ns: a 20 ns pulse passes 106 to 145 fC of 200 fC, and UP and DN differ by up to 19 %. The updn row measures at DC and cannot see either.
+
+The kit's MOS models are quasi-static. With the long devices split into four segments, which lets their channel charge travel along them, a 200 ps pulse passes almost nothing:
+
+| segments | 200 ps UP / DN (fC) | 2 ns UP / DN (fC) | 20 ns UP / DN (fC) |
+|---|---|---|---|
+| 1 (as drawn) | 1.47 / 1.70 | 22.2 / 15.1 | 121 / 114 |
+| 2 | 1.05 / 1.45 | 13.7 / 13.6 | 119 / 104 |
+| 4 | 0.08 / 0.00 | 15.2 / 12.1 | 120 / 99 |
+| 8 | 0.01 / -0.01 | 16.1 / 11.5 | 125 / 96 |
+
+From run 2026-12-19-segments, at typical. The ripple row, the plan's 9 fC budget and the lock ripple all hold on the quasi-static models, but a source-switched pump built from these long devices has a dead zone longer than its 200 ps pulses. Keeping the sources always on and steering their current would change the pump's architecture, so it needs its own review before the layout is drawn. The cases stand as listed misses in `tests/test_pump_pulses.py` and `signoff/pending`.
 
 ## Area
 
-The two mirror cells of these sizes take 5346 and 2367 um2 in the sign-off run of this commit, and the loop filter needs about 7,500 um2 of cmim units on their pitch. The sizing run's estimate for the whole pump was 23,100 um2, inside the 30,000 um2 row but well above the 12,000 um2 that the pump's layout aims at. The 55 um2 NMOS units are set by matching, and the mirrors' Metal2 channels are where the layout can save area.
+The two mirror cells of these sizes take 5680 and 3201 um2 in the sign-off run of this commit, and the loop filter needs about 7,500 um2 of cmim units on their pitch. The sizing run's estimate for the whole pump was 25,800 um2, inside the 30,000 um2 row but far above the 12,000 um2 that the pump's layout aims at. The 66 um2 NMOS and 40 um2 PMOS units are set by matching, and the mirrors' long patterns and Metal2 channels are where the layout can save area.
 
 ## Open rows
 

@@ -8,10 +8,10 @@ IBIAS enters MNC0's drain, which is also the gate of MN0, MN1 and MN2, so MN0 is
 
 | device | units or fingers | W/L (um) | role |
 |---|---|---|---|
-| MN0 | 2 units | 5/11 each | bias input, 2.5 uA |
-| MN1 | 8 units | 5/11 each | DN current source, 10 uA |
-| MN2 | 4 units | 5/11 each | PMOS bias leg, 5 uA |
-| MNC0, MNC1, MNC2 | 2, 8, 4 fingers | 1/0.5 a finger | cascodes, in the ratio of their sources |
+| MN0 | 2 units | 6/11 each | bias input, 2.5 uA |
+| MN1 | 8 units | 6/11 each | DN current source, 10 uA |
+| MN2 | 4 units | 6/11 each | PMOS bias leg, 5 uA |
+| MNC0, MNC1, MNC2 | 2, 8, 4 fingers | 1.5/0.4 a finger | cascodes, in the ratio of their sources |
 
 | port | direction | notes |
 |---|---|---|
@@ -28,8 +28,8 @@ MP0 is the bias leg's diode and MP1 the UP current source. Both are cascoded, MP
 
 | device | units or fingers | W/L (um) | role |
 |---|---|---|---|
-| MP0 | 4 units | 6.5/5 each | diode of the bias leg, 5 uA |
-| MP1 | 8 units | 6.5/5 each | UP current source, 10 uA |
+| MP0 | 4 units | 5/8 each | diode of the bias leg, 5 uA |
+| MP1 | 8 units | 5/8 each | UP current source, 10 uA |
 | MPC0, MPC1 | 4, 8 fingers | 2/0.5 a finger | cascodes, in the ratio of their sources |
 
 | port | direction | notes |
@@ -42,13 +42,13 @@ MP0 is the bias leg's diode and MP1 the UP current source. Both are cascoded, MP
 
 ## Figures
 
-The unit sizes are those of sizing run 2026-12-19-sizing (`doc/charge_pump.md`). These figures come from the sign-off run of this commit recorded in `runs/2026-12-19-signoff-pump-schematic.md`. Both cells pass DRC, LVS and extraction.
+The unit sizes are those of sizing run 2026-12-19-sizing-3 (`doc/charge_pump.md`). These figures come from the sign-off run of this commit recorded in `runs/2026-12-19-signoff-pump-schematic.md`. Both cells pass DRC, LVS and extraction.
 
 | cell | outline (um) | area (um2) | wiring capacitance (fF) |
 |---|---|---|---|
-| pump_nmos_mirror | 222.09 x 23.85 | 5346.1 | 773.0 |
-| pump_pmos_mirror | 77.31 x 29.50 | 2366.7 | 269.7 |
+| pump_nmos_mirror | 222.09 x 25.35 | 5679.5 | 789.1 |
+| pump_pmos_mirror | 113.31 x 27.25 | 3200.8 | 375.7 |
 
 Every matched device has a zero centroid offset in both arrays, against up to 59.3 um (MN0) in the drawing-order baseline. The quadratic figures and dispersions are in the placement reports under `views/`.
 
-The NMOS units are now 11 um long, and the 2 x 7 pattern of the first cut makes that array 222 um long and 24 um high. The two mirrors take 7713 um2, far over the 3000 um2 that the area budget gives to mirrors. A squarer pattern and the Metal2 channel above each row are where the pump's layout will have to save area. The area row (30,000 um2 for the whole pump) still holds with the loop filter's 7,500 um2.
+The units are now 11 um (NMOS) and 8 um (PMOS) long, and the patterns of the first cut (2 x 7 and 3 x 4) make long, low arrays: the NMOS one is 222 um by 25 um. The two mirrors take 8880 um2, far over the 3000 um2 that the area budget gives to mirrors. A squarer pattern and the Metal2 channel above each row are where the pump's layout will have to save area. The area row (30,000 um2 for the whole pump) still holds with the loop filter's 7,500 um2.
