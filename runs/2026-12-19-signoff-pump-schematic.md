@@ -1,6 +1,6 @@
-# Sign-off with the pump schematic, commit 193343f
+# Sign-off with the sized pump schematic, commit 3ca3c8f
 
-Command: `signoff run signoff/fll_pump.toml`, inside the CI job of commit 193343f recorded in `runs/2026-12-19-ci-two-cores.md`, on 2026-12-19. Verdict: SIGNOFF OPEN, with every failing item on the pending list. The lock was compared and passed.
+Command: `signoff run signoff/fll_pump.toml`, inside the CI job of commit 3ca3c8f recorded in `runs/2026-12-19-ci-two-cores.md`, on 2026-12-19. Verdict: SIGNOFF OPEN, with every failing item on the pending list. The lock was compared and passed.
 
 | check | result |
 |---|---|
@@ -13,7 +13,7 @@ Command: `signoff run signoff/fll_pump.toml`, inside the CI job of commit 193343
 
 | cell | area (um2) | wiring capacitance (fF) |
 |---|---|---|
-| pump_nmos_mirror | 5346.1 | 773.0 |
-| pump_pmos_mirror | 2366.7 | 269.7 |
+| pump_nmos_mirror | 5679.5 | 789.1 |
+| pump_pmos_mirror | 3200.8 | 375.7 |
 
-The wiring capacitances are from the report.json of a sign-off run of the same views in the work tree; the CI log prints the areas only.
+The figures are from that run's report.json.
