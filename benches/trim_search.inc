@@ -37,7 +37,7 @@ end
 set trim_code = $&best
 * Codes 7 and 8 straddle 2.5 uA, so their mean is the pump's current at its nominal input.
 let nominal = (iu[7] + id[7] + iu[8] + id[8]) / 4
-set gain_error = $&nominal
+set nominal_current = $&nominal
 let step = abs(iu[15] + id[15] - iu[0] - id[0]) / 30
 set trim_ok = 1
 let missed = miss[best]

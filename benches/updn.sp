@@ -35,7 +35,7 @@ let dn_ua = id[point] * 1e6
 let pump_current_ua = (up_ua + dn_ua) / 2
 let point = floor(($at - 0.4) / 0.01 + 0.5)
 let mismatch_signed_pct = (iu[point] - id[point]) / ((iu[point] + id[point]) / 2) * 100
-let gain_error_pct = ($gain_error / 10e-6 - 1) * 100
+let gain_error_pct = ($nominal_current / 10e-6 - 1) * 100
 
 if $trim_ok
   echo "trim_code = $trim_code"

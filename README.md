@@ -14,7 +14,7 @@ The unit sizes, unit counts and pattern seed are in `blocks/charge_pump.sizes.to
 
 ## Benches and sizing
 
-The pump benches are plain ngspice decks under `benches/` (updn, ripple, supply, charge and operating). They drive the pump's IBIAS from a bench source that stands in for the reference's trim DAC, 2.5 uA x (B + code) / (B + 7.5) with B = 38, and search the 16 codes themselves. `blocks/size_pump.py` sizes the pump on the schematic over the seven corners of the specification with Optuna and runs the 40-sample Monte Carlo at typical. `make benches` runs the short form of the benches at typical, slow_cold and fast_hot.
+The pump benches are plain ngspice decks under `benches/` (updn, ripple, supply, charge and operating). They drive the pump's IBIAS from a bench source that stands in for the reference's trim DAC, 2.5 uA x (B + code) / (B + 7.5) with B = 38, and search the 16 codes themselves. `blocks/size_pump.py` sizes the pump on the schematic over the seven corners of the specification with Optuna and runs the 40-sample Monte Carlo at typical. `make benches` runs the short form of the benches at typical, slow_cold and fast_hot. `blocks/pump_segments.py` splits the long matched devices into segments in series and measures the charge a pulse passes, to show where the kit's quasi-static models stop holding.
 
 ## Set-up and use
 
