@@ -83,6 +83,9 @@ let lock_drift_uv = (lock_end - lock_start) * 1e6
 if $trim_ok = 0
   echo "trim_code = failed"
   echo "ripple_mv = failed"
+  echo "ripple_lock_mv = failed"
+  echo "lock_width_ps = failed"
+  echo "lock_drift_uv = failed"
 else
   echo "trim_code = $trim_code"
   if const.spread < 0.1

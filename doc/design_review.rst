@@ -80,7 +80,7 @@ Findings R1 to R7 come from the first review of the plan, which recomputed its b
    * - V1
      - The ripple bench holds UP and DN at 200 ps, which is not lock when the two sides pass different charges. On the first sizing, at slow_hot and VCTRL = 0.8 V, a 200 ps UP pulse passes about a third of a DN pulse's charge, so lock needs UP at 575 ps, and VCTRL then moves 2.25 mV peak to peak in a period.
      - high
-     - The ripple bench now also widens the weaker side until VCTRL stops drifting and prints that ripple as ripple_lock_mv. The row's own figure stays the 200 ps one that the plan defines. The third sizing run (2026-12-19-sizing-3) brought the lock ripple at slow_hot and 0.8 V to 1.66 mV, and at 0.6 V it is at most 0.12 mV (run 2026-12-19-pump-benches). The cause, V2 and V3, stays.
+     - The ripple bench now also widens the weaker side until VCTRL stops drifting and prints that ripple as ripple_lock_mv. The row's own figure stays the 200 ps one that the plan defines. The third sizing run (2026-12-19-sizing-3) brought the lock ripple at slow_hot and 0.8 V to 1.66 mV, and at 0.6 V it is at most 0.12 mV (runs 2026-12-19-lock-ripple and 2026-12-19-pump-benches). The cause, V2 and V3, stays.
      - ``tests/test_pump_pulses.py::test_ripple_in_lock_at_the_top_of_the_range``, and ripple_lock_mv in ``doc/charge_pump.md``.
    * - V2
      - Switching the sources kicks the mirror gate lines through Cgs, and the diodes bring them back only over about 200 ns. With VCTRL held at 0.6 V, 20 ns pulses of the first sizing passed 125 fC on UP and 109 fC on DN at typical, of the 200 fC that 10 uA gives. On the sized pump they pass 106 to 145 fC on UP and 108 to 120 fC on DN, up to 19 % apart at slow_hot (run 2026-12-19-pump-benches). updn measures at DC and cannot see this.

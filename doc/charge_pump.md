@@ -52,7 +52,7 @@ The benches are plain ngspice decks under `benches/`. IBIAS comes from a bench c
 
 `blocks/pump_segments.py` splits each long matched device into segments in series and runs the charge bench on the result, to see where the kit's quasi-static models stop holding.
 
-`tests/test_charge.py` holds q at a 2 ns pulse to the loop filter's capacitance, computed from the kit's cmim coefficients, times the VCTRL step. They agreed within 0.6 % on the sized schematic in the test run of this commit (22.17 fC held against 22.05 fC from the step). `tests/test_pump_figures.py` holds gain_error_pct to the trimmed current and its code, and the lock widths to a VCTRL that no longer drifts.
+`tests/test_charge.py` holds q at a 2 ns pulse to the loop filter's capacitance, computed from the kit's cmim coefficients, times the VCTRL step. They agreed within 0.6 % in a `pytest -s` run on the sizes of run 2026-12-19-sizing-3 (22.17 fC held against 22.05 fC from the step). `tests/test_pump_figures.py` holds gain_error_pct to the trimmed current and its code, and the lock widths to a VCTRL that no longer drifts.
 
 ## Figures on the schematic
 
@@ -81,6 +81,8 @@ From run 2026-12-19-pump-benches, on the sized schematic with no layout parasiti
 | MN1 drain-source over saturation (V) | | 0.22 / 0.15 | 0.13 / 0.12 | 0.25 / 0.18 | 0.18 / 0.12 | 0.30 / 0.18 | 0.14 / 0.12 | 0.16 / 0.12 |
 | MP1 source-drain over saturation (V) | | 0.29 / 0.21 | 0.21 / 0.18 | 0.31 / 0.24 | 0.27 / 0.18 | 0.36 / 0.23 | 0.22 / 0.18 | 0.25 / 0.18 |
 | gm/I of MN1 and MP1 (1/V) | | 14.1, 8.6 | 17.0, 9.7 | 11.6, 7.6 | 17.8, 9.9 | 12.0, 7.8 | 17.3, 9.8 | 17.6, 9.9 |
+
+The ripple rows are at VCTRL = 0.6 V, where the specification measures. At the ends of the range the ripple in lock reaches 1.66 mV at slow_hot and 0.8 V and 1.01 mV at fast_hot and 0.4 V (run 2026-12-19-lock-ripple). At slow_cold and 0.4 V the 200 ps ripple fails the bench's own check, because VCTRL still drifts after ten periods of equal pulses.
 
 The trim code is the pump's own, with an ideal IBIAS. Its gain error, the current at the nominal IBIAS against 10 uA, stays under 0.7 % except at fast_hot. There V(IBIAS) is only 0.24 V, and MN0 and its cascode MNC0 cannot both saturate, so the pump reads 2.5 % high and takes about one code of the trim range (design review V5).
 
@@ -123,7 +125,7 @@ From run 2026-12-19-segments, at typical. The ripple row, the plan's 9 fC budget
 
 ## Area
 
-The two mirror cells of these sizes take 5680 and 3201 um2 in the sign-off run of this commit, and the loop filter needs about 7,500 um2 of cmim units on their pitch. The sizing run's estimate for the whole pump was 25,800 um2, inside the 30,000 um2 row but far above the 12,000 um2 that the pump's layout aims at. The 66 um2 NMOS and 40 um2 PMOS units are set by matching, and the mirrors' long patterns and Metal2 channels are where the layout can save area.
+The two mirror cells of these sizes take 5680 and 3201 um2 in the sign-off run recorded in `runs/2026-12-19-signoff-pump-schematic.md`, and the loop filter needs about 7,500 um2 of cmim units on their pitch. The sizing run's estimate for the whole pump was 25,800 um2, inside the 30,000 um2 row but far above the 12,000 um2 that the pump's layout aims at. The 66 um2 NMOS and 40 um2 PMOS units are set by matching, and the mirrors' long patterns and Metal2 channels are where the layout can save area.
 
 ## Open rows
 

@@ -42,7 +42,7 @@ MP0 is the bias leg's diode and MP1 the UP current source. Both are cascoded, MP
 
 ## Figures
 
-The unit sizes are those of sizing run 2026-12-19-sizing-3 (`doc/charge_pump.md`). These figures come from the sign-off run of this commit recorded in `runs/2026-12-19-signoff-pump-schematic.md`. Both cells pass DRC, LVS and extraction.
+The unit sizes are those of sizing run 2026-12-19-sizing-3 (`doc/charge_pump.md`). These figures come from the sign-off run recorded in `runs/2026-12-19-signoff-pump-schematic.md`. Both cells pass DRC, LVS and extraction.
 
 | cell | outline (um) | area (um2) | wiring capacitance (fF) |
 |---|---|---|---|
