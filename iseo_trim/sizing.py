@@ -294,7 +294,8 @@ def report(args, records, best, result, spread):
               "against the 30,000 um2 row.", "",
               "| row | corner | value | margin |", "|---|---|---|---|"]
     for margin in result.margins:
-        lines.append(f"| {margin.row} | {margin.corner} | {margin.value:.4g} | {margin.margin:.3f} |")
+        value = "failed" if margin.value is None else f"{margin.value:.4g}"
+        lines.append(f"| {margin.row} | {margin.corner} | {value} | {margin.margin:.3f} |")
     lines += ["", f"## Monte Carlo at typical, trial {best}", "",
               f"{args.samples} samples of local mismatch (the kit's mismatch sections, seeds 1 to {args.samples}), "
               "each trimmed by the bench's own code search, updn bench on the schematic.", "",

@@ -110,7 +110,7 @@ The row allows 4 %, and we size for 2 % on the schematic, because a 40-sample si
 
 ## Pulses
 
-The charge that a pulse passes does not follow its width (design review S4, V2 and V3). A short pulse passes less or more than its current times its width, depending on the corner, because each long current source forms its channel from its own cascode node when its source switch closes. Long pulses pass too little, because the switched source kicks the mirror gate line through Cgs and the diode brings it back only over about 200 ns: a 20 ns pulse passes 106 to 145 fC of 200 fC, and UP and DN differ by up to 19 %. The updn row measures at DC and cannot see either.
+The charge that a pulse passes does not follow its width (design review S4, V2 and V3). A short pulse passes less or more than its current times its width, depending on the corner, because each long current source forms its channel from its own cascode node when its source switch closes. Long pulses pass too little, because the switched source kicks the mirror gate line through Cgs and the diode brings it back only slowly (about 200 ns in the review's runs, design review V2): a 20 ns pulse passes 106 to 145 fC of 200 fC, and UP and DN differ by up to 19 %. The updn row measures at DC and cannot see either.
 
 The kit's MOS models are quasi-static. With the long devices split into four segments, which lets their channel charge travel along them, a 200 ps pulse passes almost nothing:
 
