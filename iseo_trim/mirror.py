@@ -171,7 +171,7 @@ def build(layout, mirror):
     if missing:
         raise ValueError(f"{mirror.name}: ports {sorted(missing)} have no wire")
 
-    report = _report(mirror, rows, grid, outer)
+    report = _report(mirror, rows, grid, outer, spines)
     return cell, report
 
 
@@ -272,7 +272,7 @@ def _finger_positions(slots, pick):
     return positions, weights
 
 
-def _report(mirror, rows, grid, outer):
+def _report(mirror, rows, grid, outer, spines):
     matched_slots = [slot for slots in rows for slot in slots if slot.grid is not None]
     xs = [slot.x + slot.unit.active.center().x for slot in matched_slots]
     ys = [slot.y + slot.unit.active.center().y for slot in matched_slots]
@@ -281,7 +281,7 @@ def _report(mirror, rows, grid, outer):
     drawn = placement.device_figures(*_finger_positions(matched_slots, lambda s: s.device), centre=centre)
     plain = placement.device_figures(
         *_finger_positions(matched_slots, lambda s: baseline[s.grid[0]][s.grid[1]]), centre=centre)
-    return Report(mirror, rows, grid, baseline, drawn, plain, outer)
+    return Report(mirror, rows, grid, baseline, drawn, plain, outer, spines)
 
 
 @dataclass
@@ -293,6 +293,7 @@ class Report:
     drawn: dict
     plain: dict
     outer: db.Box
+    spines: dict              # net -> Metal3 spine box, nm
 
     def dummies_at_ends(self):
         return all(slots[0].device is None and slots[-1].device is None for slots in self.rows)
