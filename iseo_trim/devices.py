@@ -68,10 +68,17 @@ class MosUnit:
 
 
 def mos_unit(layout, kind, width, length, fingers=2):
-    if kind not in ("nmos", "pmos"):
-        raise ValueError(f"unknown MOS kind {kind}")
     if fingers < 2 or fingers % 2:
         raise ValueError("a unit needs an even number of fingers, so both ends are sources")
+    return mos_device(layout, kind, width, length, fingers)
+
+
+def mos_device(layout, kind, width, length, fingers):
+    """Any finger count; strips run source, drain, source and so on from the left."""
+    if kind not in ("nmos", "pmos"):
+        raise ValueError(f"unknown MOS kind {kind}")
+    if isinstance(fingers, bool) or not isinstance(fingers, int) or fingers < 1:
+        raise ValueError(f"finger count must be a whole number of 1 or more, got {fingers!r}")
     pcell = kit_cell(layout, kind, w=width, l=length, ng=fingers)
     unit = MosUnit(kind, width, length, fingers)
     name = f"{kind}_unit_w{width:g}_l{length:g}_ng{fingers}".replace(".", "p")
@@ -100,7 +107,16 @@ def _measure(layout, unit, pcell):
         raise RuntimeError(f"{unit.kind} PCell drew {len(unit.gates)} gates and "
                            f"{len(unit.strips)} strips for {unit.fingers} fingers")
     bottom = unit.active.bottom
-    unit.gate_bar = db.Box(unit.gates[0][0], bottom - 530, unit.gates[-1][1], bottom - 270)
+    left, right = _bar_span(unit)
+    unit.gate_bar = db.Box(left, bottom - 530, right, bottom - 270)
+
+
+def _bar_span(unit):
+    """Gate bar ends; a short gate's contact is wider than the gate, so the bar reaches past it."""
+    reach = 80 + 70
+    first, last = unit.gates[0], unit.gates[-1]
+    return (min(first[0], (first[0] + first[1]) // 2 - reach),
+            max(last[1], (last[0] + last[1]) // 2 + reach))
 
 
 def _gate_strap(layout, unit):
@@ -110,7 +126,8 @@ def _gate_strap(layout, unit):
     poly = tech.layer(layout, "GatPoly")
     cont = tech.layer(layout, "Cont")
     metal = tech.layer(layout, "Metal1")
-    cell.shapes(poly).insert(db.Box(unit.gates[0][0], bottom - 620, unit.gates[-1][1], bottom - 180))
+    left, right = _bar_span(unit)
+    cell.shapes(poly).insert(db.Box(left, bottom - 620, right, bottom - 180))
     for left, right in unit.gates:
         centre = (left + right) // 2
         cell.shapes(cont).insert(db.Box(centre - 80, bottom - 480, centre + 80, bottom - 320))

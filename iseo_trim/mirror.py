@@ -153,7 +153,7 @@ def build(layout, mirror):
         array += box
 
     spines = _spines(cell, layout, tracks, array.right + MARGIN, rail)
-    inner = array.enlarged(MARGIN, MARGIN)
+    inner = _centred(array, spines, _active_box(rows[:len(grid)])).enlarged(MARGIN, MARGIN)
     for box in spines.values():
         inner += box.enlarged(MARGIN, MARGIN)
     kind = "ptap" if mirror.kind == "nmos" else "ntap"
@@ -238,6 +238,23 @@ def _spines(cell, layout, tracks, x0, rail):
     return spines
 
 
+def _active_box(rows):
+    box = db.Box()
+    for slots in rows:
+        for slot in slots:
+            box += slot.unit.active.moved(slot.x, slot.y)
+    return box
+
+
+def _centred(array, spines, matched):
+    """Array box widened in x until it and the spines lie symmetric about the matched rows."""
+    left = min([array.left] + [box.left for box in spines.values()])
+    right = max([array.right] + [box.right for box in spines.values()])
+    twice = matched.left + matched.right
+    left, right = min(left, twice - right), max(right, twice - left)
+    return db.Box(left, array.bottom, right, array.top)
+
+
 def _tie_dummies(cell, layout, rows, inner):
     """Dummy gate, source and drain to the ring's Metal1 at the near side."""
     ring_left = inner.left - 300
@@ -298,6 +315,12 @@ class Report:
     def dummies_at_ends(self):
         return all(slots[0].device is None and slots[-1].device is None for slots in self.rows)
 
+    def centring(self):
+        """Matched rows' centre (dummies included) less the ring's centre, um."""
+        matched, ring = _active_box(self.rows[:len(self.grid)]), self.outer
+        return ((matched.left + matched.right - ring.left - ring.right) / 2 * tech.DBU,
+                (matched.bottom + matched.top - ring.bottom - ring.top) / 2 * tech.DBU)
+
     def abutments(self):
         """Neighbouring units whose active areas touch."""
         found = []
@@ -315,6 +338,9 @@ class Report:
                      f"{m.unit_width * m.unit_length:g} um2 of gate")
         lines.append(f"pattern {m.rows} x {m.cols}, seed {m.seed}, {m.swaps} swaps; "
                      f"ring outline {width:.2f} x {height:.2f} um")
+        dx, dy = self.centring()
+        lines.append(f"matched array centre to ring centre: dx = {dx:.3f} um, dy = {dy:.3f} um; "
+                     f"dx is checked (layoutcheck), dy is not: the cascode rows sit above the matched rows")
         lines.append("")
         lines.append("rows, top first (d is a dummy):")
         for slots in reversed(self.rows):

@@ -1,3 +1,5 @@
+from dataclasses import dataclass
+
 import klayout.db as db
 
 from . import tech
@@ -5,6 +7,7 @@ from . import tech
 TRACK = 300      # nm, Metal2 and Metal3 wire width
 PITCH = 600      # nm, track pitch
 VIA = 190        # nm, Via1 and Via2 size
+MIN_TRACK = 1200 # nm, shortest channel track, so a pin fits on it
 
 
 def box(cell, layout, name, left, bottom, right, top):
@@ -39,3 +42,70 @@ def pin(cell, layout, metal, net, area):
     cell.shapes(tech.layer(layout, f"{metal}.pin")).insert(area)
     label = db.Text(net, db.Trans(area.center().x, area.center().y))
     cell.shapes(tech.layer(layout, f"{metal}.text")).insert(label)
+
+
+def via3(cell, layout, x, y):
+    half = VIA // 2
+    box(cell, layout, "Via3", x - half, y - half, x + half, y + half)
+    box(cell, layout, "Metal3", x - half - 50, y - half - 50, x + half + 50, y + half + 50)
+    box(cell, layout, "Metal4", x - half - 50, y - half - 50, x + half + 50, y + half + 50)
+
+
+def tap(cell, layout, x, y):
+    """Metal1 to Metal3 at one point, for a ring's rail; returns the Metal3 pad."""
+    via1(cell, layout, x, y)
+    via2(cell, layout, x, y)
+    box(cell, layout, "Metal2", x - 195, y - 195, x + 195, y + 195)     # 0.144 um2 at least
+    half = VIA // 2 + 50
+    return db.Box(x - half, y - half, x + half, y + half)
+
+
+# CHANNEL
+
+@dataclass(frozen=True)
+class Terminal:
+    net: str
+    x: int                       # nm, centre of the Metal3 drop
+    y: int                       # nm, where the drop leaves its cell
+
+
+def channel(cell, layout, terminals, bottom, top, order=None):
+    """One Metal4 track a net across a horizontal channel, Metal3 drops from both sides.
+
+    Returns net -> track y and the drops drawn. Drops of different nets that would touch are refused."""
+    nets = order or sorted({terminal.net for terminal in terminals})
+    if {terminal.net for terminal in terminals} - set(nets):
+        raise ValueError("the track order leaves out nets that have terminals")
+    first = bottom + PITCH
+    tracks = {net: first + index * PITCH for index, net in enumerate(nets)}
+    if tracks and max(tracks.values()) + PITCH > top:
+        raise ValueError(f"{len(nets)} tracks do not fit a channel of {(top - bottom) / 1000:g} um")
+
+    drops = []
+    for terminal in terminals:
+        track_y = tracks[terminal.net]
+        low, high = sorted((terminal.y, track_y))
+        drops.append((terminal.net, db.Box(terminal.x - TRACK // 2, low - 145, terminal.x + TRACK // 2, high + 145)))
+    space = tech.nm(tech.rule("Mn_b"))
+    for index, (net, drop) in enumerate(drops):
+        for other, box_ in drops[index + 1:]:
+            if other != net and drop.enlarged(space - 5, space - 5).overlaps(box_):
+                raise ValueError(f"drops of {net} and {other} touch at x = {drop.center().x / 1000:g} um")
+
+    for (net, drop), terminal in zip(drops, terminals):
+        cell.shapes(tech.layer(layout, "Metal3")).insert(drop)
+        via3(cell, layout, terminal.x, tracks[net])
+    for net, track_y in tracks.items():
+        xs = [terminal.x for terminal in terminals if terminal.net == net]
+        if xs:
+            hwire(cell, layout, "Metal4", min(xs) - 150, max(max(xs) + 150, min(xs) + MIN_TRACK), track_y)
+    return tracks, drops
+
+
+def bridge(cell, layout, x, low, high):
+    """Metal3 between two Metal4 tracks of one net at x, a via at each end."""
+    via3(cell, layout, x, low)
+    via3(cell, layout, x, high)
+    drop = db.Box(x - TRACK // 2, low - 145, x + TRACK // 2, high + 145)
+    cell.shapes(tech.layer(layout, "Metal3")).insert(drop)
+    return drop

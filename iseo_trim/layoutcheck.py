@@ -1,0 +1,214 @@
+from collections import Counter
+from dataclasses import dataclass
+from pathlib import Path
+
+import klayout.db as db
+
+from . import tech
+
+# One grid step. The ring's edges lie on the 5 nm grid, so a centre that falls on a half step
+# can miss by 2.5 nm; a real placement fault moves the array by microns.
+CENTRING_TOLERANCE = tech.GRID   # nm
+
+CONDUCTORS = ("GatPoly", "Cont", "Metal1", "Via1", "Metal2", "Via2", "Metal3")
+LABELS = {"Metal1.text": "Metal1", "Metal2.text": "Metal2", "Metal3.text": "Metal3"}
+
+
+class CheckError(RuntimeError):
+    """The check could not read what it needs from the layout."""
+
+
+@dataclass(frozen=True)
+class Finding:
+    position: tuple           # um, centre of the unit's active or of the matched array
+    nets: tuple
+    note: str
+
+    def __str__(self):
+        x, y = self.position
+        nets = f" {'/'.join(self.nets)}" if self.nets else ""
+        return f"({x:.3f}, {y:.3f}) um{nets}: {self.note}"
+
+
+# READING
+
+def _read(gds_path, cell_name):
+    path = Path(gds_path)
+    if not path.is_file():
+        raise FileNotFoundError(f"{path}: no such layout file")
+    layout = db.Layout()
+    layout.read(str(path))
+    cell = layout.cell(cell_name)
+    if cell is None:
+        raise CheckError(f"{path} holds no cell {cell_name}")
+    return layout, cell
+
+
+def _layer(layout, name):
+    number, datatype = tech.LAYERS[name]
+    return layout.layer(db.LayerInfo(number, datatype))
+
+
+def _region(layout, cell, name):
+    return db.Region(cell.begin_shapes_rec(_layer(layout, name))).merged()
+
+
+def _inside(region):
+    """A point inside the region's first convex piece."""
+    for piece in region.decompose_convex_to_region().each():
+        points = list(piece.each_point_hull())
+        return db.Point(round(sum(p.x for p in points) / len(points)),
+                        round(sum(p.y for p in points) / len(points)))
+    raise CheckError("no shape to probe")
+
+
+def _um(layout, point):
+    return (round(point.x * layout.dbu, 3), round(point.y * layout.dbu, 3))
+
+
+# ARRAY
+
+@dataclass
+class Array:
+    ring: db.Polygon          # the guard ring's active
+    inner: db.Box             # the ring's inner edge
+    rows: list                # matched rows, bottom first, each a list of unit active boxes
+
+
+def _array(layout, cell):
+    """The guard ring and the matched rows, read from the active layer alone."""
+    active = _region(layout, cell, "Activ")
+    islands = [poly.bbox() for poly in active.each() if poly.holes() == 0]
+    rings = []
+    for poly in active.each():
+        if poly.holes() == 1:
+            inner = db.Box()
+            for point in poly.each_point_hole(0):
+                inner += point
+            rings.append((poly, inner))
+    if not rings:
+        raise CheckError(f"{cell.name}: no guard ring on the active layer")
+    rings = [(poly, inner) for poly, inner in rings if any(island.inside(inner) for island in islands)]
+    if not rings:
+        raise CheckError(f"{cell.name}: no units inside the guard ring")
+    if len(rings) > 1:
+        raise CheckError(f"{cell.name}: {len(rings)} guard rings hold units, expected one")
+    ring, inner = rings[0]
+    units = [island for island in islands if island.inside(inner)]
+
+    # ROWS OF THE MATCHED UNIT
+    by_row = {}
+    for box in units:
+        by_row.setdefault(box.bottom, []).append(box)
+    unit_size = Counter((box.width(), box.height()) for box in units).most_common(1)[0][0]
+    rows = [sorted(row, key=lambda box: box.left) for _, row in sorted(by_row.items())
+            if all((box.width(), box.height()) == unit_size for box in row)]
+    if not rows:
+        raise CheckError(f"{cell.name}: no row of matched units inside the ring")
+    return Array(ring, inner, rows)
+
+
+def array_centring(gds_path, cell_name, tolerance_nm=CENTRING_TOLERANCE):
+    """x offset (nm) of the matched rows' centre, dummies included, from the ring's inner centre.
+
+    Returns the offset and a list of findings, empty when it is within the tolerance."""
+    layout, cell = _read(gds_path, cell_name)
+    array = _array(layout, cell)
+    matched = db.Box()
+    for row in array.rows:
+        for box in row:
+            matched += box
+    offset = (matched.left + matched.right - array.inner.left - array.inner.right) / 2 * layout.dbu * 1000
+    findings = []
+    if abs(offset) > tolerance_nm:
+        findings.append(Finding(_um(layout, matched.center()), (),
+                                f"matched array centre is {offset / 1000:.3f} um off the ring centre in x, "
+                                f"over the {tolerance_nm:g} nm tolerance"))
+    return offset, findings
+
+
+# STRIP ROLES
+
+def _extract(layout, cell):
+    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, cell, []))
+    layers = {name: l2n.make_layer(_layer(layout, name), name) for name in CONDUCTORS}
+    for name in CONDUCTORS:
+        l2n.connect(layers[name])
+    for lower, via, upper in (("GatPoly", "Cont", "Metal1"), ("Metal1", "Via1", "Metal2"),
+                              ("Metal2", "Via2", "Metal3")):
+        l2n.connect(layers[lower], layers[via])
+        l2n.connect(layers[via], layers[upper])
+    for text, metal in LABELS.items():
+        l2n.connect(layers[metal], l2n.make_text_layer(_layer(layout, text), text))
+    l2n.extract_netlist()
+    return l2n, layers
+
+
+def strip_roles(gds_path, cell_name):
+    """Units of the matched rows whose drain (centre) and source (outer) strips share nets.
+
+    Reads the built layout; dummies, with every strip and the gate on the ring's net, are
+    skipped. Returns a list of findings, empty when the centre and outer nets never meet."""
+    layout, cell = _read(gds_path, cell_name)
+    array = _array(layout, cell)
+
+    # Active is left out of the connectivity on purpose: each island would short its own strips.
+    cell.flatten(-1, True)
+    l2n, layers = _extract(layout, cell)
+    metal1 = _region(layout, cell, "Metal1")
+    poly = _region(layout, cell, "GatPoly")
+
+    def net(layer, region, where):
+        found = l2n.probe_net(layers[layer], _inside(region))
+        if found is None:
+            raise CheckError(f"{cell.name}: no {layer} net at {where}")
+        return found.expanded_name()
+
+    # RAIL
+    ring_box = array.ring.bbox()
+    side = db.Region(db.Box(ring_box.left, array.inner.bottom, array.inner.left, array.inner.top))
+    ring_metal = metal1 & db.Region(array.ring) & side
+    if ring_metal.is_empty():
+        raise CheckError(f"{cell.name}: the guard ring carries no Metal1")
+    rail = net("Metal1", ring_metal, "the guard ring")
+
+    # UNITS
+    units = []
+    for row in array.rows:
+        for box in row:
+            island = db.Region(box)
+            where = _um(layout, box.center())
+            strips = sorted(((metal1 & island) - poly).each(), key=lambda piece: piece.bbox().left)
+            nets = tuple(net("Metal1", db.Region(strip), where) for strip in strips)
+            gate = net("GatPoly", poly & island, where)
+            if gate == rail and all(name == rail for name in nets):
+                continue
+            if len(nets) != 3:
+                raise CheckError(f"{cell.name}: unit at {where} um has {len(nets)} Metal1 strips "
+                                 f"over its active, not the three of a two-finger unit")
+            units.append((where, nets))
+    if not units:
+        raise CheckError(f"{cell.name}: every unit in the matched rows is a dummy")
+    return role_clashes(units)
+
+
+def role_clashes(units):
+    """Units that put a net in the role it takes less often across the array; a tie flags both.
+
+    units holds (position, (outer, centre, outer)) for each unit."""
+    centre, outer = Counter(), Counter()
+    for _, nets in units:
+        centre[nets[1]] += 1
+        for name in {nets[0], nets[-1]}:
+            outer[name] += 1
+    shared = set(centre) & set(outer)
+
+    findings = []
+    for position, nets in units:
+        odd = [name for name in shared if name == nets[1] and centre[name] <= outer[name]]
+        odd += [name for name in shared if name in (nets[0], nets[-1]) and outer[name] <= centre[name]]
+        if odd:
+            counts = "; ".join(f"{name} is on the centre strip of {centre[name]} units "
+                               f"and the outer strips of {outer[name]}" for name in sorted(set(odd)))
+            findings.append(Finding(position, nets, counts))
+    return findings
