@@ -6,8 +6,10 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
+import klayout.db as db  # noqa: E402
+
 from blocks import pump_mirrors  # noqa: E402
-from iseo_trim import netlist, sizes  # noqa: E402
+from iseo_trim import caparray, guardring, mirror, netlist, pair, route, rows, sizes, tech  # noqa: E402
 from iseo_trim.netlist import Capacitor, Device  # noqa: E402
 
 GENERATOR = "blocks/charge_pump.py"
@@ -110,13 +112,285 @@ def write(table, folder):
     return folder / "charge_pump.spice"
 
 
+# LAYOUT
+
+# Origins (lower left of each ring or array) and channels in um. The device cells stand in three
+# rows: the NMOS mirror, then a channel, the PMOS mirror with the switches and drivers, a second
+# channel, and the bias cells. The capacitor arrays are drawn over them: their bottom plates on
+# Metal5 shield the devices from VCTRL, and the routing below stays on Metal1 to Metal4.
+FLOORPLAN = {
+    "channels": [(26.0, 40.0), (69.0, 75.0)],
+    "bridges": 6.0,                         # x of the first Metal3 bridge between the channels
+    "cp_nmos_mirror": (10.0, 0.0),
+    "cp_pmos_mirror": (10.0, 41.0),
+    "cp_nmos_switches": (130.0, 41.0),
+    "cp_pmos_switches": (163.5, 41.0),
+    "cp_nmos_drivers": (196.5, 41.0),
+    "cp_pmos_drivers": (214.0, 41.0),
+    "cp_nmos_bias": (60.0, 76.0),
+    "cp_pmos_bias": (120.0, 76.0),
+    "cp_filter": (0.0, 0.0),
+    "cp_decap_vss": (215.0, 0.0),
+    "cp_decap_vdd": (241.0, 0.0),
+    "steps": {"cp_filter": 1, "cp_decap_vss": 1, "cp_decap_vdd": -1},   # sense in x of the landing steps
+}
+
+# VCTRL takes the top track of a channel, beside the quiet rails, and the pulses and switched
+# source nodes take the bottom ones, because every femtofarad from them to VCTRL is charge on
+# the loop filter at each edge.
+SWITCHED = ["UP", "DN", "UPD1", "DND1", "UPT", "UPB", "DNT", "DNB", "SN1", "SP1", "SN0", "SN2", "SP0"]
+QUIET = ["VDD", "VSS", "VCTRL"]
+
+
+def track_order(terminals):
+    nets = {terminal.net for terminal in terminals}
+    middle = sorted(nets - set(SWITCHED) - set(QUIET))
+    return [net for net in SWITCHED if net in nets] + middle + [net for net in QUIET if net in nets]
+
+
+def _renamed_mirror(description, nets, name):
+    def net(value):
+        return nets.get(value, value)
+
+    matched = [mirror.Matched(m.name, net(m.drain), net(m.gate), net(m.source), m.units)
+               for m in description.matched]
+    extra = [[mirror.Single(s.name, net(s.drain), net(s.gate), net(s.source), s.width, s.length, s.fingers)
+              for s in row] for row in description.extra_rows]
+    return mirror.Mirror(name, description.kind, description.rail, [], description.unit_width,
+                         description.unit_length, matched, description.rows, description.cols,
+                         extra, description.seed, description.swaps)
+
+
+def _singles(layout, kind, parts, rail):
+    slots = [rows.slot(layout, kind, d.name, d.gate, d.source, d.drain, d.width, d.length, d.fingers)
+             for d in parts]
+    return rows.Row(slots)
+
+
+def _replicas(layout, kind, parts, rail, unit):
+    """Always-on replica switches as two-finger units sharing their outer rail strips."""
+    slots = []
+    for part in parts:
+        if part.fingers % 2:
+            raise ValueError(f"{part.name} has an odd finger count; a replica unit takes two")
+        slots += [rows.Slot(unit, part.name, part.gate, part.source, part.drain) for _ in range(part.fingers // 2)]
+    return rows.Row([rows.dummy(unit, rail)] + slots + [rows.dummy(unit, rail)], abut=True)
+
+
+def cells(layout, table):
+    """Every sub-cell of the pump; returns name -> (cell, outline, terminals, report lines)."""
+    parts = {element.name: element for element in elements(table) if isinstance(element, Device)}
+    caps = {element.name: element for element in elements(table) if isinstance(element, Capacitor)}
+    out = {}
+
+    # MIRRORS
+    for description, nets, name in ((pump_mirrors.nmos_mirror(table), NMOS_NETS, "cp_nmos_mirror"),
+                                     (pump_mirrors.pmos_mirror(table), PMOS_NETS, "cp_pmos_mirror")):
+        described = _renamed_mirror(description, nets, name)
+        cell, report = mirror.build(layout, described)
+        out[name] = (cell, report.outer, report.spines, described.rail, report.text(GENERATOR).splitlines())
+
+    # SWITCH PAIRS AND REPLICAS
+    for kind, rail, main, park, shared, replicas in (
+            ("nmos", "VSS", "MNS", "MNK", "SN1", ("MNR0", "MNR2")),
+            ("pmos", "VDD", "MPS", "MPK", "SP1", ("MPR0",))):
+        a, b = parts[main], parts[park]
+        if (a.width / a.fingers, a.length) != (b.width / b.fingers, b.length):
+            raise ValueError(f"{main} and {park} fingers differ; a pair shares one finger size")
+        described = pair.Pair(kind, shared, pair.Switch(main, a.gate, a.source, a.fingers),
+                              pair.Switch(park, b.gate, b.source, b.fingers),
+                              a.width / a.fingers, a.length, rail,
+                              table.count("placement.seed", low=0, high=2**31))
+        switch_row = pair.row(layout, described)
+        unit = switch_row.slots[0].unit
+        block = rows.Block(f"cp_{kind}_switches", kind, rail,
+                           [switch_row, _replicas(layout, kind, [parts[name] for name in replicas], rail, unit)])
+        cell, block = rows.build(layout, block)
+        out[block.name] = (cell, block.outer, block.spines, rail, pair.report(switch_row, described).splitlines())
+
+    # BIAS AND DRIVERS
+    stages = table.count("driver.stages", low=2, high=8)
+    groups = {
+        "cp_nmos_bias": ("nmos", "VSS", ["MN3", "MNB", "MNQ", "MNP"]),
+        "cp_pmos_bias": ("pmos", "VDD", ["MP3", "MPC", "MPQ", "MPB"]),
+        "cp_nmos_drivers": ("nmos", "VSS", [f"MD{p}N{i}" for p in ("UP", "DN") for i in range(1, stages + 1)]),
+        "cp_pmos_drivers": ("pmos", "VDD", [f"MD{p}P{i}" for p in ("UP", "DN") for i in range(1, stages + 1)]),
+    }
+    for name, (kind, rail, names) in groups.items():
+        block = rows.Block(name, kind, rail, [_singles(layout, kind, [parts[n] for n in names], rail)])
+        cell, block = rows.build(layout, block)
+        out[name] = (cell, block.outer, block.spines, rail, [])
+
+    # CAPACITOR ARRAYS
+    filter_cap = caps["CF"]
+    arrays = {
+        "cp_filter": caparray.CapArray("cp_filter", filter_cap.width, filter_cap.minus,
+                                       {"CF": (filter_cap.plus, filter_cap.units)},
+                                       table.count("filter.rows"), table.count("filter.cols")),
+        "cp_decap_vss": _decaps(caps, "VSS", "cp_decap_vss", table),
+        "cp_decap_vdd": _decaps(caps, "VDD", "cp_decap_vdd", table),
+    }
+    for name, described in arrays.items():
+        side = "left" if name == "cp_filter" else "right"
+        cell, report = caparray.build(layout, described, side=side)
+        out[name] = (cell, report.outline, report.terminals, None, report.text(GENERATOR).splitlines())
+    return out
+
+
+def _decaps(caps, rail, name, table):
+    groups = {cap.plus: (cap.plus, cap.units) for cap in caps.values() if cap.minus == rail and cap.name != "CF"}
+    units = sum(count for _, count in groups.values())
+    cols = table.count(f"decap.{rail}_cols")
+    return caparray.CapArray(name, table.length("decap.unit"), rail, groups, -(-units // cols), cols,
+                             ring=False, pattern="drawing_order")
+
+
+def draw(table):
+    """The whole pump; returns the layout, its top cell and the placement report text."""
+    layout = db.Layout()
+    layout.dbu = tech.DBU
+    top = layout.create_cell("charge_pump")
+    parts = cells(layout, table)
+    channels = [tuple(tech.nm(value) for value in pair_) for pair_ in FLOORPLAN["channels"]]
+
+    # PLACE
+    placed, shifts = {}, {}
+    for name, (cell, outline, _, _, _) in parts.items():
+        x, y = (tech.nm(value) for value in FLOORPLAN[name])
+        shifts[name] = db.Trans(x - outline.left, y - outline.bottom)
+        top.insert(db.CellInstArray(cell.cell_index(), shifts[name]))
+        placed[name] = outline.transformed(shifts[name])
+
+    # TERMINALS
+    # Cells under the lower channel face up, cells between the channels face both ways, and
+    # cells over the upper channel face down. The capacitor arrays join the lower channel.
+    lower, upper = channels
+    reach = {0: [], 1: []}
+    facing = {}
+    for name, outline in placed.items():
+        cell, _, pins, rail, _ = parts[name]
+        if rail is None:
+            # Landings on one side of an array stand in a line, so each steps aside on Metal4
+            # by its own track before it drops, to keep the drops apart.
+            landings = sorted((box.transformed(shifts[name]).center(), net)
+                              for net, boxes in pins.items() for box in boxes)
+            sense = FLOORPLAN["steps"][name]
+            base = (max if sense > 0 else min)(centre.x for centre, _ in landings)
+            for step, (centre, net) in enumerate(landings):
+                x = base + sense * step * route.PITCH
+                route.hwire(top, layout, "Metal4", centre.x, x, centre.y)
+                route.via3(top, layout, x, centre.y)
+                reach[0].append(route.Terminal(net, x, centre.y))
+            continue
+        for bottom, top_ in channels:
+            if outline.bottom < top_ and outline.top > bottom:
+                raise ValueError(f"{name} overlaps a channel")
+        if outline.top <= lower[0]:
+            facing[name] = [(0, "up")]
+        elif outline.bottom >= upper[1]:
+            facing[name] = [(1, "down")]
+        else:
+            facing[name] = [(0, "down"), (1, "up")]
+    upper_nets = set()
+    for name, sides in facing.items():
+        if sides == [(1, "down")]:
+            upper_nets |= set(parts[name][2]) | {parts[name][3]}
+    provided = set()
+    for name, sides in facing.items():
+        _, _, pins, rail, _ = parts[name]
+        metal = guardring.metal_box(placed[name])
+        for index, side in sides:
+            tap_x = metal.left + tech.nm(1.0 if side == "up" else 2.2)
+            wanted = (lambda net: net in upper_nets) if (index, side) == (1, "up") else (lambda net: True)
+            for net, spine in pins.items():
+                if not wanted(net):
+                    continue
+                spine = spine.transformed(shifts[name])
+                reach[index].append(route.Terminal(net, spine.center().x, spine.top if side == "up" else spine.bottom))
+                if index == 1 and side == "up":
+                    provided.add(net)
+            if wanted(rail):
+                edge_y = (metal.top - guardring.METAL // 2) if side == "up" else (metal.bottom + guardring.METAL // 2)
+                route.tap(top, layout, tap_x, edge_y)
+                reach[index].append(route.Terminal(rail, tap_x, edge_y))
+                if index == 1 and side == "up":
+                    provided.add(rail)
+
+    # ROUTE
+    nets_of = {index: [t.net for t in terminals] for index, terminals in reach.items()}
+    bridged = sorted((upper_nets - provided) & set(nets_of[0]))
+    tracks, drops = {}, []
+    for index, (bottom, top_) in enumerate(channels):
+        used = [t for t in reach[index]
+                if nets_of[index].count(t.net) > 1 or t.net in PORTS or t.net in bridged]
+        tracks[index], drawn = route.channel(top, layout, used, bottom, top_, track_order(used))
+        drops += drawn
+    x = tech.nm(FLOORPLAN["bridges"])
+    for net in bridged:
+        low, high = tracks[0][net], tracks[1][net]
+        drops.append((net, route.bridge(top, layout, x, low, high)))
+        for index, y in ((0, low), (1, high)):
+            route.hwire(top, layout, "Metal4", x - 150, min(t.x for t in reach[index] if t.net == net), y)
+        x += route.PITCH
+    stranded = (upper_nets - provided - set(bridged)) - {None}
+    stranded = {net for net in stranded if net in nets_of[1] and nets_of[1].count(net) < 2 and net not in PORTS}
+    if stranded:
+        raise ValueError(f"nets {sorted(stranded)} of the upper row reach nothing")
+
+    # CHECK DROPS AGAINST SPINES
+    space = tech.nm(tech.rule("Mn_b"))
+    for net, drop in drops:
+        for name, (_, _, pins, rail, _) in parts.items():
+            if rail is None:
+                continue
+            for other, spine in pins.items():
+                if other != net and drop.enlarged(space - 5, space - 5).overlaps(spine.transformed(shifts[name])):
+                    raise ValueError(f"a drop of {net} crosses the {other} spine of {name}")
+
+    # PINS
+    for port in PORTS:
+        index = 0 if port in tracks[0] else 1
+        if port not in tracks[index]:
+            raise ValueError(f"port {port} reaches no track")
+        xs = [t.x for t in reach[index] if t.net == port]
+        y = tracks[index][port]
+        route.pin(top, layout, "Metal4", port, db.Box(min(xs) - 150, y - 150, min(xs) + 850, y + 150))
+
+    report = _layout_report(table, parts, placed, top, layout)
+    return layout, top, report
+
+
+def _layout_report(table, parts, placed, top, layout):
+    outline = top.bbox()
+    lines = [f"# charge_pump placement, generated by {GENERATOR}; do not edit", ""]
+    lines.append(f"outline {outline.width() * tech.DBU:.2f} x {outline.height() * tech.DBU:.2f} um, "
+                 f"{outline.width() * outline.height() * tech.DBU ** 2:.0f} um2")
+    lines.append("")
+    lines.append("| cell | x um | y um | width um | height um | area um2 |")
+    lines.append("|---|---|---|---|---|---|")
+    for name, box in placed.items():
+        lines.append(f"| {name} | {box.left * tech.DBU:.2f} | {box.bottom * tech.DBU:.2f} | "
+                     f"{box.width() * tech.DBU:.2f} | {box.height() * tech.DBU:.2f} | "
+                     f"{box.width() * box.height() * tech.DBU ** 2:.0f} |")
+    for name, (_, _, _, _, text) in parts.items():
+        if text:
+            lines += ["", f"## {name}", ""] + [line for line in text if not line.startswith("# ")]
+    return "\n".join(lines).rstrip() + "\n"
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--sizes", default=str(ROOT / "blocks/charge_pump.sizes.toml"))
     parser.add_argument("--out", default=str(ROOT / "build"))
     args = parser.parse_args()
-    path = write(sizes.load(args.sizes), Path(args.out) / "views")
-    print(f"charge_pump: {path}")
+    table = sizes.load(args.sizes)
+    path = write(table, Path(args.out) / "views")
+    layout, top, report = draw(table)
+    (Path(args.out) / "gds").mkdir(parents=True, exist_ok=True)
+    layout.write(str(Path(args.out) / "gds" / "charge_pump.gds"))
+    (Path(args.out) / "views" / "charge_pump.placement.txt").write_text(report)
+    box = top.bbox()
+    print(f"charge_pump: {path}, {box.width() * tech.DBU:.2f} x {box.height() * tech.DBU:.2f} um")
 
 
 if __name__ == "__main__":

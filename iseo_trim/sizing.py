@@ -184,17 +184,20 @@ def with_values(data, values, path="sizing trial"):
     return sizes.Sizes(Path(path), data)
 
 
-def evaluate(table, folder, corners, workers, benches_folder=sim.BENCHES):
-    """Write the schematic from the table, run every bench at every corner, and hold the figures."""
+def evaluate(table, folder, corners, workers, benches_folder=sim.BENCHES, netlist=None):
+    """Run every bench at every corner on the schematic written from the table, or on a given
+    netlist such as an extracted one, and hold the figures."""
     from blocks import charge_pump
 
     folder = Path(folder)
-    netlist = charge_pump.write(table, folder)
     runs = [sim.Run(f"{bench}_{corner.name}", f"{benches_folder}/{bench}.sp", corner, wanted=wanted)
             for bench, wanted in BENCHES.items() for corner in corners]
-    typical = next(corner for corner in corners if corner.process == "tt")
-    runs.append(sim.Run("operating_typical", f"{benches_folder}/operating.sp", typical,
-                        wanted=("gm_i_mn1", "gm_i_mp1")))
+    if netlist is None:
+        netlist = charge_pump.write(table, folder)
+        # The operating bench probes devices by their schematic names, which extraction renumbers.
+        typical = next(corner for corner in corners if corner.process == "tt")
+        runs.append(sim.Run("operating_typical", f"{benches_folder}/operating.sp", typical,
+                            wanted=("gm_i_mn1", "gm_i_mp1")))
     sim.batch(runs, [netlist], folder / "runs", workers)
     result = Evaluation(table)
     for run in runs:
