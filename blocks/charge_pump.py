@@ -1,5 +1,6 @@
 import argparse
 import sys
+from dataclasses import dataclass
 from fractions import Fraction
 from pathlib import Path
 
@@ -44,9 +45,10 @@ def _mos(table, name, kind, drain, gate, source):
 
 
 def elements(table):
-    nmos = [_renamed(d, NMOS_NETS) for d in pump_mirrors.nmos_mirror(table).devices()]
-    pmos = [_renamed(d, PMOS_NETS) for d in pump_mirrors.pmos_mirror(table).devices()]
-    units = {d.name: d.units for d in nmos + pmos}
+    nmos_mirror, pmos_mirror = pump_mirrors.nmos_mirror(table), pump_mirrors.pmos_mirror(table)
+    nmos = [_renamed(d, NMOS_NETS) for d in nmos_mirror.devices()]
+    pmos = [_renamed(d, PMOS_NETS) for d in pmos_mirror.devices()]
+    units = {**nmos_mirror.counts(), **pmos_mirror.counts()}
     out = nmos + pmos
 
     # SOURCE SWITCH PAIRS
@@ -177,8 +179,19 @@ def _replicas(layout, kind, parts, rail, unit):
     return rows.Row([rows.dummy(unit, rail)] + slots + [rows.dummy(unit, rail)], abut=True)
 
 
+@dataclass
+class Part:
+    cell: db.Cell
+    outline: db.Box              # ring or array, nm
+    pins: dict                   # net -> Metal3 spine, or net -> Metal4 landings of an array
+    rail: str                    # None for a capacitor array
+    text: list                   # placement report lines
+    group: str                   # line of the area split
+    active_um2: float = 0.0      # matched gate or capacitor plate area
+
+
 def cells(layout, table):
-    """Every sub-cell of the pump; returns name -> (cell, outline, terminals, report lines)."""
+    """Every sub-cell of the pump, by name."""
     parts = {element.name: element for element in elements(table) if isinstance(element, Device)}
     caps = {element.name: element for element in elements(table) if isinstance(element, Capacitor)}
     out = {}
@@ -188,7 +201,9 @@ def cells(layout, table):
                                      (pump_mirrors.pmos_mirror(table), PMOS_NETS, "cp_pmos_mirror")):
         described = _renamed_mirror(description, nets, name)
         cell, report = mirror.build(layout, described)
-        out[name] = (cell, report.outer, report.spines, described.rail, report.text(GENERATOR).splitlines())
+        gate = sum(d.gate_area for d in described.devices() if d.name in described.counts())
+        out[name] = Part(cell, report.outer, report.spines, described.rail, report.text(GENERATOR).splitlines(),
+                         "mirrors", gate)
 
     # SWITCH PAIRS AND REPLICAS
     for kind, rail, main, park, shared, replicas in (
@@ -206,7 +221,9 @@ def cells(layout, table):
         block = rows.Block(f"cp_{kind}_switches", kind, rail,
                            [switch_row, _replicas(layout, kind, [parts[name] for name in replicas], rail, unit)])
         cell, block = rows.build(layout, block)
-        out[block.name] = (cell, block.outer, block.spines, rail, pair.report(switch_row, described).splitlines())
+        gate = (a.fingers + b.fingers) * described.finger_width * described.length
+        out[block.name] = Part(cell, block.outer, block.spines, rail, pair.report(switch_row, described).splitlines(),
+                               "switch pairs and replicas", gate)
 
     # BIAS AND DRIVERS
     stages = table.count("driver.stages", low=2, high=8)
@@ -219,7 +236,7 @@ def cells(layout, table):
     for name, (kind, rail, names) in groups.items():
         block = rows.Block(name, kind, rail, [_singles(layout, kind, [parts[n] for n in names], rail)])
         cell, block = rows.build(layout, block)
-        out[name] = (cell, block.outer, block.spines, rail, [])
+        out[name] = Part(cell, block.outer, block.spines, rail, [], "drivers and park bias")
 
     # CAPACITOR ARRAYS
     filter_cap = caps["CF"]
@@ -233,7 +250,9 @@ def cells(layout, table):
     for name, described in arrays.items():
         side = "left" if name == "cp_filter" else "right"
         cell, report = caparray.build(layout, described, side=side)
-        out[name] = (cell, report.outline, report.terminals, None, report.text(GENERATOR).splitlines())
+        plates = sum(cap.area for cap in described.capacitors())
+        out[name] = Part(cell, report.outline, report.terminals, None, report.text(GENERATOR).splitlines(),
+                         "loop filter" if name == "cp_filter" else "decoupling", plates)
     return out
 
 
@@ -255,7 +274,8 @@ def draw(table):
 
     # PLACE
     placed, shifts = {}, {}
-    for name, (cell, outline, _, _, _) in parts.items():
+    for name, part in parts.items():
+        cell, outline = part.cell, part.outline
         x, y = (tech.nm(value) for value in FLOORPLAN[name])
         shifts[name] = db.Trans(x - outline.left, y - outline.bottom)
         top.insert(db.CellInstArray(cell.cell_index(), shifts[name]))
@@ -268,7 +288,7 @@ def draw(table):
     reach = {0: [], 1: []}
     facing = {}
     for name, outline in placed.items():
-        cell, _, pins, rail, _ = parts[name]
+        pins, rail = parts[name].pins, parts[name].rail
         if rail is None:
             # Landings on one side of an array stand in a line, so each steps aside on Metal4
             # by its own track before it drops, to keep the drops apart.
@@ -294,10 +314,10 @@ def draw(table):
     upper_nets = set()
     for name, sides in facing.items():
         if sides == [(1, "down")]:
-            upper_nets |= set(parts[name][2]) | {parts[name][3]}
+            upper_nets |= set(parts[name].pins) | {parts[name].rail}
     provided = set()
     for name, sides in facing.items():
-        _, _, pins, rail, _ = parts[name]
+        pins, rail = parts[name].pins, parts[name].rail
         metal = guardring.metal_box(placed[name])
         for index, side in sides:
             tap_x = metal.left + tech.nm(1.0 if side == "up" else 2.2)
@@ -340,7 +360,8 @@ def draw(table):
     # CHECK DROPS AGAINST SPINES
     space = tech.nm(tech.rule("Mn_b"))
     for net, drop in drops:
-        for name, (_, _, pins, rail, _) in parts.items():
+        for name, part in parts.items():
+            pins, rail = part.pins, part.rail
             if rail is None:
                 continue
             for other, spine in pins.items():
@@ -366,13 +387,40 @@ def _layout_report(table, parts, placed, top, layout):
     lines.append(f"outline {outline.width() * tech.DBU:.2f} x {outline.height() * tech.DBU:.2f} um, "
                  f"{outline.width() * outline.height() * tech.DBU ** 2:.0f} um2")
     lines.append("")
-    lines.append("| cell | x um | y um | width um | height um | area um2 |")
-    lines.append("|---|---|---|---|---|---|")
+    lines.append("| cell | x um | y um | width um | height um | area um2 | active um2 | active fraction |")
+    lines.append("|---|---|---|---|---|---|---|---|")
     for name, box in placed.items():
+        area = box.width() * box.height() * tech.DBU ** 2
+        active = parts[name].active_um2
         lines.append(f"| {name} | {box.left * tech.DBU:.2f} | {box.bottom * tech.DBU:.2f} | "
-                     f"{box.width() * tech.DBU:.2f} | {box.height() * tech.DBU:.2f} | "
-                     f"{box.width() * box.height() * tech.DBU ** 2:.0f} |")
-    for name, (_, _, _, _, text) in parts.items():
+                     f"{box.width() * tech.DBU:.2f} | {box.height() * tech.DBU:.2f} | {area:.0f} | "
+                     + (f"{active:.0f} | {active / area:.3f} |" if active else "| |"))
+
+    # AREA SPLIT
+    # The arrays are drawn over the device cells, so the two planes add up to more than the outline.
+    um2 = tech.DBU ** 2
+    arrays = [name for name, part in parts.items() if part.rail is None]
+    devices = [name for name in parts if name not in arrays]
+    plane = db.Box()
+    for name in devices:
+        plane += placed[name]
+    wiring = plane.area() - sum(placed[name].area() for name in devices)
+    lines += ["", "| group | plane | area um2 | active um2 | active fraction |", "|---|---|---|---|---|"]
+    groups = {}
+    for name, part in parts.items():
+        area, active = groups.get(part.group, (0, 0.0))
+        groups[part.group] = (area + placed[name].area(), active + part.active_um2)
+    for group, (area, active) in groups.items():
+        plane_name = "capacitor" if any(parts[n].group == group for n in arrays) else "device"
+        fraction = f"{active / (area * um2):.3f}" if active else ""
+        lines.append(f"| {group} | {plane_name} | {area * um2:.0f} | {active:.0f} | {fraction} |")
+    lines.append(f"| wiring and space between device cells | device | {wiring * um2:.0f} | | |")
+    lines.append(f"| device plane, bounding box | device | {plane.area() * um2:.0f} | | |")
+    lines.append("")
+    lines.append("Active area is matched gate for the mirrors, the gate of the two switches of each pair, "
+                 "and MIM plate for the arrays.")
+    for name, part in parts.items():
+        text = part.text
         if text:
             lines += ["", f"## {name}", ""] + [line for line in text if not line.startswith("# ")]
     return "\n".join(lines).rstrip() + "\n"

@@ -152,7 +152,8 @@ def build(layout, mirror):
     for box in row_boxes:
         array += box
 
-    spines = _spines(cell, layout, tracks, array.right + MARGIN, rail)
+    outputs = [single.drain for row in mirror.extra_rows for single in row]
+    spines = _spines(cell, layout, tracks, array.right + MARGIN, rail, outputs)
     inner = _centred(array, spines, _active_box(rows[:len(grid)])).enlarged(MARGIN, MARGIN)
     for box in spines.values():
         inner += box.enlarged(MARGIN, MARGIN)
@@ -175,15 +176,21 @@ def build(layout, mirror):
     return cell, report
 
 
+def track_nets(active):
+    """Source nets below drain nets. A cascode's output then has no switched node beside it."""
+    nets = []
+    for role in ("S", "D"):
+        for slot in active:
+            for index, net in enumerate(slot.strip_nets()):
+                if slot.unit.terminal(index) == role and net not in nets:
+                    nets.append(net)
+    return nets
+
+
 def _route_row(cell, layout, slots, y, height, tracks):
     """Gate strap and its Metal2 track below the row, source and drain tracks above it."""
     active = [slot for slot in slots if slot.device is not None]
-    nets = []
-    for slot in active:
-        for net in slot.strip_nets():
-            if net not in nets:
-                nets.append(net)
-    level = {net: y + height + CHANNEL + index * route.PITCH for index, net in enumerate(nets)}
+    level = {net: y + height + CHANNEL + index * route.PITCH for index, net in enumerate(track_nets(active))}
 
     # GATE
     gate_nets = {slot.gate for slot in active}
@@ -208,7 +215,7 @@ def _route_row(cell, layout, slots, y, height, tracks):
     for net, track_y in level.items():
         first = min(slot.x + slot.unit.strips[0][0] for slot in active)
         tracks.setdefault(net, []).append((first, track_y))
-    return y + height + CHANNEL + (len(nets) - 1) * route.PITCH + ROW_SPACE
+    return y + height + CHANNEL + (len(level) - 1) * route.PITCH + ROW_SPACE
 
 
 def _join_implant(cell, layout, slots, y, height):
@@ -218,9 +225,11 @@ def _join_implant(cell, layout, slots, y, height):
               last.x + last.unit.active.right + 180, y + height + 300)
 
 
-def _spines(cell, layout, tracks, x0, rail):
+def _spines(cell, layout, tracks, x0, rail, last=()):
+    """Metal3 spines in name order, the nets in last at the far end in their own order."""
     spines = {}
-    for index, net in enumerate(sorted(tracks)):
+    order = sorted(net for net in tracks if net not in last) + [net for net in last if net in tracks]
+    for index, net in enumerate(order):
         if net == rail:
             raise ValueError(f"rail {rail} is tied by the ring, not by a track")
         x = x0 + index * route.PITCH
