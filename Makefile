@@ -25,10 +25,12 @@ views: layouts
 pytest: $(VENV)/installed
 	$(PYTHON) -m pytest -q tests
 
-# Short form of the pump benches on the schematic, three corners. signoff cannot hold the
-# pump rows yet: each of them is about fll_pump, which is not built.
+# Short form of the pump benches, three corners, on the schematic and on signoff's extracted
+# netlist. signoff cannot hold the pump rows yet: each of them is about fll_pump, which is not built.
 benches: layouts
 	$(PYTHON) blocks/pump_benches.py --corners typical,slow_cold,fast_hot --out build/benches
+	signoff extract signoff/fll_pump.toml charge_pump
+	$(PYTHON) blocks/pump_extracted.py --corners typical,slow_cold,fast_hot --samples 0 --out build/extracted_benches
 
 signoff: layouts
 	$(SIGNOFF)
