@@ -116,3 +116,9 @@ def test_no_ring_or_no_units_raises(tmp_path):
             check(bare, NMOS)
         with pytest.raises(layoutcheck.CheckError, match="no units inside"):
             check(empty, NMOS)
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: a swapped device of one unit shows no net in both roles")
+def test_swapped_device_of_one_unit_is_found():
+    units = [((0, 0), ("SP1", "UP1", "SP1")), ((10, 0), ("SP1", "UP1", "SP1")), ((20, 0), ("UP0", "SP0", "UP0"))]
+    assert layoutcheck.role_clashes(units)

@@ -1,3 +1,5 @@
+import subprocess
+import sys
 from pathlib import Path
 
 import pytest
@@ -44,3 +46,18 @@ def test_short_pulse_passes_charge_with_segmented_sources(tmp_path):
     elements = netlist.segmented(charge_pump.elements(sizes.load(SIZES)), ("MN0", "MN1", "MN2", "MP0", "MP1"), 4)
     values = run_bench(tmp_path, "charge", "typical", {"width": "200p"}, ("q_up_fc", "q_dn_fc"), elements)
     assert min(values["q_up_fc"], values["q_dn_fc"]) >= 1.0
+
+
+@pytest.mark.xfail(strict=True, reason="design review L1: on the extracted layout a 200 ps DN pulse passes under 0.1 fC")
+def test_short_pulse_passes_charge_after_extraction(tmp_path):
+    subprocess.run([sys.executable, "blocks/pump_mirrors.py", "--out", "build"], cwd=ROOT, check=True,
+                   capture_output=True)
+    subprocess.run([sys.executable, "blocks/charge_pump.py", "--out", "build"], cwd=ROOT, check=True,
+                   capture_output=True)
+    subprocess.run(["signoff", "extract", "signoff/fll_pump.toml", "charge_pump"], cwd=ROOT, check=True,
+                   capture_output=True)
+    run = sim.Run("charge", sim.BENCHES / "charge.sp", sim.corner("typical"), params={"width": "200p"},
+                  wanted=("q_up_fc", "q_dn_fc"))
+    sim.batch([run], [ROOT / "build/extracted/charge_pump.spice"], tmp_path / "runs", workers=1)
+    assert run.error is None, run.error
+    assert min(run.values["q_up_fc"], run.values["q_dn_fc"]) >= 1.0

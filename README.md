@@ -2,19 +2,21 @@
 
 iseo-trim is a Python library of analog layout primitives for IHP SG13G2, written on klayout.db. It places matched devices by gradient-aware common-centroid patterns, draws guard rings, dummies and diffusion breaks, and writes each block's schematic netlist from the same description as its layout. The library is proved on the source-switched charge pump of a crystal-less FLL and on the npn13G2 current reference that biases it through a 4-bit trim.
 
-The cells so far are the pump's two current-source mirrors, laid out, and the whole pump as a schematic:
+The cells so far are the pump's two current-source mirrors and the whole pump, each laid out and signed off:
 
 | cell | contents | views |
 |---|---|---|
 | pump_nmos_mirror | MN0, MN1, MN2 (2, 8 and 4 units) in one common-centroid array, cascodes MNC0 to MNC2, dummies, ptap ring | layout, schematic |
 | pump_pmos_mirror | MP0, MP1 (4 and 8 units) in one common-centroid array, cascodes MPC0 and MPC1, dummies, n-well tied only by its ntap ring | layout, schematic |
-| charge_pump | both mirrors, source switch pairs with park switches, replica switches, park and cascode bias, UP and DN drivers, cap_cmim loop filter | schematic |
+| charge_pump | both mirrors, interdigitated source and park switch pairs, replica switches, park and cascode bias, UP and DN drivers, each in its own tap ring; the cap_cmim loop filter and decoupling arrays drawn over them | layout, schematic |
+
+The library's primitives are in `iseo_trim/`: common-centroid placement (`placement`), mirrors (`mirror`), rows of devices in a tap ring (`rows`), the interdigitated switch pair (`pair`), cap_cmim arrays with a dummy ring (`caparray`), guard rings, and routing with a channel of one Metal4 track a net (`route`). `layoutcheck` reads a built GDS and checks that a mirror's array is centred in its ring and that every unit has its drain on the centre strip.
 
 The unit sizes, unit counts and pattern seed are in `blocks/charge_pump.sizes.toml`, which the sizing flow writes. Placement reports and schematic netlists are committed under `views/`. The pump's datasheet is `doc/charge_pump.md`.
 
 ## Benches and sizing
 
-The pump benches are plain ngspice decks under `benches/` (updn, ripple, supply, charge and operating). They drive the pump's IBIAS from a bench source that stands in for the reference's trim DAC, 2.5 uA x (B + code) / (B + 7.5) with B = 38, and search the 16 codes themselves. `blocks/size_pump.py` sizes the pump on the schematic over the seven corners of the specification with Optuna and runs the 40-sample Monte Carlo at typical. `make benches` runs the short form of the benches at typical, slow_cold and fast_hot. `blocks/pump_segments.py` splits the long matched devices into segments in series and measures the charge a pulse passes, to show where the kit's quasi-static models stop holding.
+The pump benches are plain ngspice decks under `benches/` (updn, ripple, supply, charge and operating). They drive the pump's IBIAS from a bench source that stands in for the reference's trim DAC, 2.5 uA x (B + code) / (B + 7.5) with B = 38, and search the 16 codes themselves. `blocks/size_pump.py` sizes the pump on the schematic over the seven corners of the specification with Optuna and runs the 40-sample Monte Carlo at typical. `make benches` runs the short form of the benches at typical, slow_cold and fast_hot, on the schematic and on the netlist that `signoff extract` writes from the layout. `blocks/pump_extracted.py` runs the same comparison at every corner with the 40-sample Monte Carlo. `blocks/pump_segments.py` splits the long matched devices into segments in series and measures the charge a pulse passes, to show where the kit's quasi-static models stop holding.
 
 ## Set-up and use
 
@@ -29,7 +31,7 @@ On a fresh machine two commands do everything:
 
 The project is signed off by `signoff`, a tool installed on the machine (it is not a Python package and is not installed by `make`). `make` and `make test` run `signoff run signoff/fll_pump.toml`. It runs the kit's KLayout DRC deck, LVS with Magic and Netgen, parasitic extraction, the benches on the extracted netlists over the specification's corners, the checks of committed views and the planted faults.
 
-Every pump row of the specification is about fll_pump, which is not built yet, so signoff cannot hold the pump's schematic figures to them. Until it can, `make benches` runs the pump benches with the project's own runner and prints their figures, and fails only when a run fails.
+Every pump row of the specification is about fll_pump, which is not built yet, so signoff cannot hold the pump's figures to them. Until it can, `make benches` runs the pump benches with the project's own runner on the schematic and the extracted layout, prints their figures, and fails only when a run fails. The area row is the exception: signoff measures it on charge_pump's layout.
 
 Only a last line of `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which CI prints. The specification is `signoff/fll_pump.limits.toml`, a locked copy that is never edited.
 

@@ -4,8 +4,6 @@ The pump delivers 10 uA into VCTRL, the node of its 10 pF cap_cmim loop filter. 
 
 The bias branches hang on MN3, a copy of IBIAS without a cascode. It feeds the NMOS cascode bias (NCAS), the PMOS cascode bias (PCAS) and the park level (VPARK), each with its own cmim decoupling. The mirror gate lines IBIAS and PBIAS carry cmim decoupling too, against the kick of their switched sources through Cgs.
 
-This page covers the schematic only. The layout of the switch pairs, drivers, park bias and loop filter, and every figure after extraction, come with the pump's layout.
-
 ## Ports
 
 | port | direction | notes |
@@ -100,6 +98,38 @@ The 40-sample Monte Carlo at typical of run 2026-12-19-sizing-3 used the kit's l
 
 The row allows 4 %, and we size for 2 % on the schematic, because a 40-sample sigma is known only to about 25 % and extraction adds its own offset. The sizing run's Pelgrom estimate from the kit's coefficients and gm/I at typical was 1.36 % against the Monte Carlo's 3 sigma of 1.46 % about the mean. The systematic mean of about 0.5 % at 0.4 V is why the estimate is held to 1.5 %.
 
+## Figures after extraction
+
+From run 2026-12-19-pump-extracted, on signoff's extracted netlist of commit cad2498 (capacitance only) with the bench's IBIAS source and code search. Each cell gives the schematic figure, then the extracted one. The "hand value" of a side is its DC current times the 200 ps pulse, about 2 fC.
+
+| figure | limit | typical | slow_cold | slow_hot | fast_cold | fast_hot | slow_n_fast_p | fast_n_slow_p |
+|---|---|---|---|---|---|---|---|---|
+| trim code |  | 7 / 7 | 7 / 7 | 7 / 7 | 7 / 7 | 6 / 6 | 7 / 7 | 7 / 7 |
+| pump current (uA) | 9.8 to 10.2 | 9.95 / 9.95 | 9.96 / 9.96 | 9.95 / 9.95 | 9.95 / 9.95 | 9.91 / 9.91 | 9.95 / 9.95 | 9.94 / 9.94 |
+| UP/DN mismatch, 0.4 to 0.8 V (%) | 3 | 0.42 / 0.42 | 0.70 / 0.70 | 0.74 / 0.74 | 0.54 / 0.54 | 0.61 / 0.61 | 0.45 / 0.45 | 0.40 / 0.40 |
+| ripple, 200 ps pulses (mV) | 2 | 0.025 / 0.234 | 0.083 / 0.114 | 0.118 / 0.117 | 0.045 / 0.265 | 0.442 / 0.311 | 0.076 / 0.192 | 0.081 / 0.192 |
+| UP charge, 200 ps (fC) |  | 1.47 / 0.48 | 0.71 / 0.01 | 9.65 / 3.09 | 1.05 / 0.02 | 5.38 / 1.46 | 0.82 / 0.03 | 0.80 / 0.10 |
+| DN charge, 200 ps (fC) |  | 1.70 / 0.09 | 1.66 / 0.00 | 1.59 / -0.07 | 1.59 / 0.01 | 1.50 / 1.33 | 1.68 / 0.01 | 1.63 / 0.01 |
+| UP charge less its 2 fC hand value (fC) | 9 (plan's budget) | -0.52 / -1.51 | -1.28 / -1.98 | 7.66 / 1.10 | -0.94 / -1.98 | 3.39 / -0.52 | -1.17 / -1.96 | -1.18 / -1.88 |
+| DN charge less its 2 fC hand value (fC) | 9 (plan's budget) | -0.29 / -1.90 | -0.33 / -1.99 | -0.40 / -2.06 | -0.39 / -1.97 | -0.48 / -0.65 | -0.31 / -1.98 | -0.36 / -1.98 |
+| supply, pump and IBIAS (uA) | 40 with the reference | 19.9 / 19.9 | 19.4 / 19.4 | 19.7 / 19.7 | 20.2 / 20.2 | 20.4 / 20.4 | 19.6 / 19.6 | 19.8 / 19.8 |
+
+| VCTRL (V) | schematic mean / sigma / 3 sigma (%) | extracted mean / sigma / 3 sigma (%) |
+|---|---|---|
+| 0.4 | 0.47 / 0.49 / 1.93 | 0.40 / 0.39 / 1.57 |
+| 0.6 | 0.11 / 0.49 / 1.57 | 0.04 / 0.39 / 1.21 |
+| 0.8 | -0.21 / 0.49 / 1.66 | -0.28 / 0.39 / 1.45 |
+
+The Monte Carlo ran 40 samples at typical on each view, with seeds 1 to 40 and each sample trimmed. The extracted netlist lists every finger as its own device, with its own draws, so the two views do not draw the same numbers. Their sigmas differ by 20 %, which 40 samples cannot tell from chance (about 25 %).
+
+The DC figures (code, current, mismatch, supply) do not move, because the extraction adds only capacitance. The figures that moved by more than a quarter of their margin are these:
+- UP charge less its hand value at slow_hot (7.66 to 1.10 fC) and fast_hot (3.39 to -0.52 fC), against the plan's 9 fC.
+- No other row moved that far. The ripple rose by up to 0.22 mV (fast_cold) and fell at fast_hot, and the worst is 0.31 mV against 2 mV.
+
+Behind both lies one effect. A 200 ps pulse now passes almost nothing: under 0.1 fC on DN at every corner but fast_hot, and 0.01 to 3.1 fC on UP. The wiring adds 204 fF to DN1, 136 fF to UP1, 167 fF to SN1 and 123 fF to SP1, and a pulse of 2 fC cannot move nodes of that size. With those capacitances taken out of the netlist the typical pulse passed 1.21 and 1.97 fC again. The ripple row measures equal UP and DN pulses and passes all the more easily, but the pump now has a dead zone longer than 200 ps even on the quasi-static models (design review V3, L1). The nodes are long because common-centroid patterns spread each source's units over the 229 um array, and the fix belongs to the architecture change that V3 already asks for.
+
+The fault dn_finger_dropped (MN1 loses one of its 16 fingers in both views) passes DRC and LVS and gives a mismatch of 6.77 % at typical on its extracted netlist (run 2026-12-19-dn-finger-dropped), against the 3 % row.
+
 ## Sizing runs
 
 | run | ranking | outcome |
@@ -123,10 +153,50 @@ The kit's MOS models are quasi-static. With the long devices split into four seg
 
 From run 2026-12-19-segments, at typical. The ripple row, the plan's 9 fC budget and the lock ripple all hold on the quasi-static models, but a source-switched pump built from these long devices has a dead zone longer than its 200 ps pulses. Keeping the sources always on and steering their current would change the pump's architecture, so it needs its own review before the layout is drawn. The cases stand as listed misses in `tests/test_pump_pulses.py` and `signoff/pending`.
 
+## Layout
+
+`blocks/charge_pump.py` draws the pump from the library's primitives, from the same description that writes its schematic. The device cells stand in three rows, and the three capacitor arrays are drawn over them.
+
+The device sizes drawn are those of sizing run 2026-12-19-sizing-3, unchanged. Its 40-sample schematic 3 sigma was 1.93 % at VCTRL = 0.4 V, inside the 2 % we size for. At slow_cold MN1 keeps 0.12 V across it at VCTRL = 0.4 V, 5 mV under the model's saturation voltage, and MP1 keeps 0.21 V against 0.18 V at 0.8 V (run 2026-12-19-headroom). The mismatch there stays at 0.70 % over the range. Only the arrays' shapes were chosen for the layout: the loop filter as 4 x 16 units, so that it spans the NMOS mirror's 229 um, and the decoupling arrays as two columns, so that every group reaches the array's side with its terminal.
+
+| cell | contents | ring |
+|---|---|---|
+| cp_nmos_mirror | MN0, MN1, MN2 in the 2 x 7 common-centroid array, cascodes MNC0 to MNC2 | ptap |
+| cp_pmos_mirror | MP0, MP1 in the 3 x 4 array, cascodes MPC0, MPC1 | ntap |
+| cp_nmos_switches | MNS and MNK as one interdigitated pair, replicas MNR0 and MNR2 | ptap |
+| cp_pmos_switches | MPS and MPK as one interdigitated pair, replica MPR0 | ntap |
+| cp_nmos_bias, cp_pmos_bias | MN3, MNB, MNQ, MNP, and MP3, MPC, MPQ, MPB | ptap, ntap |
+| cp_nmos_drivers, cp_pmos_drivers | the NMOS and the PMOS of the six driver inverters | ptap, ntap |
+| cp_filter | CF, 64 units in 4 x 16 with a ring of 44 dummy units whose plates are tied to VSS | none |
+| cp_decap_vss, cp_decap_vdd | CVPARK, CNCAS and CIBIAS on VSS, CPCAS and CPBIAS on VDD, two columns each | none |
+
+- A pair is built from units of two fingers. A unit's outer strips are the node that both switches hang on (SN1 or SP1) and its centre strip is the switch's own source (VSS or VPARK). Neighbouring units therefore abut on that node only. MNS and MNK take 16 and 4 units in a point-symmetric row, and a dummy unit stands at each end behind a diffusion break.
+- Every device cell has its own tap ring, so each matched group has a guard ring, and the drivers' two rings stand between them and the analog cells.
+- Each cell ends its nets on Metal3 spines. The top level gives every net one Metal4 track in one of two channels and drops Metal3 from the spines to it. IBIAS and NCAS cross between the channels on Metal3 bridges at the left edge.
+- VCTRL takes the top track of the lower channel, beside VSS and the rings of the cells above. The pulses, the driver outputs and the switched source nodes take the bottom tracks. In the mirrors' rows the sources' tracks lie below the drains', and the output spines come last.
+- The capacitor arrays stand over the device cells. Their bottom plates are one Metal5 sheet per array (VSS under the loop filter), which shields the devices from VCTRL's top plate, and the device routing stays on Metal1 to Metal4. Side by side, the device plane (19,853 um2) and the arrays (18,711 um2) would need about 38,600 um2 against the 30,000 um2 row.
+
+The first extractions showed how much the wiring next to VCTRL matters (run 2026-12-19-pump-coupling). With the channel's tracks in name order, UPT ran beside VCTRL (6.5 fF), and in the mirrors' cascode rows DN1 and UP1 ran beside it for the length of the row (34 and 21 fF). The ripple read 0.62 to 0.78 mV at the seven corners against 0.03 to 0.44 mV on the schematic, and with the DN1 and UP1 couplings taken out of the netlist it fell to 0.05 mV at typical. With the present track order they are 1.6 and 1.4 fF.
+
 ## Area
 
-The two mirror cells of these sizes take 5680 and 3201 um2 in the sign-off run recorded in `runs/2026-12-19-signoff-pump-schematic.md`, and the loop filter needs about 7,500 um2 of cmim units on their pitch. The sizing run's estimate for the whole pump was 25,800 um2, inside the 30,000 um2 row but far above the 12,000 um2 that the pump's layout aims at. The 66 um2 NMOS and 40 um2 PMOS units are set by matching, and the mirrors' long patterns and Metal2 channels are where the layout can save area.
+signoff measures 23,197 um2 for charge_pump, against the 30,000 um2 row. The split is taken from the placement report (`views/charge_pump.placement.txt`). The two planes overlap, so they add up to more than the outline.
+
+| part | plane | area (um2) | active area (um2) | active fraction |
+|---|---|---|---|---|
+| loop filter, with its dummy ring | capacitor | 14,976 | 6,659 of MIM | 0.445 |
+| decoupling arrays | capacitor | 3,735 | 2,705 of MIM | 0.724 |
+| NMOS mirror | device | 5,796 | 924 of matched gate | 0.159 |
+| PMOS mirror | device | 3,217 | 480 of matched gate | 0.149 |
+| switch pairs and replicas | device | 1,060 | 21 of pair gate | 0.020 |
+| drivers and park bias | device | 1,813 | | |
+| wiring and space between device cells | device | 7,966 | | |
+| device plane | device | 19,853 | | |
+
+The mirrors' areas here are their rings' outlines. signoff measures the stand-alone cells, with their implants and wells, at 5846.9 and 3334.0 um2.
+
+We aimed at 12,000 um2, 1.8 times the cmim area of 10 pF, and the layout misses it by a factor of 1.9. Two things set the outline. The loop filter's ring of dummy units adds 44 units to its 64, and the TopMetal1 spacing between VCTRL's plates and the dummies' tied plates sets a unit pitch of 11.72 um, so the filter alone takes 14,976 um2. The device plane's width is the 229 um of the NMOS mirror's 2 x 7 array of 23 um units, and its height the three rows and two channels. Without the dummy ring the 64 units would take about 8,800 um2, but the devices would then no longer fit under them. The miss is listed in `signoff/pending`.
 
 ## Open rows
 
-Every pump row of the specification is about fll_pump, which is not built, so signoff does not judge these figures yet. The rows and the parts they wait for are listed in `signoff/pending`. `make benches` runs the short form of the benches (typical, slow_cold and fast_hot) in CI with the project's runner, and fails only when a run fails.
+Every pump row of the specification but the area is about fll_pump, which is not built, so signoff does not judge these figures yet. The rows and the parts they wait for are listed in `signoff/pending`. `make benches` runs the short form of the benches (typical, slow_cold and fast_hot) in CI with the project's runner, on the schematic and on signoff's extracted netlist, and fails only when a run fails. The seven corners and the Monte Carlo on both views (`blocks/pump_extracted.py --corners all --samples 40`) are left to the flow, for CI time.

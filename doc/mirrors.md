@@ -2,6 +2,8 @@
 
 The charge pump's current sources are drawn as two cells. Each holds its matched devices in one common-centroid array of equal units, with a dummy unit at each row end and a diffusion break between every two units. A unit is one kit MOS PCell of two fingers around a shared drain. Its gates are strapped on Metal1 below the active, and its sources and drain rise on Metal1 to Metal2 tracks above the row. Every track ends on a Metal3 spine at the right, which carries the port's pin.
 
+In each row the source tracks lie below the drain tracks, and the spines of the cascodes' drains come last. The pump's output (DNOUT or UPOUT) then runs beside a bias line rather than beside the switched cascode node under it (DN1 or UP1). The guard ring is centred on the matched array in the row direction, so the array sees the same margin to the ring on both sides. The spines make up the difference with an empty margin of the same width on the left.
+
 ## pump_nmos_mirror
 
 IBIAS enters MNC0's drain, which is also the gate of MN0, MN1 and MN2, so MN0 is the diode of a low-voltage cascode mirror. The sources are separate ports because each is switched, or replica-switched, in the pump.
@@ -42,13 +44,24 @@ MP0 is the bias leg's diode and MP1 the UP current source. Both are cascoded, MP
 
 ## Figures
 
-The unit sizes are those of sizing run 2026-12-19-sizing-3 (`doc/charge_pump.md`). These figures come from the sign-off run recorded in `runs/2026-12-19-signoff-pump-schematic.md`. Both cells pass DRC, LVS and extraction.
+The unit sizes are those of sizing run 2026-12-19-sizing-3 (`doc/charge_pump.md`). These figures are from the sign-off run recorded in `runs/2026-12-19-signoff-pump-layout.md`. Both cells pass DRC, LVS and extraction.
 
 | cell | outline (um) | area (um2) | wiring capacitance (fF) |
 |---|---|---|---|
-| pump_nmos_mirror | 222.09 x 25.35 | 5679.5 | 789.1 |
-| pump_pmos_mirror | 113.31 x 27.25 | 3200.8 | 375.7 |
+| pump_nmos_mirror | 228.64 x 25.35 | 5846.9 | 789.9 |
+| pump_pmos_mirror | 118.06 x 27.25 | 3334.0 | 377.6 |
 
 Every matched device has a zero centroid offset in both arrays, against up to 59.3 um (MN0) in the drawing-order baseline. The quadratic figures and dispersions are in the placement reports under `views/`.
 
-The units are now 11 um (NMOS) and 8 um (PMOS) long, and the patterns of the first cut (2 x 7 and 3 x 4) make long, low arrays: the NMOS one is 222 um by 25 um. The two mirrors take 8880 um2, far over the 3000 um2 that the area budget gives to mirrors. A squarer pattern and the Metal2 channel above each row are where the pump's layout will have to save area. The area row (30,000 um2 for the whole pump) still holds with the loop filter's 7,500 um2.
+The units are 11 um (NMOS) and 8 um (PMOS) long, and the patterns (2 x 7 and 3 x 4) make long, low arrays: the NMOS one is 229 um by 25 um. In the pump both mirrors sit under the capacitor arrays (`doc/charge_pump.md`), so their length sets the pump's width rather than adding to its area.
+
+## Layout checks
+
+Two layout faults pass DRC, LVS and the comparison of committed views, so `iseo_trim/layoutcheck.py` reads the built GDS for each:
+
+| check | fault it catches | planted as |
+|---|---|---|
+| array_centring | the matched array shifted one unit pitch inside its ring (the placement report's centroids are taken about the matched units, so a rigid shift leaves them unchanged) | `tests/faults/array_off_centre.patch` |
+| strip_roles | one unit drawn with its drain and source strips swapped; LVS does not tell them apart | `tests/faults/mp1_strips_swapped.patch` |
+
+`tests/test_layoutcheck.py` applies each patch to a copy of the project, builds it and holds the check to the fault. strip_roles compares the roles of each net over the whole array. It cannot see a swap in a device of one unit, where no other unit shows the usual roles. Neither pump mirror has such a device, and the case stands as a listed miss.
