@@ -100,6 +100,13 @@ def elements(table):
             out.append(Device(f"MD{pulse}P{index + 1}", "pmos", y, a, "VDD", "VDD",
                               table.length("driver.pmos_w"), table.length("driver.pmos_l"), 1))
 
+    # DRIVER DECOUPLING
+    # Gate capacitors beside the inverters carry their edge currents, which would otherwise run
+    # in the rails that the mirrors and the loop filter are referred to.
+    fingers = table.count("driver.decap_fingers", high=64)
+    width, length = table.length("driver.decap_w") * fingers, table.length("driver.decap_l")
+    out.append(Device("MDC", "nmos", "VSS", "VDD", "VSS", "VSS", width, length, fingers))
+
     # LOOP FILTER
     side = table.length("filter.unit")
     out.append(Capacitor("CF", "VCTRL", "VSS", side, side, table.count("filter.units", high=1024)))
@@ -121,27 +128,34 @@ def write(table, folder):
 # channel, and the bias cells. The capacitor arrays are drawn over them: their bottom plates on
 # Metal5 shield the devices from VCTRL, and the routing below stays on Metal1 to Metal4.
 FLOORPLAN = {
-    "channels": [(26.0, 40.0), (69.0, 75.0)],
+    "channels": [(26.0, 46.0), (77.0, 86.0)],
     "bridges": 6.0,                         # x of the first Metal3 bridge between the channels
     "cp_nmos_mirror": (10.0, 0.0),
-    "cp_pmos_mirror": (10.0, 41.0),
-    "cp_nmos_switches": (130.0, 41.0),
-    "cp_pmos_switches": (163.5, 41.0),
-    "cp_nmos_drivers": (196.5, 41.0),
-    "cp_pmos_drivers": (214.0, 41.0),
-    "cp_nmos_bias": (60.0, 76.0),
-    "cp_pmos_bias": (120.0, 76.0),
-    "cp_filter": (0.0, 0.0),
-    "cp_decap_vss": (215.0, 0.0),
-    "cp_decap_vdd": (241.0, 0.0),
+    "cp_pmos_mirror": (10.0, 47.0),
+    "cp_nmos_switches": (130.0, 47.0),
+    "cp_pmos_switches": (163.5, 47.0),
+    "cp_nmos_drivers": (198.0, 47.0),
+    "cp_pmos_drivers": (217.5, 47.0),
+    "cp_nmos_bias": (60.0, 87.0),
+    "cp_pmos_bias": (120.0, 87.0),
+    "cp_filter": (0.0, 7.0),
+    "cp_decap_vss": (215.0, 7.0),
+    "cp_decap_vdd": (241.0, 7.0),
     "steps": {"cp_filter": 1, "cp_decap_vss": 1, "cp_decap_vdd": -1},   # sense in x of the landing steps
+    "joins": 4.4,                           # x of the Metal3 that joins each rail's groups
 }
+RAIL_GROUPS = {(cell, rail): f"{rail}.drivers" for cell in ("cp_nmos_drivers", "cp_pmos_drivers")
+               for rail in ("VDD", "VSS")}
+RAIL_WIDTH = 1.5         # um, Metal4 rail tracks
+TAP_PITCH = 30.0         # um, longest stretch of ring between two taps
+GUARD_SPACE = 1.0        # um, driver cells to their guard ring
 
 # VCTRL takes the top track of a channel, beside the quiet rails, and the pulses and switched
 # source nodes take the bottom ones, because every femtofarad from them to VCTRL is charge on
 # the loop filter at each edge.
-SWITCHED = ["UP", "DN", "UPD1", "DND1", "UPT", "UPB", "DNT", "DNB", "SN1", "SP1", "SN0", "SN2", "SP0"]
-QUIET = ["VDD", "VSS", "VCTRL"]
+SWITCHED = ["UP", "DN", "UPD1", "DND1", "UPT", "UPB", "DNT", "DNB", "VDD.drivers", "VSS.drivers",
+            "SN1", "SP1", "SN0", "SN2", "SP0"]
+QUIET = ["VDD", "VSS", "VSS.filter", "VCTRL"]
 
 
 def track_order(terminals):
@@ -230,11 +244,11 @@ def cells(layout, table):
     groups = {
         "cp_nmos_bias": ("nmos", "VSS", ["MN3", "MNB", "MNQ", "MNP"]),
         "cp_pmos_bias": ("pmos", "VDD", ["MP3", "MPC", "MPQ", "MPB"]),
-        "cp_nmos_drivers": ("nmos", "VSS", [f"MD{p}N{i}" for p in ("UP", "DN") for i in range(1, stages + 1)]),
+        "cp_nmos_drivers": ("nmos", "VSS", [f"MD{p}N{i}" for p in ("UP", "DN") for i in range(1, stages + 1)], ["MDC"]),
         "cp_pmos_drivers": ("pmos", "VDD", [f"MD{p}P{i}" for p in ("UP", "DN") for i in range(1, stages + 1)]),
     }
-    for name, (kind, rail, names) in groups.items():
-        block = rows.Block(name, kind, rail, [_singles(layout, kind, [parts[n] for n in names], rail)])
+    for name, (kind, rail, *names) in groups.items():
+        block = rows.Block(name, kind, rail, [_singles(layout, kind, [parts[n] for n in row], rail) for row in names])
         cell, block = rows.build(layout, block)
         out[name] = Part(cell, block.outer, block.spines, rail, [], "drivers and park bias")
 
@@ -281,6 +295,12 @@ def draw(table):
         top.insert(db.CellInstArray(cell.cell_index(), shifts[name]))
         placed[name] = outline.transformed(shifts[name])
 
+    # DRIVERS' GUARD RING
+    # A ptap ring of its own around both driver cells, tied to VSS apart from the cells' rings.
+    drivers = placed["cp_nmos_drivers"] + placed["cp_pmos_drivers"]
+    guard = guardring.ring(top, layout, drivers.enlarged(tech.nm(GUARD_SPACE), tech.nm(GUARD_SPACE)), "ptap")
+    placed_rings = dict(placed)
+
     # TERMINALS
     # Cells under the lower channel face up, cells between the channels face both ways, and
     # cells over the upper channel face down. The capacitor arrays join the lower channel.
@@ -297,10 +317,12 @@ def draw(table):
             sense = FLOORPLAN["steps"][name]
             base = (max if sense > 0 else min)(centre.x for centre, _ in landings)
             for step, (centre, net) in enumerate(landings):
+                if lower[0] - tech.nm(1.0) < centre.y < lower[1] + tech.nm(1.0):
+                    raise ValueError(f"the {net} landing of {name} lies in the lower channel; move the array")
                 x = base + sense * step * route.PITCH
                 route.hwire(top, layout, "Metal4", centre.x, x, centre.y)
                 route.via3(top, layout, x, centre.y)
-                reach[0].append(route.Terminal(net, x, centre.y))
+                reach[0].append(route.Terminal(RAIL_GROUPS.get((name, net), net), x, centre.y))
             continue
         for bottom, top_ in channels:
             if outline.bottom < top_ and outline.top > bottom:
@@ -311,30 +333,53 @@ def draw(table):
             facing[name] = [(1, "down")]
         else:
             facing[name] = [(0, "down"), (1, "up")]
+    placed_rings["guard"] = guard
+    facing["guard"] = [(0, "down")]
     upper_nets = set()
     for name, sides in facing.items():
         if sides == [(1, "down")]:
             upper_nets |= set(parts[name].pins) | {parts[name].rail}
     provided = set()
+    taps = []
     for name, sides in facing.items():
-        pins, rail = parts[name].pins, parts[name].rail
-        metal = guardring.metal_box(placed[name])
+        pins = parts[name].pins if name in parts else {}
+        rail = parts[name].rail if name in parts else "VSS"
         for index, side in sides:
-            tap_x = metal.left + tech.nm(1.0 if side == "up" else 2.2)
             wanted = (lambda net: net in upper_nets) if (index, side) == (1, "up") else (lambda net: True)
             for net, spine in pins.items():
                 if not wanted(net):
                     continue
                 spine = spine.transformed(shifts[name])
-                reach[index].append(route.Terminal(net, spine.center().x, spine.top if side == "up" else spine.bottom))
+                reach[index].append(route.Terminal(RAIL_GROUPS.get((name, net), net), spine.center().x,
+                                                   spine.top if side == "up" else spine.bottom))
                 if index == 1 and side == "up":
                     provided.add(net)
-            if wanted(rail):
-                edge_y = (metal.top - guardring.METAL // 2) if side == "up" else (metal.bottom + guardring.METAL // 2)
-                route.tap(top, layout, tap_x, edge_y)
-                reach[index].append(route.Terminal(rail, tap_x, edge_y))
+            if wanted(rail) and not (index == 1 and (name, rail) in RAIL_GROUPS):
+                taps.append((name, index, side, rail))
                 if index == 1 and side == "up":
                     provided.add(rail)
+
+    # RING TAPS
+    # Each ring is tied at points no more than TAP_PITCH apart along its side that faces a channel,
+    # stepped clear of the other nets' drops.
+    for name, index, side, rail in taps:
+        net = RAIL_GROUPS.get((name, rail), rail)
+        metal = guardring.metal_box(placed_rings[name])
+        spines = [spine.transformed(shifts[name]) for spine in parts[name].pins.values()] if name in parts else []
+        end = (min(spine.left for spine in spines) if spines else metal.right) - tech.nm(1.5)
+        start = metal.left + tech.nm(1.0)
+        count = max(1, -(-(end - start) // tech.nm(TAP_PITCH)) + 1)
+        edge_y = (metal.top - guardring.METAL // 2) if side == "up" else (metal.bottom + guardring.METAL // 2)
+        for step in range(count):
+            aim = start + (end - start) * step // max(1, count - 1) // tech.GRID * tech.GRID
+            trials = [aim + sign * shift * route.PITCH for shift in range(40) for sign in (1, -1)]
+            clear = [x for x in trials if start <= x <= end and
+                     all(abs(x - other.x) >= tech.nm(0.9) for other in reach[index])]
+            if not clear:
+                raise ValueError(f"no room for a tap on the ring of {name} near x = {aim / 1000:g} um")
+            x = clear[0]
+            route.tap(top, layout, x, edge_y)
+            reach[index].append(route.Terminal(net, x, edge_y))
 
     # ROUTE
     nets_of = {index: [t.net for t in terminals] for index, terminals in reach.items()}
@@ -342,8 +387,9 @@ def draw(table):
     tracks, drops = {}, []
     for index, (bottom, top_) in enumerate(channels):
         used = [t for t in reach[index]
-                if nets_of[index].count(t.net) > 1 or t.net in PORTS or t.net in bridged]
-        tracks[index], drawn = route.channel(top, layout, used, bottom, top_, track_order(used))
+                if nets_of[index].count(t.net) > 1 or t.net in PORTS or t.net in bridged or "." in t.net]
+        widths = {net: tech.nm(RAIL_WIDTH) for net in {t.net for t in used} if net.split(".")[0] in ("VDD", "VSS")}
+        tracks[index], drawn = route.channel(top, layout, used, bottom, top_, track_order(used), widths)
         drops += drawn
     x = tech.nm(FLOORPLAN["bridges"])
     for net in bridged:
@@ -357,6 +403,22 @@ def draw(table):
     if stranded:
         raise ValueError(f"nets {sorted(stranded)} of the upper row reach nothing")
 
+    # RAIL GROUPS JOIN AT THE PINS
+    # The drivers' rails and the loop filter's bottom plate reach the pins on tracks of their own,
+    # so the drivers' supply current does not flow in the rails that the pump and VCTRL sit on.
+    outline = top.bbox()
+    x_join = tech.nm(FLOORPLAN["joins"])
+    for rail in ("VDD", "VSS"):
+        group = sorted(y for net, y in tracks[0].items() if net.split(".")[0] == rail)
+        for net, y in tracks[0].items():
+            if net.split(".")[0] != rail:
+                continue
+            start = min(t.x for t in reach[0] if t.net == net)
+            route.hwire(top, layout, "Metal4", outline.left, max(start, x_join + 150), y, tech.nm(RAIL_WIDTH))
+            route.via3(top, layout, x_join, y)
+        drops.append((rail, route.bridge(top, layout, x_join, group[0], group[-1])))
+        x_join += route.PITCH
+
     # CHECK DROPS AGAINST SPINES
     space = tech.nm(tech.rule("Mn_b"))
     for net, drop in drops:
@@ -365,17 +427,26 @@ def draw(table):
             if rail is None:
                 continue
             for other, spine in pins.items():
+                other = RAIL_GROUPS.get((name, other), other)
                 if other != net and drop.enlarged(space - 5, space - 5).overlaps(spine.transformed(shifts[name])):
                     raise ValueError(f"a drop of {net} crosses the {other} spine of {name}")
 
     # PINS
+    # Each port's track runs out to the nearer side of the outline, where its pin is.
     for port in PORTS:
         index = 0 if port in tracks[0] else 1
         if port not in tracks[index]:
             raise ValueError(f"port {port} reaches no track")
         xs = [t.x for t in reach[index] if t.net == port]
         y = tracks[index][port]
-        route.pin(top, layout, "Metal4", port, db.Box(min(xs) - 150, y - 150, min(xs) + 850, y + 150))
+        width = tech.nm(RAIL_WIDTH) if port in ("VDD", "VSS") else route.TRACK
+        if min(xs) - outline.left <= outline.right - max(xs):
+            route.hwire(top, layout, "Metal4", outline.left, min(xs), y, width)
+            area = db.Box(outline.left, y - width // 2, outline.left + tech.nm(1.0), y + width // 2)
+        else:
+            route.hwire(top, layout, "Metal4", max(xs), outline.right, y, width)
+            area = db.Box(outline.right - tech.nm(1.0), y - width // 2, outline.right, y + width // 2)
+        route.pin(top, layout, "Metal4", port, area)
 
     report = _layout_report(table, parts, placed, top, layout)
     return layout, top, report

@@ -212,3 +212,66 @@ def role_clashes(units):
                                f"and the outer strips of {outer[name]}" for name in sorted(set(odd)))
             findings.append(Finding(position, nets, counts))
     return findings
+
+
+# RING TIES
+
+RING_METALS = ("Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4")
+
+
+def _metal_nets(layout, cell):
+    """Connectivity of Metal1 to Metal4 through their vias; the substrate is left out."""
+    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, cell, []))
+    layers = {name: l2n.make_layer(_layer(layout, name), name) for name in RING_METALS}
+    for name in RING_METALS:
+        l2n.connect(layers[name])
+    for lower, via, upper in zip(RING_METALS[0::2], RING_METALS[1::2], RING_METALS[2::2]):
+        l2n.connect(layers[lower], layers[via])
+        l2n.connect(layers[via], layers[upper])
+    l2n.extract_netlist()
+    return l2n, layers
+
+
+def _top_pins(layout, cell):
+    """Port name -> label position, from the top cell's own Metal4 labels."""
+    pins = {}
+    for shape in cell.shapes(_layer(layout, "Metal4.text")).each():
+        if shape.is_text():
+            pins[shape.text.string] = db.Point(shape.text.x, shape.text.y)
+    return pins
+
+
+def untied_rings(gds_path, cell_name):
+    """Tap rings whose Metal1 reaches the top cell's pin of their rail through no metal path.
+
+    A ptap ring belongs to VSS and an ntap ring to VDD. LVS cannot see a ptap ring that is tied
+    only through the substrate, which every other ptap ring shares. Labels inside sub-cells are
+    not counted, since a sub-cell's own rail label would name an untied ring."""
+    layout, cell = _read(gds_path, cell_name)
+    active = _region(layout, cell, "Activ")
+    rings = [poly for poly in active.each() if poly.holes() > 0]
+    if not rings:
+        raise CheckError(f"{cell_name}: no tap ring found")
+    pins = _top_pins(layout, cell)
+    missing = {"VDD", "VSS"} - set(pins)
+    if missing:
+        raise CheckError(f"{cell_name}: no Metal4 pin for {', '.join(sorted(missing))}")
+    well = _region(layout, cell, "NWell")
+    l2n, layers = _metal_nets(layout, cell)
+    rails = {name: l2n.probe_net(layers["Metal4"], pins[name]) for name in ("VDD", "VSS")}
+    if any(net is None for net in rails.values()):
+        raise CheckError(f"{cell_name}: a rail pin's label stands off its Metal4")
+    metal = _region(layout, cell, "Metal1")
+
+    findings = []
+    for ring in rings:
+        rail = "VDD" if not (db.Region(ring) & well).is_empty() else "VSS"
+        where = _um(layout, ring.bbox().center())
+        on_ring = metal & db.Region(ring)
+        if on_ring.is_empty():
+            findings.append(Finding(where, (rail,), "the ring has no Metal1"))
+            continue
+        net = l2n.probe_net(layers["Metal1"], _inside(on_ring))
+        if net is None or net.cluster_id != rails[rail].cluster_id:
+            findings.append(Finding(where, (rail,), f"the ring's metal does not reach the {rail} pin"))
+    return findings, len(rings)

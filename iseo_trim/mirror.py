@@ -139,9 +139,18 @@ def build(layout, mirror):
     tracks = {}           # net -> list of (x_start, y)
     y = 0
     row_boxes = []
-    for slots in rows:
+    matched_right = None
+    for index, slots in enumerate(rows):
         height = row_height(slots)
-        for slot, x in zip(slots, row_positions(slots)):
+        xs = row_positions(slots)
+        if index == len(grid):
+            matched_right = max(box.right for box in row_boxes)
+        if index >= len(grid):
+            # A cascode row stands at the spine end of the array. Its tracks to the spines then
+            # stay short, and so does the load on the node between each source and its cascode.
+            end = xs[-1] + slots[-1].unit.active.right
+            xs = [x + matched_right - end for x in xs]
+        for slot, x in zip(slots, xs):
             slot.x, slot.y = x, y
             cell.insert(db.CellInstArray(slot.unit.cell.cell_index(), db.Trans(x, y)))
         if mirror.kind == "pmos":

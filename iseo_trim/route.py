@@ -69,16 +69,20 @@ class Terminal:
     y: int                       # nm, where the drop leaves its cell
 
 
-def channel(cell, layout, terminals, bottom, top, order=None):
+def channel(cell, layout, terminals, bottom, top, order=None, widths=None):
     """One Metal4 track a net across a horizontal channel, Metal3 drops from both sides.
 
     Returns net -> track y and the drops drawn. Drops of different nets that would touch are refused."""
     nets = order or sorted({terminal.net for terminal in terminals})
     if {terminal.net for terminal in terminals} - set(nets):
         raise ValueError("the track order leaves out nets that have terminals")
-    first = bottom + PITCH
-    tracks = {net: first + index * PITCH for index, net in enumerate(nets)}
-    if tracks and max(tracks.values()) + PITCH > top:
+    widths = {net: (widths or {}).get(net, TRACK) for net in nets}
+    tracks = {}
+    cursor = bottom + PITCH - TRACK // 2
+    for net in nets:
+        tracks[net] = cursor + widths[net] // 2
+        cursor += widths[net] + PITCH - TRACK
+    if nets and cursor + TRACK // 2 > top:
         raise ValueError(f"{len(nets)} tracks do not fit a channel of {(top - bottom) / 1000:g} um")
 
     drops = []
@@ -98,7 +102,8 @@ def channel(cell, layout, terminals, bottom, top, order=None):
     for net, track_y in tracks.items():
         xs = [terminal.x for terminal in terminals if terminal.net == net]
         if xs:
-            hwire(cell, layout, "Metal4", min(xs) - 150, max(max(xs) + 150, min(xs) + MIN_TRACK), track_y)
+            hwire(cell, layout, "Metal4", min(xs) - 150, max(max(xs) + 150, min(xs) + MIN_TRACK), track_y,
+                  widths[net])
     return tracks, drops
 
 
