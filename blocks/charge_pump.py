@@ -155,7 +155,7 @@ GUARD_SPACE = 1.0        # um, driver cells to their guard ring
 # the loop filter at each edge.
 SWITCHED = ["UP", "DN", "UPD1", "DND1", "UPT", "UPB", "DNT", "DNB", "VDD.drivers", "VSS.drivers",
             "SN1", "SP1", "SN0", "SN2", "SP0"]
-QUIET = ["VDD", "VSS", "VSS.filter", "VCTRL"]
+QUIET = ["VDD", "VSS", "VCTRL"]
 
 
 def track_order(terminals):
@@ -404,8 +404,8 @@ def draw(table):
         raise ValueError(f"nets {sorted(stranded)} of the upper row reach nothing")
 
     # RAIL GROUPS JOIN AT THE PINS
-    # The drivers' rails and the loop filter's bottom plate reach the pins on tracks of their own,
-    # so the drivers' supply current does not flow in the rails that the pump and VCTRL sit on.
+    # The drivers' rails reach the pins on tracks of their own, so the drivers' edge currents do
+    # not flow in the rails that the mirrors and the loop filter are referred to.
     outline = top.bbox()
     x_join = tech.nm(FLOORPLAN["joins"])
     for rail in ("VDD", "VSS"):

@@ -1,7 +1,7 @@
 Design review
 =============
 
-Findings R1 to R7 come from the first review of the plan, which recomputed its budgets against the kit's model files and ran a short transient on the kit's tt models for R3. T1 comes from a second review, made by reading the plan and the specification. Nothing was simulated for T1, and this project has not simulated it yet because the trim flow is not built. S1 to S5 were found while the pump schematic was built and simulated on the kit's models, each by the bench named in its row. V1 to V6 come from a review of the first sizing of the pump schematic by a reviewer who had no part in it, who worked concrete cases through it with the project's runner. The figures of their failing cases are from the reviewer's own decks, which the project does not keep, except where a run is named. The fix and covered-by columns name the project's runs and tests on the kept sizes. The table gives the fix taken for each and what covers it. Where the covering part is not built yet, the entry names that part and its row in ``signoff/pending``.
+Findings R1 to R7 come from the first review of the plan, which recomputed its budgets against the kit's model files and ran a short transient on the kit's tt models for R3. T1 comes from a second review, made by reading the plan and the specification. Nothing was simulated for T1, and this project has not simulated it yet because the trim flow is not built. S1 to S5 were found while the pump schematic was built and simulated on the kit's models, each by the bench named in its row. V1 to V6 come from a review of the first sizing of the pump schematic by a reviewer who had no part in it, who worked concrete cases through it with the project's runner. The figures of their failing cases are from the reviewer's own decks, which the project does not keep, except where a run is named. L1 to L9 come from a review of the pump's first layout (commit cad2498) by a reviewer who had no part in it. The reviewer read the code and the placement report, and ran short cases on copies of the extracted netlist with elements removed or lumped resistances added; those decks are not kept, and their figures are marked as the reviewer's. The fix and covered-by columns name the project's runs and tests on the kept sizes. The table gives the fix taken for each and what covers it. Where the covering part is not built yet, the entry names that part and its row in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -107,3 +107,48 @@ Findings R1 to R7 come from the first review of the plan, which recomputed its b
      - low
      - S3 is corrected. The parked current stays under 0.3 nA at every corner. The overlap is left until the pump's next topology, since V2 and V3 change the switches anyway.
      - leak_na of the operating bench at every corner in ``doc/charge_pump.md``.
+   * - L1
+     - The wiring loads the node between each long source and its cascode: 204 fF on DN1 and 136 fF on UP1 on the first layout, because the cascode rows stood at the far end of each mirror from the spines and every matched row carries a drain track across the array. A 200 ps pulse then passes under 0.1 fC on DN at six corners and 0.01 to 3.1 fC on UP (run 2026-12-19-pump-extracted). The charge figures are judged against the 9 fC budget of excess charge, so the collapse did not show as a move, and the ripple row passes all the more easily.
+     - high
+     - The cascode rows now stand at the spine end of each array, which takes DN1 to 142 fF and UP1 to 107 fF. The rest is the drain tracks of units that the common-centroid pattern spreads over 229 um. A cascode finger inside each unit, on the unit's own drain strip, or the always-on sources that V3 asks for would remove it. Neither is in this layout.
+     - ``tests/test_pump_pulses.py::test_short_pulse_passes_charge_after_extraction``, a listed miss (``todo:miss:dead_zone``), and the charge rows of ``doc/charge_pump.md``.
+   * - L2
+     - The extraction held capacitance only, while the rails were single 0.3 um Metal4 tracks shared by the drivers, the mirrors and the loop filter's plate, with each ring tied at one point. The reviewer's lumped resistances gave 0.92 to 1.36 mV of ripple against 0.11 to 0.31 mV without them. signoff's resistance extraction then gave 1.07 to 1.23 mV on the first layout at typical, fast_cold and slow_hot (run 2026-12-19-pump-rails).
+     - high
+     - charge_pump is now extracted with resistance (``parasitics = "rc"``). The drivers run on rails of their own to the pins, with a 36 um2 gate capacitor (MDC) between them beside the inverters, and sit in a guard ring of their own. The rails are 1.5 um wide and every ring is tapped at points no more than 30 um apart. The typical ripple went from 1.11 to 0.55 mV. A separate return of the loop filter's plate to the pin made it 3.64 mV and was not kept. With the rails' resistance set to zero in the netlist the ripple is 0.19 mV, so the rails still carry most of what is left.
+     - The benches on the resistance extraction, in CI at three corners (``make benches``) and in run 2026-12-19-pump-extracted-rc at seven, and run 2026-12-19-pump-rails.
+   * - L3
+     - VCTRL ran beside PBIAS for about 320 um in the mirrors' cascode rows (55 fF). PBIAS swings 51 mV in a period, about 2.8 fC on the loop filter, and taking out that one capacitance took the typical ripple from 0.23 to 0.08 mV in the reviewer's run.
+     - medium
+     - With the cascode rows at the spine end the run is short and the coupling 12.6 fF.
+     - Run 2026-12-19-pump-coupling and the ripple on the resistance extraction.
+   * - L4
+     - The source wiring is the same for SN1, SN2 and SN0 while the switches are scaled 32, 16 and 8 fingers to their currents, so the wiring undoes the replica switches. The reviewer's lumped resistances (75 to 78 ohm a net) raised the mismatch from 0.40 to 0.74 % to 0.59 to 0.86 % and the trim code by one at every corner.
+     - medium
+     - None yet. The resistance extraction shows it: at typical the mismatch is 0.68 % and the code 8, against 0.42 % and 7 without resistance. It stays well inside the 3 % row. Tracks scaled to their current need track widths by net in the mirror's rows, which the library does not draw yet.
+     - updn on the resistance extraction (``make benches`` and run 2026-12-19-pump-extracted-rc), and the trim-centre check (``todo:check:trim_centre``).
+   * - L5
+     - A ptap ring tied only through the substrate passes LVS, since every ptap ring shares it. Each ring was tied at one point, the far end of the NMOS mirror's ring about 60 ohm from its tie. The drivers' own rings were not a guard ring apart from them.
+     - medium
+     - Every ring is tapped along its side that faces a channel, at points no more than 30 um apart. A ptap guard ring of its own surrounds both driver cells. ``layoutcheck.untied_rings`` reads the GDS and finds a ring whose metal does not reach its rail's pin.
+     - ``tests/test_pump_layout.py`` with the planted fault ``tests/faults/nmos_mirror_untied.patch``, which passes DRC and LVS.
+   * - L6
+     - The PMOS mirror's 3 x 4 pattern is not balanced by row (MP0 has 1, 2 and 1 units, MP1 3, 2 and 3), and its rows stand 2.55, 8.55 and 14.55 um from the well's edge. A row shift of 2 mV at the bottom row gives about 0.2 % of UP/DN error. The kit's models have no well-proximity term, so no extraction shows it.
+     - low
+     - None. A 4 x 3 grid would balance the rows and add about 10 um to the pump's height.
+     - The gradient study, pending (``todo:study:gradient``).
+   * - L7
+     - The cover of the matched devices by the capacitor arrays is balanced by coincidence: each NMOS device has the same count of units in each row, and the PMOS ones in each column. TopMetal1 over them is not balanced (MN2 0.735 against 0.715 for MN0 and MN1). A new unit length or pitch would break the balance without a sign.
+     - low
+     - None yet.
+     - Not covered. A check of each device's cover from the GDS belongs with the gradient study (``todo:study:gradient``).
+   * - L8
+     - The ports lay under the arrays, on Metal4 inside the outline, so the level above would have to reach UP and DN under the Metal5 sheet.
+     - low
+     - Each port's track runs out to the nearer side of the outline, where its pin is.
+     - ``tests/test_pump_layout.py::test_every_pin_lies_on_the_outline``.
+   * - L9
+     - The extracted table had no resistance, compares quasi-static artefacts (the reviewer's schematic transient takes DN1 to 2.73 V and UP1 to -3.88 V during a 200 ps pulse), and the two Monte Carlo runs draw different numbers, since the extraction lists each finger as its own device. The kept decks name the live extracted netlist.
+     - medium
+     - The resistance is now extracted. The charge figures stand with V3 as artefacts of the models. The datasheet says the two Monte Carlo sigmas cannot be told apart with 40 samples. Each run record names the commit whose ``signoff extract`` writes its netlist, since extraction output is not committed.
+     - The run records under ``runs/`` and ``doc/charge_pump.md``.

@@ -62,3 +62,16 @@ def test_a_layout_without_rail_pins_cannot_be_judged(tmp_path, good):
 def test_a_missing_layout_cannot_be_judged(tmp_path):
     with pytest.raises(FileNotFoundError):
         layoutcheck.untied_rings(tmp_path / "none.gds", "charge_pump")
+
+
+def test_every_pin_lies_on_the_outline(good):
+    layout = db.Layout()
+    layout.read(str(good))
+    top = layout.cell("charge_pump")
+    outline = top.bbox()
+    pins = {}
+    for shape in top.shapes(layout.layer(db.LayerInfo(*tech.LAYERS["Metal4.pin"]))).each():
+        box = shape.bbox()
+        pins[box] = box.left == outline.left or box.right == outline.right
+    assert len(pins) == 6
+    assert all(pins.values())

@@ -31,6 +31,7 @@ Sizes are those of `blocks/charge_pump.sizes.toml`, written by sizing run 2026-1
 | MNQ, MPQ | PCAS | 1/4 and 1/20 um |
 | MPB, MNP | VPARK | 3/4 and 0.5/20 um |
 | MD* | drivers, three inverters on each of UP and DN | NMOS 4/0.13, PMOS 8/0.13 um |
+| MDC | gate capacitor between the drivers' rails | 6 fingers of 6/1 um |
 | CF | loop filter | 64 cap_cmim units of 10.2 um square, 10.1 pF at typical |
 | CVPARK, CNCAS, CPCAS, CIBIAS, CPBIAS | decoupling | 6, 2, 2, 4 and 12 units of the same cap_cmim |
 
@@ -166,21 +167,22 @@ The device sizes drawn are those of sizing run 2026-12-19-sizing-3, unchanged. I
 | cp_nmos_switches | MNS and MNK as one interdigitated pair, replicas MNR0 and MNR2 | ptap |
 | cp_pmos_switches | MPS and MPK as one interdigitated pair, replica MPR0 | ntap |
 | cp_nmos_bias, cp_pmos_bias | MN3, MNB, MNQ, MNP, and MP3, MPC, MPQ, MPB | ptap, ntap |
-| cp_nmos_drivers, cp_pmos_drivers | the NMOS and the PMOS of the six driver inverters | ptap, ntap |
+| cp_nmos_drivers, cp_pmos_drivers | the NMOS and the PMOS of the six driver inverters, and MDC | ptap, ntap, and a ptap guard ring around both |
 | cp_filter | CF, 64 units in 4 x 16 with a ring of 44 dummy units whose plates are tied to VSS | none |
 | cp_decap_vss, cp_decap_vdd | CVPARK, CNCAS and CIBIAS on VSS, CPCAS and CPBIAS on VDD, two columns each | none |
 
 - A pair is built from units of two fingers. A unit's outer strips are the node that both switches hang on (SN1 or SP1) and its centre strip is the switch's own source (VSS or VPARK). Neighbouring units therefore abut on that node only. MNS and MNK take 16 and 4 units in a point-symmetric row, and a dummy unit stands at each end behind a diffusion break.
-- Every device cell has its own tap ring, so each matched group has a guard ring, and the drivers' two rings stand between them and the analog cells.
-- Each cell ends its nets on Metal3 spines. The top level gives every net one Metal4 track in one of two channels and drops Metal3 from the spines to it. IBIAS and NCAS cross between the channels on Metal3 bridges at the left edge.
-- VCTRL takes the top track of the lower channel, beside VSS and the rings of the cells above. The pulses, the driver outputs and the switched source nodes take the bottom tracks. In the mirrors' rows the sources' tracks lie below the drains', and the output spines come last.
-- The capacitor arrays stand over the device cells. Their bottom plates are one Metal5 sheet per array (VSS under the loop filter), which shields the devices from VCTRL's top plate, and the device routing stays on Metal1 to Metal4. Side by side, the device plane (19,853 um2) and the arrays (18,711 um2) would need about 38,600 um2 against the 30,000 um2 row.
+- Every device cell has its own tap ring, so each matched group has a guard ring. A ptap guard ring of its own surrounds the two driver cells and separates them from the analog cells.
+- Each cell ends its nets on Metal3 spines. The top level gives every net one Metal4 track in one of two channels and drops Metal3 from the spines to it. IBIAS and NCAS cross between the channels on Metal3 bridges at the left edge. Each port's track runs out to the nearer side of the outline, where its pin is.
+- VCTRL takes the top track of the lower channel, beside VSS and the rings of the cells above. The pulses, the driver outputs and the switched source nodes take the bottom tracks. In the mirrors' rows the sources' tracks lie below the drains', and the cascode rows stand at the spine end of each array, so the drain and output tracks stay short.
+- The rails are 1.5 um Metal4 tracks, and every ring is tapped along its side that faces a channel, at points no more than 30 um apart. The drivers run on rails of their own, joined to the pump's rails only at the pins, with the gate capacitor MDC between them beside the inverters. Their edge currents then stay out of the rails that the mirrors and the loop filter are referred to.
+- The capacitor arrays stand over the device cells. Their bottom plates are one Metal5 sheet per array (VSS under the loop filter), which shields the devices from VCTRL's top plate, and the device routing stays on Metal1 to Metal4. Side by side, the device plane (22,368 um2) and the arrays (18,711 um2) would need about 41,000 um2 against the 30,000 um2 row.
 
-The first extractions showed how much the wiring next to VCTRL matters (run 2026-12-19-pump-coupling). With the channel's tracks in name order, UPT ran beside VCTRL (6.5 fF), and in the mirrors' cascode rows DN1 and UP1 ran beside it for the length of the row (34 and 21 fF). The ripple read 0.62 to 0.78 mV at the seven corners against 0.03 to 0.44 mV on the schematic, and with the DN1 and UP1 couplings taken out of the netlist it fell to 0.05 mV at typical. With the present track order they are 1.6 and 1.4 fF.
+The first extractions showed how much the wiring next to VCTRL matters (run 2026-12-19-pump-coupling). With the channel's tracks in name order, UPT ran beside VCTRL (6.5 fF), and in the mirrors' cascode rows DN1 and UP1 ran beside it for the length of the row (34 and 21 fF). The ripple read 0.62 to 0.78 mV at the seven corners against 0.03 to 0.44 mV on the schematic, and with the DN1 and UP1 couplings taken out of the netlist it fell to 0.05 mV at typical. With the present track order they are 1.6 and 1.4 fF. The resistance of the rails mattered as much once it was extracted (run 2026-12-19-pump-rails). On one shared 0.3 um rail the ripple at typical was 1.11 mV, and 0.07 mV with the rails' resistance set to zero. The drivers' own rails, MDC and the 1.5 um rails brought it to 0.55 mV. A separate return of the loop filter's plate to the pin made it 3.6 mV and was dropped.
 
 ## Area
 
-signoff measures 23,197 um2 for charge_pump, against the 30,000 um2 row. The split is taken from the placement report (`views/charge_pump.placement.txt`). The two planes overlap, so they add up to more than the outline.
+signoff measures 26,118 um2 for charge_pump, against the 30,000 um2 row. The split is taken from the placement report (`views/charge_pump.placement.txt`). The two planes overlap, so they add up to more than the outline.
 
 | part | plane | area (um2) | active area (um2) | active fraction |
 |---|---|---|---|---|
@@ -189,13 +191,13 @@ signoff measures 23,197 um2 for charge_pump, against the 30,000 um2 row. The spl
 | NMOS mirror | device | 5,796 | 924 of matched gate | 0.159 |
 | PMOS mirror | device | 3,217 | 480 of matched gate | 0.149 |
 | switch pairs and replicas | device | 1,060 | 21 of pair gate | 0.020 |
-| drivers and park bias | device | 1,813 | | |
-| wiring and space between device cells | device | 7,966 | | |
-| device plane | device | 19,853 | | |
+| drivers and park bias | device | 1,991 | | |
+| wiring and space between device cells | device | 10,304 | | |
+| device plane | device | 22,368 | | |
 
 The mirrors' areas here are their rings' outlines. signoff measures the stand-alone cells, with their implants and wells, at 5846.9 and 3334.0 um2.
 
-We aimed at 12,000 um2, 1.8 times the cmim area of 10 pF, and the layout misses it by a factor of 1.9. Two things set the outline. The loop filter's ring of dummy units adds 44 units to its 64, and the TopMetal1 spacing between VCTRL's plates and the dummies' tied plates sets a unit pitch of 11.72 um, so the filter alone takes 14,976 um2. The device plane's width is the 229 um of the NMOS mirror's 2 x 7 array of 23 um units, and its height the three rows and two channels. Without the dummy ring the 64 units would take about 8,800 um2, but the devices would then no longer fit under them. The miss is listed in `signoff/pending`.
+We aimed at 12,000 um2, 1.8 times the cmim area of 10 pF, and the layout misses it by a factor of 2.2. Two things set the outline. The loop filter's ring of dummy units adds 44 units to its 64, and the TopMetal1 spacing between VCTRL's plates and the dummies' tied plates sets a unit pitch of 11.72 um, so the filter alone takes 14,976 um2. The device plane's width is the 229 um of the NMOS mirror's 2 x 7 array of 23 um units, and its height the three rows and two channels, which the 1.5 um rails made 8 um taller. Without the dummy ring the 64 units would take about 8,800 um2, but the devices would then no longer fit under them. The miss is listed in `signoff/pending`.
 
 ## Open rows
 
