@@ -10,7 +10,7 @@ The cells so far are the pump's two current-source mirrors and the whole pump, e
 | pump_pmos_mirror | MP0, MP1 (4 and 8 units) in one common-centroid array, cascodes MPC0 and MPC1, dummies, n-well tied only by its ntap ring | layout, schematic |
 | charge_pump | both mirrors, interdigitated source and park switch pairs, replica switches, park and cascode bias, UP and DN drivers, each in its own tap ring; the cap_cmim loop filter and decoupling arrays drawn over them | layout, schematic |
 
-The library's primitives are in `iseo_trim/`: common-centroid placement (`placement`), mirrors (`mirror`), rows of devices in a tap ring (`rows`), the interdigitated switch pair (`pair`), cap_cmim arrays with a dummy ring (`caparray`), guard rings, and routing with a channel of one Metal4 track a net (`route`). `layoutcheck` reads a built GDS and checks that a mirror's array is centred in its ring and that every unit has its drain on the centre strip.
+The library's primitives are in `iseo_trim/`: common-centroid placement (`placement`), mirrors (`mirror`), rows of devices in a tap ring (`rows`), the interdigitated switch pair (`pair`), cap_cmim arrays with a dummy ring (`caparray`), guard rings, and routing with a channel of one Metal4 track a net (`route`). `layoutcheck` reads a built GDS and checks that a mirror's array is centred in its ring, that every unit has its drain on the centre strip, and that every tap ring reaches its rail's pin through metal.
 
 The unit sizes, unit counts and pattern seed are in `blocks/charge_pump.sizes.toml`, which the sizing flow writes. Placement reports and schematic netlists are committed under `views/`. The pump's datasheet is `doc/charge_pump.md`.
 

@@ -101,35 +101,38 @@ The row allows 4 %, and we size for 2 % on the schematic, because a 40-sample si
 
 ## Figures after extraction
 
-From run 2026-12-19-pump-extracted, on signoff's extracted netlist of commit cad2498 (capacitance only) with the bench's IBIAS source and code search. Each cell gives the schematic figure, then the extracted one. The "hand value" of a side is its DC current times the 200 ps pulse, about 2 fC.
+From run 2026-12-19-pump-extracted-rc, on signoff's netlist of the layout of commit 4107e91, extracted with wire resistance, with the bench's IBIAS source and code search. Each cell gives the schematic figure, then the extracted one. The hand value of a side is its DC current times the 200 ps pulse, about 2 fC.
 
 | figure | limit | typical | slow_cold | slow_hot | fast_cold | fast_hot | slow_n_fast_p | fast_n_slow_p |
 |---|---|---|---|---|---|---|---|---|
-| trim code |  | 7 / 7 | 7 / 7 | 7 / 7 | 7 / 7 | 6 / 6 | 7 / 7 | 7 / 7 |
-| pump current (uA) | 9.8 to 10.2 | 9.95 / 9.95 | 9.96 / 9.96 | 9.95 / 9.95 | 9.95 / 9.95 | 9.91 / 9.91 | 9.95 / 9.95 | 9.94 / 9.94 |
-| UP/DN mismatch, 0.4 to 0.8 V (%) | 3 | 0.42 / 0.42 | 0.70 / 0.70 | 0.74 / 0.74 | 0.54 / 0.54 | 0.61 / 0.61 | 0.45 / 0.45 | 0.40 / 0.40 |
-| ripple, 200 ps pulses (mV) | 2 | 0.025 / 0.234 | 0.083 / 0.114 | 0.118 / 0.117 | 0.045 / 0.265 | 0.442 / 0.311 | 0.076 / 0.192 | 0.081 / 0.192 |
-| UP charge, 200 ps (fC) |  | 1.47 / 0.48 | 0.71 / 0.01 | 9.65 / 3.09 | 1.05 / 0.02 | 5.38 / 1.46 | 0.82 / 0.03 | 0.80 / 0.10 |
-| DN charge, 200 ps (fC) |  | 1.70 / 0.09 | 1.66 / 0.00 | 1.59 / -0.07 | 1.59 / 0.01 | 1.50 / 1.33 | 1.68 / 0.01 | 1.63 / 0.01 |
-| UP charge less its 2 fC hand value (fC) | 9 (plan's budget) | -0.52 / -1.51 | -1.28 / -1.98 | 7.66 / 1.10 | -0.94 / -1.98 | 3.39 / -0.52 | -1.17 / -1.96 | -1.18 / -1.88 |
-| DN charge less its 2 fC hand value (fC) | 9 (plan's budget) | -0.29 / -1.90 | -0.33 / -1.99 | -0.40 / -2.06 | -0.39 / -1.97 | -0.48 / -0.65 | -0.31 / -1.98 | -0.36 / -1.98 |
-| supply, pump and IBIAS (uA) | 40 with the reference | 19.9 / 19.9 | 19.4 / 19.4 | 19.7 / 19.7 | 20.2 / 20.2 | 20.4 / 20.4 | 19.6 / 19.6 | 19.8 / 19.8 |
+| trim code |  | 7 / 8 | 7 / 8 | 7 / 8 | 7 / 8 | 6 / 7 | 7 / 8 | 7 / 8 |
+| pump current (uA) | 9.8 to 10.2 | 9.95 / 10.08 | 9.96 / 10.07 | 9.95 / 10.10 | 9.95 / 10.06 | 9.91 / 10.06 | 9.95 / 10.06 | 9.94 / 10.05 |
+| UP/DN mismatch, 0.4 to 0.8 V (%) | 3 | 0.42 / 0.69 | 0.70 / 0.79 | 0.74 / 0.57 | 0.54 / 0.90 | 0.61 / 0.81 | 0.45 / 0.79 | 0.40 / 0.65 |
+| ripple, 200 ps pulses (mV) | 2 | 0.025 / 0.549 | 0.083 / 0.517 | 0.118 / 0.629 | 0.045 / 0.797 | 0.442 / 0.743 | 0.076 / 0.515 | 0.081 / 0.529 |
+| UP charge, 200 ps (fC) |  | 1.47 / 0.15 | 0.71 / 6.54 | 9.65 / 0.30 | 1.05 / 0.00 | 5.38 / 0.83 | 0.82 / 0.00 | 0.80 / 0.01 |
+| DN charge, 200 ps (fC) |  | 1.70 / 0.02 | 1.67 / -6.53 | 1.59 / -0.20 | 1.59 / 0.01 | 1.50 / 0.35 | 1.68 / 0.00 | 1.63 / 0.00 |
+| UP charge less its 2 fC hand value (fC) | 9 (plan's budget) | -0.52 / -1.87 | -1.28 / 4.52 | 7.66 / -1.72 | -0.94 / -2.01 | 3.39 / -1.19 | -1.17 / -2.01 | -1.18 / -2.00 |
+| DN charge less its 2 fC hand value (fC) | 9 (plan's budget) | -0.29 / -2.00 | -0.33 / -6.53 | -0.40 / -2.22 | -0.39 / -2.00 | -0.48 / -1.66 | -0.31 / -2.00 | -0.36 / 0.00 |
+| supply, pump and IBIAS (uA) | 40 with the reference | 19.9 / 20.3 | 19.4 / 19.7 | 19.7 / 20.1 | 20.3 / 20.6 | 20.5 / 20.9 | 19.6 / 19.9 | 19.8 / 20.2 |
 
 | VCTRL (V) | schematic mean / sigma / 3 sigma (%) | extracted mean / sigma / 3 sigma (%) |
 |---|---|---|
-| 0.4 | 0.47 / 0.49 / 1.93 | 0.40 / 0.39 / 1.57 |
-| 0.6 | 0.11 / 0.49 / 1.57 | 0.04 / 0.39 / 1.21 |
-| 0.8 | -0.21 / 0.49 / 1.66 | -0.28 / 0.39 / 1.45 |
+| 0.4 | 0.47 / 0.49 / 1.93 | 0.71 / 0.47 / 2.11 |
+| 0.6 | 0.11 / 0.49 / 1.57 | 0.35 / 0.47 / 1.75 |
+| 0.8 | -0.21 / 0.49 / 1.66 | 0.04 / 0.47 / 1.44 |
 
-The Monte Carlo ran 40 samples at typical on each view, with seeds 1 to 40 and each sample trimmed. The extracted netlist lists every finger as its own device, with its own draws, so the two views do not draw the same numbers. Their sigmas differ by 20 %, which 40 samples cannot tell from chance (about 25 %).
+The Monte Carlo ran 40 samples at typical on each view, with seeds 1 to 40 and each sample trimmed. The extracted netlist lists every finger as its own device, with its own draws, so the two views do not draw the same numbers.
 
-The DC figures (code, current, mismatch, supply) do not move, because the extraction adds only capacitance. The figures that moved by more than a quarter of their margin are these:
-- UP charge less its hand value at slow_hot (7.66 to 1.10 fC) and fast_hot (3.39 to -0.52 fC), against the plan's 9 fC.
-- No other row moved that far. The ripple rose by up to 0.22 mV (fast_cold) and fell at fast_hot, and the worst is 0.31 mV against 2 mV.
+These figures moved by more than a quarter of their margin:
+- Pump current, at every corner (9.91 to 9.96 uA to 10.05 to 10.10 uA), and with it the code, one higher at every corner. The wiring of the source nodes is the same for SN1, SN2 and SN0 although the switches are scaled to their currents (design review L4), so the pump reads about 1 % low at a given code and the trim lands on the next one. The current stays inside 9.8 to 10.2 uA.
+- Ripple, at typical, slow_hot and fast_cold (up to 0.80 mV at fast_cold, against 2 mV). The rails' resistance carries most of it (design review L2, run 2026-12-19-pump-rails).
+- UP charge less its hand value at slow_cold, slow_hot and fast_hot, and DN at slow_cold. A 200 ps pulse passes almost nothing at five corners, because the wiring loads the nodes between the sources and their cascodes and the source nodes with 107 to 166 fF, which a pulse of 2 fC cannot move (design review L1). At slow_cold the bench reads 6.5 fC on UP and -6.5 fC on DN.
 
-Behind both lies one effect. A 200 ps pulse now passes almost nothing: under 0.1 fC on DN at every corner but fast_hot, and 0.01 to 3.1 fC on UP. The wiring adds 204 fF to DN1, 136 fF to UP1, 167 fF to SN1 and 123 fF to SP1, and a pulse of 2 fC cannot move nodes of that size. With those capacitances taken out of the netlist the typical pulse passed 1.21 and 1.97 fC again. The ripple row measures equal UP and DN pulses and passes all the more easily, but the pump now has a dead zone longer than 200 ps even on the quasi-static models (design review V3, L1). The nodes are long because common-centroid patterns spread each source's units over the 229 um array, and the fix belongs to the architecture change that V3 already asks for.
+The mismatch rose by up to 0.36 %, to at most 0.90 % at fast_cold, and the 3 sigma at 0.4 V to 2.11 %, over the 2 % we size for on the schematic and inside the 4 % row. Both follow from the same wiring as the pump current, which shifts the mean. The supply rises by 0.35 uA, the gate current of MDC.
 
-The fault dn_finger_dropped (MN1 loses one of its 16 fingers in both views) passes DRC and LVS and gives a mismatch of 6.77 % at typical on its extracted netlist (run 2026-12-19-dn-finger-dropped), against the 3 % row.
+An earlier run with capacitance only, on the layout of commit cad2498, is kept as run 2026-12-19-pump-extracted. It found the loaded nodes and the coupling of the first layout (run 2026-12-19-pump-coupling), and saw none of the resistance.
+
+The fault dn_finger_dropped (MN1 loses one of its 16 fingers in both views) passes DRC and LVS and gives a mismatch of 6.95 % at typical on its extracted netlist, against the 3 % row (run 2026-12-19-dn-finger-dropped).
 
 ## Sizing runs
 
@@ -197,7 +200,7 @@ signoff measures 26,118 um2 for charge_pump, against the 30,000 um2 row. The spl
 
 The mirrors' areas here are their rings' outlines. signoff measures the stand-alone cells, with their implants and wells, at 5846.9 and 3334.0 um2.
 
-We aimed at 12,000 um2, 1.8 times the cmim area of 10 pF, and the layout misses it by a factor of 2.2. Two things set the outline. The loop filter's ring of dummy units adds 44 units to its 64, and the TopMetal1 spacing between VCTRL's plates and the dummies' tied plates sets a unit pitch of 11.72 um, so the filter alone takes 14,976 um2. The device plane's width is the 229 um of the NMOS mirror's 2 x 7 array of 23 um units, and its height the three rows and two channels, which the 1.5 um rails made 8 um taller. Without the dummy ring the 64 units would take about 8,800 um2, but the devices would then no longer fit under them. The miss is listed in `signoff/pending`.
+We aimed at 12,000 um2, 1.8 times the cmim area of 10 pF, and the layout misses it by a factor of 2.2. Two things set the outline. The loop filter's ring of dummy units adds 44 units to its 64, and the TopMetal1 spacing between VCTRL's plates and the dummies' tied plates sets a unit pitch of 11.72 um, so the filter alone takes 14,976 um2. The device plane's width is the 229 um of the NMOS mirror's 2 x 7 array of 23 um units, and its height the three rows and two channels, which the drivers' own rails, MDC and the 1.5 um rails made 11 um taller than the first layout. Without the dummy ring the 64 units would take about 8,800 um2, but the devices would then no longer fit under them. The miss is listed in `signoff/pending`.
 
 ## Open rows
 

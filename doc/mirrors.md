@@ -2,7 +2,7 @@
 
 The charge pump's current sources are drawn as two cells. Each holds its matched devices in one common-centroid array of equal units, with a dummy unit at each row end and a diffusion break between every two units. A unit is one kit MOS PCell of two fingers around a shared drain. Its gates are strapped on Metal1 below the active, and its sources and drain rise on Metal1 to Metal2 tracks above the row. Every track ends on a Metal3 spine at the right, which carries the port's pin.
 
-In each row the source tracks lie below the drain tracks, and the spines of the cascodes' drains come last. The pump's output (DNOUT or UPOUT) then runs beside a bias line rather than beside the switched cascode node under it (DN1 or UP1). The guard ring is centred on the matched array in the row direction, so the array sees the same margin to the ring on both sides. The spines make up the difference with an empty margin of the same width on the left.
+In each row the source tracks lie below the drain tracks, the cascode row stands at the spine end of the array, and the spines of the cascodes' drains come last. The pump's output (DNOUT or UPOUT) then runs beside a bias line rather than beside the switched cascode node under it (DN1 or UP1), and the tracks of the cascode row to the spines stay short. The guard ring is centred on the matched array in the row direction, so the array sees the same margin to the ring on both sides. The spines make up the difference with an empty margin of the same width on the left.
 
 ## pump_nmos_mirror
 

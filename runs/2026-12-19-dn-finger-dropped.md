@@ -20,3 +20,5 @@ The schematic lists MN1 as 7 units of two fingers and one device of one finger o
 | mismatch_pct | 0.425 | 6.772 |
 
 The 6.77 % against the 3 % row matches a hand estimate of one finger in 16 (6.25 %) on top of the good layout's 0.42 %. Its [[fault]] entry (fails = "spec:updn_mismatch") waits for fll_pump, where the row can pass on the good design. `tests/test_faults.py` checks that the patch takes exactly one MN1 finger from the schematic and leaves the replicas alone.
+
+The patch was applied again to a copy of commit 9583358, whose pump is extracted with resistance, and run the same way: DRC and LVS passed, and updn at typical gave code 9, 9.985 uA, UP 10.315 uA, DN 9.656 uA and a mismatch of 6.95 %, against 0.69 % at code 8 on the good layout (run 2026-12-19-pump-extracted-rc).
