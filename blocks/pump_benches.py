@@ -29,6 +29,15 @@ def table(values, corners, figures):
     return "\n".join(lines) + "\n"
 
 
+def finish(path, text, errors):
+    """Write and print the table; any failed run fails the script."""
+    path.write_text(text)
+    print(text)
+    if errors:
+        print("\n".join(errors), file=sys.stderr)
+        raise SystemExit(f"{len(errors)} bench runs failed")
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--sizes", default=str(ROOT / "blocks/charge_pump.sizes.toml"))
@@ -55,11 +64,7 @@ def main():
     text = (table(values, corners, FIGURES) + "\n"
             + table(values, corners, [("charge_20ns", "q_up_fc"), ("charge_20ns", "q_dn_fc")]) + "\n"
             + table(values, corners, [("operating", name) for name in OPERATING]))
-    (Path(args.out) / "table.md").write_text(text)
-    print(text)
-    if errors:
-        print("\n".join(errors), file=sys.stderr)
-        raise SystemExit(f"{len(errors)} bench runs failed")
+    finish(Path(args.out) / "table.md", text, errors)
 
 
 if __name__ == "__main__":

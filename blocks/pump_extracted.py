@@ -5,6 +5,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
+from blocks import pump_benches  # noqa: E402
 from iseo_trim import sim, sizes, sizing  # noqa: E402
 
 FIGURES = [("updn", "trim_code"), ("updn", "pump_current_ua"), ("updn", "mismatch_pct"), ("updn", "gain_error_pct"),
@@ -94,11 +95,7 @@ def main():
             a, b = spreads["schematic"][point], spreads["extracted"][point]
             text += f"| {point:g} | " + " | ".join(f"{v:.3f}" for v in (*a, *b)) + " |\n"
 
-    (out / "table.md").write_text(text)
-    print(text)
-    if errors:
-        print("\n".join(errors), file=sys.stderr)
-        raise SystemExit(f"{len(errors)} bench runs failed")
+    pump_benches.finish(out / "table.md", text, errors)
 
 
 if __name__ == "__main__":

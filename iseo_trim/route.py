@@ -22,11 +22,16 @@ def via1(cell, layout, x, y):
     box(cell, layout, "Metal2", x - half - 50, y - half - 50, x + half + 50, y + half + 50)
 
 
-def via2(cell, layout, x, y):
+def _stacked(cell, layout, cut, metals, x, y):
+    """A square cut with pads enclosing it by 0.05 um on every side."""
     half = VIA // 2
-    box(cell, layout, "Via2", x - half, y - half, x + half, y + half)
-    box(cell, layout, "Metal2", x - half - 50, y - half - 50, x + half + 50, y + half + 50)
-    box(cell, layout, "Metal3", x - half - 50, y - half - 50, x + half + 50, y + half + 50)
+    box(cell, layout, cut, x - half, y - half, x + half, y + half)
+    for metal in metals:
+        box(cell, layout, metal, x - half - 50, y - half - 50, x + half + 50, y + half + 50)
+
+
+def via2(cell, layout, x, y):
+    _stacked(cell, layout, "Via2", ("Metal2", "Metal3"), x, y)
 
 
 def hwire(cell, layout, name, x0, x1, y, width=TRACK):
@@ -45,10 +50,7 @@ def pin(cell, layout, metal, net, area):
 
 
 def via3(cell, layout, x, y):
-    half = VIA // 2
-    box(cell, layout, "Via3", x - half, y - half, x + half, y + half)
-    box(cell, layout, "Metal3", x - half - 50, y - half - 50, x + half + 50, y + half + 50)
-    box(cell, layout, "Metal4", x - half - 50, y - half - 50, x + half + 50, y + half + 50)
+    _stacked(cell, layout, "Via3", ("Metal3", "Metal4"), x, y)
 
 
 def tap(cell, layout, x, y):

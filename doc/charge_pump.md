@@ -185,7 +185,7 @@ The first extractions showed how much the wiring next to VCTRL matters (run 2026
 
 ## Area
 
-signoff measures 26,118 um2 for charge_pump, against the 30,000 um2 row. The split is taken from the placement report (`views/charge_pump.placement.txt`). The two planes overlap, so they add up to more than the outline.
+signoff measures 26,118 um2 for charge_pump, against the 30,000 um2 row (`runs/2026-12-19-signoff-pump-layout.md`). The split is taken from the placement report (`views/charge_pump.placement.txt`). The two planes overlap, so they add up to more than the outline.
 
 | part | plane | area (um2) | active area (um2) | active fraction |
 |---|---|---|---|---|

@@ -48,8 +48,8 @@ The unit sizes are those of sizing run 2026-12-19-sizing-3 (`doc/charge_pump.md`
 
 | cell | outline (um) | area (um2) | wiring capacitance (fF) |
 |---|---|---|---|
-| pump_nmos_mirror | 228.64 x 25.35 | 5846.9 | 789.9 |
-| pump_pmos_mirror | 118.06 x 27.25 | 3334.0 | 377.6 |
+| pump_nmos_mirror | 228.64 x 25.35 | 5846.9 | 585.7 |
+| pump_pmos_mirror | 118.06 x 27.25 | 3334.0 | 313.7 |
 
 Every matched device has a zero centroid offset in both arrays, against up to 59.3 um (MN0) in the drawing-order baseline. The quadratic figures and dispersions are in the placement reports under `views/`.
 
