@@ -1,7 +1,7 @@
 Design review
 =============
 
-Findings R1 to R7 come from the first review of the plan, which recomputed its budgets against the kit's model files and ran a short transient on the kit's tt models for R3. T1 comes from a second review, made by reading the plan and the specification. Nothing was simulated for T1, and this project has not simulated it yet because the trim flow is not built. S1 to S5 were found while the pump schematic was built and simulated on the kit's models, each by the bench named in its row. V1 to V6 come from a review of the first sizing of the pump schematic by a reviewer who had no part in it, who worked concrete cases through it with the project's runner. The figures of their failing cases are from the reviewer's own decks, which the project does not keep, except where a run is named. L1 to L9 come from a review of the pump's first layout (commit cad2498) by a reviewer who had no part in it. The reviewer read the code and the placement report, and ran short cases on copies of the extracted netlist with elements removed or lumped resistances added; those decks are not kept, and their figures are marked as the reviewer's. The fix and covered-by columns name the project's runs and tests on the kept sizes. The table gives the fix taken for each and what covers it. Where the covering part is not built yet, the entry names that part and its row in ``signoff/pending``.
+Findings R1 to R7 come from the first review of the plan, which recomputed its budgets against the kit's model files and ran a short transient on the kit's tt models for R3. T1 comes from a second review, made by reading the plan and the specification. Nothing was simulated for T1, and this project has not simulated it yet because the trim flow is not built. S1 to S5 were found while the pump schematic was built and simulated on the kit's models, each by the bench named in its row. V1 to V6 come from a review of the first sizing of the pump schematic by a reviewer who had no part in it, who worked concrete cases through it with the project's runner. The figures of their failing cases are from the reviewer's own decks, which the project does not keep, except where a run is named. L1 to L9 come from a review of the pump's first layout (commit cad2498) by a reviewer who had no part in it. The reviewer read the code and the placement report, and ran short cases on copies of the extracted netlist with elements removed or lumped resistances added; those decks are not kept, and their figures are marked as the reviewer's. W1 to W7 come from a review of the current reference's schematic, before MCP, MCG and the longer MSI were added, by a reviewer who had no part in it. The reviewer read the block description and the benches and ran cases of their own on the kit's models (supply dips, a 1 ms ramp, a current step on VG, the gate line forced); those decks are not kept, and their figures are marked as the reviewer's. The fix and covered-by columns name the project's runs and tests on the kept sizes. The table gives the fix taken for each and what covers it. Where the covering part is not built yet, the entry names that part and its row in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -152,3 +152,38 @@ Findings R1 to R7 come from the first review of the plan, which recomputed its b
      - medium
      - The resistance is now extracted. The charge figures stand with V3 as artefacts of the models. The datasheet says the two Monte Carlo sigmas cannot be told apart with 40 samples. Each run record names the commit whose ``signoff extract`` writes its netlist, since extraction output is not committed.
      - The run records under ``runs/`` and ``doc/charge_pump.md``.
+   * - W1
+     - At slow_cold the nominal code is 11 to 12, and IBIAS has a sigma of about 3 % over local mismatch. A sample whose code-8 current is under 2.15 uA cannot be trimmed to within half a code of 2.5 uA. The reviewer's hand sum needs about 37 % of range for the corners and 3 sigma, against 33 %.
+     - high
+     - None yet. A split run puts 1.95 % of the sigma on the MOS devices (1.23 % on MPA against MPB) and 1.69 % on the npn13G2 pair. The kit draws the saturation current of each npn13G2 instance with a 10 % sigma whatever its size, so Q1 alone gives about 2 mV of VBE spread, and only more Q1 units or a wider trim range help there. Both change the plan.
+     - The start-up Monte Carlo of ``blocks/reference_benches.py`` at slow_cold fails such samples (run 2026-12-20-reference-schematic). Listed miss ``todo:miss:trim_range_mismatch``.
+   * - W2
+     - The start-up measure failed a sample that started correctly and trims to -0.7 % at code 15, because its range demanded that code 15 reach 2.5 uA exactly.
+     - medium
+     - The untrimmed range now ends half a code beyond codes 0 and 15, as the pump's trim search counts a target in range. A sample outside it still cannot meet the pump-current row.
+     - ``tests/test_reference.py::test_untrimmed_range_ends_half_a_code_past_codes_0_and_15``.
+   * - W3
+     - With trapezoidal integration at reltol 1e-4, IBIAS read 1.3 % low after a supply dip at slow_cold with every node unchanged (the reviewer's deck), and a 1 ms ramp stopped with "timestep too small".
+     - medium
+     - Gear integration was tried in the reference benches and stopped one corner run of seven with "timestep too small", so it was not taken. The gate capacitor MCP on SP and MCG on VG took the remaining stops out of every bench run. The start-up bench compares its end value with the DC point in every run.
+     - The DC comparison of the start-up measure at every corner and sample (run 2026-12-20-reference-schematic). The dip and the slow ramp are not benches of the project.
+   * - W4
+     - MSI pulls VG to VSS with full drive until the supply is near 0.8 V. On the reviewer's 1 ms ramp IBIAS peaked at 29.5 uA at fast_cold, and a dip to 0.6 V at slow_cold held it at 5.69 uA.
+     - medium
+     - MSI lengthened from 16 to 80 um. Its pull is then comparable with what the amplifier can return once the core runs.
+     - The peak IBIAS of the start-up bench at every corner (``peak_ua`` in run 2026-12-20-reference-schematic). No slow-ramp or brown-out bench yet.
+   * - W5
+     - The start-up branch draws 1.1 to 2.3 uA while the core runs (Q3 and the sink MSR), so the reference draws up to 8.3 uA against the 6.5 uA of the plan's budget.
+     - low
+     - None. The budget in ``doc/current_reference.md`` is restated. The supply row has 40 uA.
+     - The supply row, once fll_pump exists (``fll_pump:spec:supply_current``).
+   * - W6
+     - MSI leaked 2.3 nA from VG at fast_hot, which raised IBIAS by 0.3 %.
+     - low
+     - MSI lengthened from 16 to 80 um (see W4).
+     - The code-8 current at fast_hot in run 2026-12-20-reference-schematic.
+   * - W7
+     - A 20 nA step drawn out of VG overshot by 27 to 29 % at the cold corners, about 40 degrees of phase margin.
+     - low
+     - MCG, a 16/16 um PMOS gate capacitor from VG to VDD, sets the dominant pole.
+     - ``benches/reference_step.sp`` at every corner (``overshoot_pct`` in run 2026-12-20-reference-schematic) and ``tests/test_reference.py::test_step_overshoot_matches_its_waveform``.

@@ -92,6 +92,7 @@ def mos_device(layout, kind, width, length, fingers):
     unit.cell = cell
     _measure(layout, unit, pcell)
     _gate_strap(layout, unit)
+    _mend_narrow_fingers(layout, unit, pcell)
     return unit
 
 
@@ -132,3 +133,23 @@ def _gate_strap(layout, unit):
         centre = (left + right) // 2
         cell.shapes(cont).insert(db.Box(centre - 80, bottom - 480, centre + 80, bottom - 320))
     cell.shapes(metal).insert(unit.gate_bar)
+
+
+def _mend_narrow_fingers(layout, unit, pcell):
+    """Close the gaps at fingers under 0.3 um wide.
+
+    The kit's PCell then narrows the channel inside a wider contact region, so its finger poly
+    stops 25 to 75 nm short of the gate strap, and its strip metal 20 nm short of the region's
+    top, where the row routing starts. Wider fingers leave nothing to fill."""
+    poly, metal1, active = (tech.layer(layout, name) for name in ("GatPoly", "Metal1", "Activ"))
+    cell = unit.cell
+    strap = db.Region(cell.shapes(poly)).bbox()
+    region = db.Region(pcell.begin_shapes_rec(active)).bbox()
+    for finger in db.Region(pcell.begin_shapes_rec(poly)).merged().each():
+        box = finger.bbox()
+        if box.bottom > strap.top:
+            cell.shapes(poly).insert(db.Box(box.left, strap.top, box.right, box.bottom))
+    for strip in db.Region(pcell.begin_shapes_rec(metal1)).merged().each():
+        box = strip.bbox()
+        if box.overlaps(region) and box.top < region.top:
+            cell.shapes(metal1).insert(db.Box(box.left, box.top, box.right, region.top))

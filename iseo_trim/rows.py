@@ -7,6 +7,7 @@ from .mirror import Slot
 
 GATE_DROP = 450      # nm, gate bar to the first gate track
 RAIL_TAP = 300       # nm, ring metal centre from the ring's inner edge
+TIE = 725            # nm, well tie centre above a row's last track edge, midway to the next row's pads
 
 
 @dataclass
@@ -23,6 +24,7 @@ class Block:
     rows: list
     outer: db.Box = None         # ring active, nm
     spines: dict = field(default_factory=dict)    # net -> Metal3 box, nm
+    ties: tuple = ()             # rows, counted from 0 at the bottom, with a well tie across above them
 
     def devices(self):
         """Drawn fingers per device name, dummies left out."""
@@ -74,7 +76,8 @@ def build(layout, block):
     rail_ends = []
     y = 0
     boxes = db.Box()
-    for row in block.rows:
+    tie_ys = []
+    for index, row in enumerate(block.rows):
         gates = []
         for item in row.slots:
             if item.device is not None and item.gate not in gates:
@@ -91,6 +94,8 @@ def build(layout, block):
         boxes += db.Box(first.x + first.unit.active.left, y - GATE_DROP - 530 - len(gates) * route.PITCH,
                         last.x + last.unit.active.right, top)
         y = top + mirror.ROW_SPACE
+        if index in block.ties:
+            tie_ys.append(top + TIE)
 
     tracks.pop(block.rail, None)
     spines = mirror._spines(cell, layout, tracks, boxes.right + mirror.MARGIN, block.rail) if tracks else {}
@@ -107,7 +112,26 @@ def build(layout, block):
         route.hwire(cell, layout, "Metal2", tap_x, end + 200, track_y)
         route.via1(cell, layout, tap_x, track_y)
     _tie_dummies(cell, layout, block.rows, inner)
+    for tie_y in tie_ys:
+        _well_tie(cell, layout, inner, tie_y, kind)
     return cell, block
+
+
+def _well_tie(cell, layout, inner, y, kind):
+    """A contacted tap strip from one side of the ring to the other, in the clear space between
+    two rows, for a block too tall to keep every device within the latch-up distance of its ring."""
+    half = guardring.WIDTH // 2
+    strip = db.Box(inner.left, y - half, inner.right, y + half)
+    cell.shapes(tech.layer(layout, "Activ")).insert(strip)
+    margin = (guardring.WIDTH - guardring.METAL) // 2
+    route.box(cell, layout, "Metal1", inner.left - margin, y - guardring.METAL // 2,
+              inner.right + margin, y + guardring.METAL // 2)
+    cont = tech.layer(layout, "Cont")
+    size = guardring.CONTACT
+    for x in guardring._steps(inner.left + size, inner.right - 2 * size):
+        cell.shapes(cont).insert(db.Box(x, y - size // 2, x + size, y + size // 2))
+    if kind == "ptap":
+        cell.shapes(tech.layer(layout, "pSD")).insert(strip.enlarged(guardring.IMPLANT, guardring.IMPLANT))
 
 
 def _route_row(cell, layout, row, gates, y, height, tracks, rail, rail_ends):

@@ -4,6 +4,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+import pytest
+
 ROOT = Path(__file__).resolve().parents[1]
 
 
@@ -36,3 +38,22 @@ def test_dn_finger_dropped_takes_exactly_one_mn1_finger_from_the_schematic(tmp_p
     assert fingers(bad, "MN1") == 15
     assert fingers(bad, "MN2") == fingers(good, "MN2")
     assert bad.count("XMNR0 ") == 1 and re.search(r"XMNR0 .* ng=8\b", bad)
+
+
+def test_startup_disabled_fails_the_startup_measure(tmp_path):
+    from blocks import reference_benches
+    from iseo_trim import sim
+    from iseo_trim.refmeasure import MeasureError
+
+    copy = patched_copy(tmp_path, "tests/faults/startup_disabled.patch")
+    subprocess.run([sys.executable, "blocks/current_reference.py", "--out", "build"], cwd=copy, check=True,
+                   capture_output=True)
+    netlist = copy / "build/views/current_reference.spice"
+    assert re.search(r"^XMSI VG VSS ", netlist.read_text(), re.M)
+    for corner in ("typical", "slow_cold"):
+        job = reference_benches.Job(f"startup_{corner}", "reference_startup.sp", sim.corner(corner),
+                                    folder=tmp_path / f"run_{corner}")
+        reference_benches.run(job, netlist)
+        assert job.error is None, job.error
+        with pytest.raises(MeasureError, match="DC current"):
+            reference_benches.startup_figures(job, 38)

@@ -81,6 +81,24 @@ def test_rows_block_counts_the_drawn_fingers(layout):
     assert set(block.spines) == {"SN1", "DNT", "DNB", "VPARK"}
 
 
+@pytest.mark.parametrize("kind", ["nmos", "pmos"])
+def test_a_well_tie_runs_between_two_rows_into_the_ring(layout, kind):
+    rail = "VSS" if kind == "nmos" else "VDD"
+    row_list = [rows.Row([rows.slot(layout, kind, f"M{index}", "G", rail, f"D{index}", 1.0, 1.0, 2)])
+                for index in range(2)]
+    cell, block = rows.build(layout, rows.Block(f"tied_{kind}", kind, rail, row_list, ties=(0,)))
+    active = db.Region(cell.shapes(tech.layer(layout, "Activ"))).merged()
+    (ring,) = list(active.each())
+    assert ring.holes() == 2 and ring.bbox() == block.outer
+    low, high = (item.y + item.unit.active.center().y for row in block.rows for item in row.slots)
+    inside = block.outer.enlarged(-rows.guardring.WIDTH, -rows.guardring.WIDTH)
+    strip = db.Region(db.Box(inside.left, low, inside.right, high)) & active
+    assert strip.bbox().width() == inside.width()
+    assert not (db.Region(cell.shapes(tech.layer(layout, "Cont"))) & strip).is_empty()
+    metal = db.Region(cell.shapes(tech.layer(layout, "Metal1"))).merged()
+    assert len([polygon for polygon in metal.each() if polygon.holes() == 2]) == 1
+
+
 # CHANNEL
 
 def test_channel_gives_each_net_one_track_in_order(layout):

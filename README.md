@@ -2,28 +2,31 @@
 
 iseo-trim is a Python library of analog layout primitives for IHP SG13G2, written on klayout.db. It places matched devices by gradient-aware common-centroid patterns, draws guard rings, dummies and diffusion breaks, and writes each block's schematic netlist from the same description as its layout. The library is proved on the source-switched charge pump of a crystal-less FLL and on the npn13G2 current reference that biases it through a 4-bit trim.
 
-The cells so far are the pump's two current-source mirrors and the whole pump, each laid out and signed off:
+The cells so far are the pump's two current-source mirrors, the whole pump and the current reference, each laid out and signed off:
 
 | cell | contents | views |
 |---|---|---|
 | pump_nmos_mirror | MN0, MN1, MN2 (2, 8 and 4 units) in one common-centroid array, cascodes MNC0 to MNC2, dummies, ptap ring | layout, schematic |
 | pump_pmos_mirror | MP0, MP1 (4 and 8 units) in one common-centroid array, cascodes MPC0 and MPC1, dummies, n-well tied only by its ntap ring | layout, schematic |
 | charge_pump | both mirrors, interdigitated source and park switch pairs, replica switches, park and cascode bias, UP and DN drivers, each in its own tap ring; the cap_cmim loop filter and decoupling arrays drawn over them | layout, schematic |
+| current_reference | Banba core on npn13G2 (Q1 amid Q2's eight units) and interdigitated rppd segments, NMOS-input amplifier, start-up released on Q1's base-emitter voltage, 4-bit trim DAC in one common-centroid PMOS array with the core | layout, schematic |
 
-The library's primitives are in `iseo_trim/`: common-centroid placement (`placement`), mirrors (`mirror`), rows of devices in a tap ring (`rows`), the interdigitated switch pair (`pair`), cap_cmim arrays with a dummy ring (`caparray`), guard rings, and routing with a channel of one Metal4 track a net (`route`). `layoutcheck` reads a built GDS and checks that a mirror's array is centred in its ring, that every unit has its drain on the centre strip, and that every tap ring reaches its rail's pin through metal.
+The library's primitives are in `iseo_trim/`: common-centroid placement (`placement`), mirrors (`mirror`), rows of devices in a tap ring (`rows`), the interdigitated switch pair (`pair`), cap_cmim arrays with a dummy ring (`caparray`), npn13G2 arrays (`hbtarray`), rppd segment arrays (`resarray`), guard rings, and routing with a channel of one Metal4 track a net (`route`). `layoutcheck` reads a built GDS and checks that a mirror's array is centred in its ring, that every unit has its drain on the centre strip, and that every tap ring reaches its rail's pin through metal.
 
-The unit sizes, unit counts and pattern seed are in `blocks/charge_pump.sizes.toml`, which the sizing flow writes. Placement reports and schematic netlists are committed under `views/`. The pump's datasheet is `doc/charge_pump.md`.
+The unit sizes, unit counts and pattern seed are in `blocks/charge_pump.sizes.toml`, which the sizing flow writes, and in `blocks/current_reference.sizes.toml`. Placement reports and schematic netlists are committed under `views/`. The datasheets are `doc/charge_pump.md` and `doc/current_reference.md`.
 
 ## Benches and sizing
 
 The pump benches are plain ngspice decks under `benches/` (updn, ripple, supply, charge and operating). They drive the pump's IBIAS from a bench source that stands in for the reference's trim DAC, 2.5 uA x (B + code) / (B + 7.5) with B = 38, and search the 16 codes themselves. `blocks/size_pump.py` sizes the pump on the schematic over the seven corners of the specification with Optuna and runs the 40-sample Monte Carlo at typical. `make benches` runs the short form of the benches at typical, slow_cold and fast_hot, on the schematic and on the netlist that `signoff extract` writes from the layout. `blocks/pump_extracted.py` runs the same comparison at every corner with the 40-sample Monte Carlo. `blocks/pump_segments.py` splits the long matched devices into segments in series and measures the charge a pulse passes, to show where the kit's quasi-static models stop holding.
+
+The reference benches are `benches/reference*.sp`: IBIAS over temperature and supply at code 8, the start-up from a 10 us supply ramp against the DC point, IBIAS at every code, and the response to a current step on the gate line. `blocks/reference_benches.py` runs them at every corner on the schematic or on the extracted netlist, with the start-up Monte Carlo at slow_cold, and `iseo_trim/refmeasure.py` holds their measures. signoff runs `benches/reference.sp` itself for the reference's tempco and line rows.
 
 ## Set-up and use
 
 On a fresh machine two commands do everything:
 
     make        # installs what is missing into .venv, builds every layout and netlist, runs the sign-off
-    make test   # pytest, the short form of the pump benches, then the same sign-off
+    make test   # pytest, the short form of the pump and reference benches, then the same sign-off
 
 `make views` copies the built netlists and placement reports over the committed ones after a change of sizes or generator.
 
@@ -55,7 +58,7 @@ Only a last line of `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that e
 | iseo_trim/ | the library |
 | blocks/ | block descriptions, layout scripts and sizes files |
 | signoff/ | sign-off configuration, locked limits, pending list |
-| benches/ | ngspice decks of the pump benches and their shared trim search |
+| benches/ | ngspice decks of the pump and reference benches and the pump's shared trim search |
 | views/ | generated schematic netlists and placement reports |
 | doc/ | design review and datasheets |
 | runs/ | short reports of runs, each named by its run |
