@@ -28,8 +28,8 @@ pytest: $(VENV)/installed
 
 # Short form of the pump and reference benches, three corners, on the schematic and on signoff's
 # extracted netlist. signoff cannot hold the pump rows yet: each of them is about fll_pump, which
-# is not built. The reference's extracted netlist carries wire resistance and takes about seven
-# core-minutes a corner, so it runs at typical here; signoff's own reference bench runs every corner.
+# is not built. The reference's extracted netlist carries wire resistance, and its start-up and step
+# transients take minutes, so it runs at typical here; signoff's own reference bench runs every corner.
 benches: layouts
 	$(PYTHON) blocks/pump_benches.py --corners typical,slow_cold,fast_hot --out build/benches
 	signoff extract signoff/fll_pump.toml charge_pump

@@ -11,10 +11,12 @@ VT1 trim1 0 dc {vdd*bit1} pwl(0 0 10u {vdd*bit1})
 VT2 trim2 0 dc {vdd*bit2} pwl(0 0 10u {vdd*bit2})
 VT3 trim3 0 dc {vdd*bit3} pwl(0 0 10u {vdd*bit3})
 XDUT vdd vss ibias trim0 trim1 trim2 trim3 current_reference
-.nodeset v(xdut.vg)=0.76 v(xdut.va)=0.74 v(xdut.vb)=0.745 v(xdut.vq2)=0.70 v(xdut.vx)=0.76 v(xdut.su)=0 v(xdut.sd)=1.1 v(xdut.sp)=0.6 v(xdut.tail)=0.3 v(xdut.vn)=0.4 v(xdut.sb)=1.14 v(xdut.s0)=1.14 v(xdut.s1)=1.14 v(xdut.s2)=1.14 v(xdut.s3)=1.14
+.nodeset v(xdut.vg)=0.6 v(xdut.va)=0.74 v(xdut.vb)=0.745 v(xdut.vq2)=0.70 v(xdut.vx)=0.6 v(xdut.su)=0 v(xdut.sd)=0.9 v(xdut.sp)=0.5 v(xdut.tail)=0.3 v(xdut.vn)=0.4 v(xdut.sb)=0.93 v(xdut.s0)=0.93 v(xdut.s1)=0.93 v(xdut.s2)=0.93 v(xdut.s3)=0.93
 * Every node has 1 Tohm to ground. Without it the kit's npn13G2 with self-heating leaves
 * some operating points at -40 C unsolved.
-.option reltol=1e-4 rshunt=1e12
+* Gear integration: with the trapezoidal rule IBIAS alternated between two values at every step
+* on the extracted netlist with wire resistance, some 5 % apart.
+.option reltol=1e-4 rshunt=1e12 method=gear
 
 .control
 op

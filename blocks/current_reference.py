@@ -604,7 +604,11 @@ def _layout_report(parts, placed, top, tracks, spans):
                                                      for net in sorted(found, key=found.get)))
     for name, part in parts.items():
         if part.text:
-            lines += ["", f"## {name}", ""] + [line for line in part.text if not line.startswith("# ")]
+            lines += ["", f"## {name}", ""]
+            if TURNS.get(name):
+                turns = "a quarter turn" if TURNS[name] == 1 else f"{TURNS[name]} quarter turns"
+                lines += [f"Drawn as below, then turned {turns} anticlockwise.", ""]
+            lines += [line for line in part.text if not line.startswith("# ")]
     return "\n".join(lines).rstrip() + "\n"
 
 

@@ -81,7 +81,10 @@ def reference_figures(job):
 
 
 def step_figures(job):
-    return sim.figures(job.log, ("overshoot_pct",))
+    printed = sim.figures(job.log, ("overshoot_pct", "step_vdd"))
+    if abs(printed["step_vdd"] - job.corner.vdd) > 1e-3:
+        raise MeasureError(f"{job.name}: no operating point to start from (VDD at {printed['step_vdd']:g} V)")
+    return {"overshoot_pct": printed["overshoot_pct"]}
 
 
 def code_figures(job, base):

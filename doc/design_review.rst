@@ -1,7 +1,7 @@
 Design review
 =============
 
-Findings R1 to R7 come from the first review of the plan, which recomputed its budgets against the kit's model files and ran a short transient on the kit's tt models for R3. T1 comes from a second review, made by reading the plan and the specification. Nothing was simulated for T1, and this project has not simulated it yet because the trim flow is not built. S1 to S5 were found while the pump schematic was built and simulated on the kit's models, each by the bench named in its row. V1 to V6 come from a review of the first sizing of the pump schematic by a reviewer who had no part in it, who worked concrete cases through it with the project's runner. The figures of their failing cases are from the reviewer's own decks, which the project does not keep, except where a run is named. L1 to L9 come from a review of the pump's first layout (commit cad2498) by a reviewer who had no part in it. The reviewer read the code and the placement report, and ran short cases on copies of the extracted netlist with elements removed or lumped resistances added; those decks are not kept, and their figures are marked as the reviewer's. W1 to W7 come from a review of the current reference's schematic, before MCP, MCG and the longer MSI were added, by a reviewer who had no part in it. The reviewer read the block description and the benches and ran cases of their own on the kit's models (supply dips, a 1 ms ramp, a current step on VG, the gate line forced); those decks are not kept, and their figures are marked as the reviewer's. The fix and covered-by columns name the project's runs and tests on the kept sizes. The table gives the fix taken for each and what covers it. Where the covering part is not built yet, the entry names that part and its row in ``signoff/pending``.
+Findings R1 to R7 come from the first review of the plan, which recomputed its budgets against the kit's model files and ran a short transient on the kit's tt models for R3. T1 comes from a second review, made by reading the plan and the specification. Nothing was simulated for T1, and this project has not simulated it yet because the trim flow is not built. S1 to S5 were found while the pump schematic was built and simulated on the kit's models, each by the bench named in its row. V1 to V6 come from a review of the first sizing of the pump schematic by a reviewer who had no part in it, who worked concrete cases through it with the project's runner. The figures of their failing cases are from the reviewer's own decks, which the project does not keep, except where a run is named. L1 to L9 come from a review of the pump's first layout (commit cad2498) by a reviewer who had no part in it. The reviewer read the code and the placement report, and ran short cases on copies of the extracted netlist with elements removed or lumped resistances added; those decks are not kept, and their figures are marked as the reviewer's. W1 to W7 come from a review of the current reference's schematic, before MCP, MCG and the longer MSI were added, by a reviewer who had no part in it. The reviewer read the block description and the benches and ran cases of their own on the kit's models (supply dips, a 1 ms ramp, a current step on VG, the gate line forced); those decks are not kept, and their figures are marked as the reviewer's. P1 to P4 come from a review of the reference's first layout by a reviewer who had no part in it, who read the code and the placement report and ran the project's benches on copies of the extracted netlist with coupling moved to ground or resistors shorted; those copies are not kept. The fix and covered-by columns name the project's runs and tests on the kept sizes. The table gives the fix taken for each and what covers it. Where the covering part is not built yet, the entry names that part and its row in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -165,8 +165,8 @@ Findings R1 to R7 come from the first review of the plan, which recomputed its b
    * - W3
      - With trapezoidal integration at reltol 1e-4, IBIAS read 1.3 % low after a supply dip at slow_cold with every node unchanged (the reviewer's deck), and a 1 ms ramp stopped with "timestep too small".
      - medium
-     - Gear integration was tried in the reference benches and stopped one corner run of seven with "timestep too small", so it was not taken. The gate capacitor MCP on SP and MCG on VG took the remaining stops out of every bench run. The start-up bench compares its end value with the DC point in every run.
-     - The DC comparison of the start-up measure at every corner and sample (run 2026-12-20-reference-schematic). The dip and the slow ramp are not benches of the project.
+     - The tempco, line and code benches are now operating points, found from a guess near the running core at -40 C and checked for a supply at its value. The start-up and step benches use gear integration, since on the extracted netlist with wire resistance the trapezoidal rule made IBIAS alternate between two values some 5 % apart at every step. The gate capacitor MCP on SP took the "timestep too small" stops of the first schematic out of the supply ramps. The start-up bench compares its end value with the DC point in every run.
+     - The DC comparison of the start-up measure at every corner and sample (runs 2026-12-20-reference-schematic and 2026-12-20-reference-extracted-rc). The dip and the slow ramp are not benches of the project.
    * - W4
      - MSI pulls VG to VSS with full drive until the supply is near 0.8 V. On the reviewer's 1 ms ramp IBIAS peaked at 29.5 uA at fast_cold, and a dip to 0.6 V at slow_cold held it at 5.69 uA.
      - medium
@@ -185,5 +185,25 @@ Findings R1 to R7 come from the first review of the plan, which recomputed its b
    * - W7
      - A 20 nA step drawn out of VG overshot by 27 to 29 % at the cold corners, about 40 degrees of phase margin.
      - low
-     - MCG, a 16/16 um PMOS gate capacitor from VG to VDD, sets the dominant pole.
+     - MCG, a PMOS gate capacitor from VG to VDD, sets the dominant pole. It is 48/16 um since the layout review (P1).
      - ``benches/reference_step.sp`` at every corner (``overshoot_pct`` in run 2026-12-20-reference-schematic) and ``tests/test_reference.py::test_step_overshoot_matches_its_waveform``.
+   * - P1
+     - On the extracted netlist the 20 nA step on VG overshot by 15.9 % at typical and about 30 % at the cold corners, against under 0.01 % on the schematic with MCG at 16/16 um. Moving the coupling between signal nets to ground or shorting the wire resistors left it at 16 to 17 %, so the wiring capacitance to the rails and the extracted device parasitics are the cause.
+     - high
+     - MCG widened from 16 to 48 um. A trial with extra capacitance on VG put the overshoot at the cold corners near 5 % with 4 pF more.
+     - ``overshoot_pct`` of ``benches/reference_step.sp`` at every corner on the extracted netlist (run 2026-12-20-reference-extracted-rc).
+   * - P2
+     - IBIAS is 0.55 % lower at every code after extraction. The MB sources sit 0.36 mV and the MT3 sources 0.26 mV below VDD, against 0.20 mV on the schematic, and the rppd chains gain 51 to 86 ohm at each link.
+     - low
+     - None. The shift is common to every code and is trimmed out, at the cost of about a quarter code of range. The datasheet no longer says that every unit sees the same drop after layout.
+     - The code-8 current on the schematic and after extraction in ``doc/current_reference.md`` (runs 2026-12-20-reference-schematic and 2026-12-20-reference-extracted-rc).
+   * - P3
+     - Magic extracts no resistance in the wires to an npn13G2, so nothing checks the emitter returns of Q1 and Q2 against ΔVBE.
+     - low
+     - None. By hand, Q1's Metal2 emitter bus (1.555 um wide, about 23 um long, 0.103 ohm a square) carries 0.4 uA and drops under 1 uV, against 55 mV of ΔVBE. The estimate is in the datasheet.
+     - Not covered by a check.
+   * - P4
+     - The placement report gave the resistor array's outline in the frame before its quarter turn.
+     - low
+     - The report says that the array is drawn as shown and then turned.
+     - ``views/current_reference.placement.txt``, held by the rebuilt check.

@@ -342,3 +342,19 @@ def test_settle_as_a_module(tmp_path):
                           cwd=ROOT, capture_output=True, text=True)
     assert done.returncode == 1
     assert "garbled.txt:1: 'x' is not a number" in done.stderr
+
+
+def test_reference_folder_gives_both_figures(tmp_path, capsys):
+    (tmp_path / "run").mkdir()
+    folder = tmp_path / "run"
+    table(folder, [(0.95, 1.000e-6), (1.32, 1.001e-6)]).rename(folder / "line.txt")
+    table(folder, zip([-40, 22.5, 85], [1.000e-6, 1.0025e-6, 1.005e-6])).rename(folder / "tempco.txt")
+    main(["reference", str(folder)])
+    assert sim.figures(capsys.readouterr().out) == {"line_pct_per_v": 0.270135, "tempco_ppm": 39.9002}
+
+
+def test_reference_folder_without_its_tempco_table_fails(tmp_path, capsys):
+    table(tmp_path, [(0.95, 1.000e-6), (1.32, 1.001e-6)]).rename(tmp_path / "line.txt")
+    with pytest.raises(SystemExit) as stop:
+        main(["reference", str(tmp_path)])
+    assert "tempco.txt" in stop.value.code

@@ -31,45 +31,86 @@ Sizes are those of `blocks/current_reference.sizes.toml`. Every element is a kit
 | Q3, MSD, MSM, MSR | start-up sensor | npn13G2 Nx=1, 0.3/4, 1.5/1 and 0.3/40 um |
 | MIP, MIN, MSI | start-up inverter and injector | 0.3/1, 0.3/1 and 0.3/80 um |
 | MCP | gate capacitor on SP | PMOS 4/4 um |
-| MCG | compensation, gate capacitor from VG to VDD | PMOS 16/16 um |
+| MCG | compensation, gate capacitor from VG to VDD | PMOS 48/16 um |
 | MIN0 to MIN3, MIP0 to MIP3 | trim input inverters | 0.5/0.13 um |
 
 A PMOS unit is W/L 1/4 um in two fingers. Every PMOS current device (core, tail bias, load and DAC) is made of this unit, in one common-centroid array of 7 x 15 units.
 
 - The amplifier has an NMOS input pair, because its common mode is VBE. Its tail is a copy of the core current through MPT and MNB, and its loads carry the same current per unit as the core PMOS. VX then sits at VG when the inputs balance, which removes most of the systematic offset. An earlier schematic with the tail biased from VA showed 1 to 7 mV of offset over the corners.
-- The start-up senses Q1's base-emitter voltage with Q3, a copy of Q1. While Q3 carries less than the sink MSR divided by the MSD to MSM ratio (about 20), SD is low, SU is high and MSI pulls VG down. The release therefore sits at a fixed fraction of Q1's operating current, which tracks temperature and the HBT corner. A plain NMOS threshold on VA could not do this. At slow_cold the core's band of no current reaches about VA = 0.56 V while at fast_hot the running core has VA = 0.55 V, and no NMOS threshold falls between both at every corner.
-- Each DAC leg has its own source switch with 0.5 um of width for each of its units, so every unit sees the same switch drop. The base units sit behind MSB, whose gate is tied to VSS.
-- MCG sets the dominant pole of the loop through the amplifier and the core on VG. Without it a 20 nA step drawn out of VG overshot by 27 to 29 % at the cold corners. MSI is 80 um long, which brought the peak IBIAS of the 10 us start-up at fast_cold from 27.5 uA (design review W4) to 4.9 uA. MCP keeps the kit's npn13G2 model from stopping supply ramps with "timestep too small" while Q3 saturates.
+- The start-up senses Q1's base-emitter voltage with Q3, a copy of Q1. While Q3 carries less than the sink MSR divided by the MSD to MSM ratio (about 20), SD is low, SU is high and MSI pulls VG down. The release therefore sits at a fixed fraction of Q1's operating current, which tracks temperature and the HBT corner. A plain NMOS threshold on VA would have to release above the core's band of no current, which reaches about VA = 0.56 V at slow_cold, and below the running VA of 0.55 V at fast_hot. In schematic trials that were not kept, NMOS sensors of three sizes released at 0.37 to 0.58 V at -40 C.
+- Each DAC leg has its own source switch with 0.5 um of width for each of its units, so on the schematic every unit sees the same switch drop. The base units sit behind MSB, whose gate is tied to VSS.
+- MCG sets the dominant pole of the loop through the amplifier and the core on VG. Without it a 20 nA step drawn out of VG overshot by 27 to 29 % at the cold corners. At 16/16 um it held the schematic, but the extracted layout overshot by about 30 %, so it is 48/16 um. MSI is 80 um long, which brought the peak IBIAS of the 10 us start-up at fast_cold from 27.5 uA (design review W4) to 4.2 uA. MCP keeps the kit's npn13G2 model from stopping supply ramps with "timestep too small" while Q3 saturates.
 
 ## Figures on the schematic
 
-From run 2026-12-20-reference-schematic. IBIAS runs into 0.3 V, the pump's input level. Each reference figure is the end of a 10 us supply ramp, not a DC operating point.
+From run 2026-12-20-reference-schematic. IBIAS runs into 0.3 V, the pump's input level. The tempco, line and code figures are operating points, found from a guess near the running core at -40 C. The start-up figures come from a 10 us supply ramp, and the step from a transient that starts at the operating point.
 
 | figure | typical | slow_cold | slow_hot | fast_cold | fast_hot | slow_n_fast_p | fast_n_slow_p |
 |---|---|---|---|---|---|---|---|
 | code nearest 2.5 uA | 8 | 12 | 12 | 3 | 3 | 7 | 7 |
-| IBIAS at code 8 (uA) | 2.527 | 2.312 | 2.303 | 2.803 | 2.798 | 2.535 | 2.533 |
+| IBIAS at code 8 (uA) | 2.527 | 2.312 | 2.302 | 2.803 | 2.796 | 2.534 | 2.533 |
 | step (% of the mean) | 2.197 | 2.198 | 2.197 | 2.198 | 2.154 | 2.198 | 2.198 |
-| tempco, box method (ppm/C) | 35.5 | 32.9 | 32.9 | 15.8 | 15.8 | 39.6 | 41.1 |
-| line, 0.95 to 1.32 V (%/V) | 0.77 | 2.33 | 0.02 | 2.43 | 0.33 | 2.31 | 4.81 |
+| tempco, box method (ppm/C) | 36.6 | 33.2 | 33.2 | 18.2 | 18.2 | 41.4 | 41.7 |
+| line, 0.95 to 1.32 V (%/V) | 0.77 | 2.33 | 0.02 | 2.43 | 0.33 | 2.31 | 4.79 |
 | supply current at code 8 (uA) | 7.02 | 6.38 | 6.13 | 8.28 | 7.79 | 6.99 | 7.22 |
-| start-up settle (us) | 8.4 | 9.4 | 9.9 | 8.4 | 7.4 | 9.2 | 9.0 |
-| peak IBIAS during start-up (uA) | 3.87 | 5.10 | 3.05 | 4.87 | 3.05 | 5.11 | 4.56 |
-| overshoot after a 20 nA step on VG (%) | 0.0 | 2.3 | 0.0 | 2.2 | 0.0 | 2.0 | 2.5 |
+| start-up settle (us) | 10.4 | 11.2 | 11.6 | 9.1 | 8.4 | 10.5 | 10.1 |
+| peak IBIAS during start-up (uA) | 3.11 | 3.88 | 2.45 | 4.16 | 2.82 | 3.94 | 3.98 |
+| overshoot after a 20 nA step on VG (%) | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 |
 
 - The tempco row (50 ppm/C) holds at every corner. The temperature sweep at a corner keeps its process, resistor and HBT models, so slow_cold and slow_hot give the same figure, and so do the fast pair.
 - The line row (0.5 %/V) is missed at five corners. At VDD 0.95 V and -40 C, VG sits low and M1 keeps only 34 to 52 mV across it, so the amplifier's gain drops (listed miss reference_line).
 - The reference draws 6.1 to 8.3 uA against the 6.5 uA of the plan's budget. Q3 and the sink MSR take 1.1 to 2.3 uA of it while the core runs (design review W5). The pump and the reference together stay far inside the 40 uA row.
-- In 40 samples at slow_cold every start-up settled within 9.9 us. Sample 38 ends at 2.097 uA, below the 2.150 uA from which code 15 still comes within half a code of 2.5 uA (listed miss trim_range_mismatch). The sigma of IBIAS there is about 3 %. A split run put 1.95 % of it on the MOS devices, most of that on MPA against MPB, and 1.69 % on the npn13G2 pair. The kit draws each npn13G2 instance's saturation current with a 10 % sigma whatever its size, so Q1 alone spreads VBE by about 2 mV.
+- In 40 samples at slow_cold every start-up settled within 11.5 us. Sample 38 ends at 2.097 uA, below the 2.150 uA from which code 15 still comes within half a code of 2.5 uA (listed miss trim_range_mismatch). The sigma of IBIAS there is about 3 %. A split run put 1.95 % of it on the MOS devices, most of that on MPA against MPB, and 1.69 % on the npn13G2 pair. The kit draws each npn13G2 instance's saturation current with a 10 % sigma whatever its size, so Q1 alone spreads VBE by about 2 mV.
+
+## Figures after extraction
+
+From run 2026-12-20-reference-extracted-rc, on signoff's extracted netlist with wire resistance, with the same benches.
+
+| figure | typical | slow_cold | slow_hot | fast_cold | fast_hot | slow_n_fast_p | fast_n_slow_p |
+|---|---|---|---|---|---|---|---|
+| code nearest 2.5 uA | 8 | 12 | 12 | 3 | 3 | 8 | 8 |
+| IBIAS at code 8 (uA) | 2.513 | 2.298 | 2.291 | 2.783 | 2.780 | 2.518 | 2.517 |
+| step (% of the mean) | 2.201 | 2.201 | 2.199 | 2.202 | 2.157 | 2.201 | 2.201 |
+| tempco, box method (ppm/C) | 27.5 | 24.6 | 24.6 | 10.0 | 10.0 | 32.3 | 35.3 |
+| line, 0.95 to 1.32 V (%/V) | 0.73 | 2.31 | 0.02 | 2.41 | 0.31 | 2.28 | 4.70 |
+| supply current at code 8 (uA) | 7.00 | 6.36 | 6.11 | 8.25 | 7.76 | 6.96 | 7.20 |
+| start-up settle (us) | 10.3 | 11.7 | 12.4 | 10.0 | 10.0 | 10.9 | 10.7 |
+| peak IBIAS during start-up (uA) | 3.80 | 4.94 | 2.82 | 5.33 | 3.06 | 5.03 | 5.19 |
+| overshoot after a 20 nA step on VG (%) | 0.24 | 4.54 | 0.00 | 4.42 | 0.00 | 4.22 | 4.45 |
+
+- IBIAS is 0.55 % lower than on the schematic at every code. The DAC's source wiring drops more than its switches, so after layout the units no longer see one drop, and the rppd links add 51 to 86 ohm each (design review P2). The shift is trimmed out at the cost of about a quarter code.
+- In 40 samples at slow_cold every start-up settled within 11.8 us. The sigma of IBIAS is 2.42 %, against 3.60 % on the schematic, because the extracted netlist draws every finger and every npn13G2 unit apart. Sample 4 ends at 2.109 uA, below the trim range (listed miss trim_range_mismatch).
+- The step response overshoots by 4.2 to 4.5 % at the cold corners, which MCG at 48/16 um holds. At 16/16 um the extracted layout rang at about 30 % (design review P1).
+
+signoff runs `benches/reference.sp` on the same netlist for the stretch rows. Its figures are in the run record 2026-12-20-signoff-reference.
+
+## Layout
+
+`blocks/current_reference.py` draws the cell from the same description as its schematic. The outline is 179.75 x 179.58 um (32,280 um2, run 2026-12-20-signoff-reference). No row of the specification limits the reference's area.
+
+| cell | contents | area (um2) |
+|---|---|---|
+| ref_pmos_array | MPA, MPB, MPT, MLA, MLB, MB and MT0 to MT3 in one 7 x 15 common-centroid array, the source switches in a row below, dummies at every row end, a well tie across the middle | 12,643 |
+| ref_resistors | R1, R2A and R2B interdigitated in three rows of rppd segments, two dummies at each row end, turned a quarter | 4,881 |
+| ref_nmos_logic, ref_pmos_logic | MSR, MIN and the trim inverters; MSD, MSM, MIP, MCP and the trim inverters | 2,165 |
+| ref_nmos_array | M1 and M2 in a 2 x 2 common-centroid array, MT and MNB in a row above | 1,171 |
+| ref_nmos_inject | MSI | 1,201 |
+| ref_pmos_comp | MCG | 1,108 |
+| ref_hbt_array | Q1 at the centre of Q2's eight units, in one ptap guard ring | 570 |
+| ref_hbt_startup | Q3 in its own ptap guard ring | 140 |
+
+- The arrays are drawn by the row generator in the common-centroid pattern of the placement module. Every matched device of the PMOS and NMOS arrays has its centroid within 0.6 um of the array's centre, and Q1 against Q2 and M1 against M2 have none at all (placement report, views/current_reference.placement.txt).
+- The trim inputs run in a channel of their own under the logic rows. In the extracted netlist they couple at most 1 fF into VG, VA or VB.
+- Magic extracts no resistance in the wires to an npn13G2. By hand, Q1's Metal2 emitter bus (1.555 um wide, about 23 um long, 0.103 ohm a square) drops under 1 uV at 0.4 uA, against 55 mV of ΔVBE.
 
 ## Trim
 
-The codes span 2.2 % each, so half a code is 1.1 %. On the schematic the code nearest 2.5 uA is 8 at typical, and the corners reach from 3 (the fast pair) to 12 (the slow pair), inside the 2 to 13 that keeps two codes of margin. The code is chosen here on IBIAS alone. The pump's own code comes from its current, once fll_pump exists.
+The codes span 2.2 % each, so half a code is 1.1 %. After extraction the code nearest 2.5 uA is 8 at typical, and the corners reach from 3 (the fast pair) to 12 (the slow pair), inside the 2 to 13 that keeps two codes of margin. The per-code table after extraction is in run 2026-12-20-reference-extracted-rc. Every step lies within 0.005 of a mean step there, so the code map is in order at every corner. The code is chosen here on IBIAS alone. The pump's own code comes from its current, once fll_pump exists.
 
 ## Start-up measure
 
 The start-up bench ramps VDD from 0 in 10 us and runs to 40 us. It finds the DC operating point first, from a guess near the running core at -40 C, and checks that this point has VDD at its full value. The measure fails unless IBIAS ends within 1 % of that DC current and inside the untrimmed range at the code, so a parked core and a dead core both fail. The untrimmed range at code c is the current from which some code 0 to 15 comes within half a code of 2.5 uA, from 2.5 uA x (38 + c)/53.5 to 2.5 uA x (38 + c)/37.5.
 
-With the injector's gate on VSS (tests/faults/startup_disabled.patch), IBIAS ended between 3 pA and 0.125 uA at the seven corners, and the measure failed at every one (run 2026-12-20-reference-schematic).
+With the injector's gate on VSS (tests/faults/startup_disabled.patch), IBIAS ended between 3 pA and 28 nA at the seven corners, and the measure failed at every one (run 2026-12-20-reference-schematic).
 
 Every reference deck sets `.option rshunt=1e12`. Without it, the kit's npn13G2 with self-heating left some operating points at -40 C unsolved.
