@@ -25,6 +25,9 @@ FQ 0 charge vc 1
 CQ charge 0 1f
 RQ charge 0 1e18
 XDUT vdd vss up dn vctrl ibias charge_pump
+* Every node has 1 Tohm to ground. On one extraction of the pump with resistance, the supply
+* bench's operating point at slow_cold reached a state drawing 45 uA, and the ripple bench's failed.
+.option rshunt=1e12
 .ic v(vctrl)={vctrl} v(charge)=0
 
 .include trim_search.inc

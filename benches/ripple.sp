@@ -9,6 +9,9 @@ VC hold 0 {vctrl}
 RHOLD hold vctrl 1m
 IBIAS vdd ibias 2.5u
 XDUT vdd vss up dn vctrl ibias charge_pump
+* Every node has 1 Tohm to ground. On one extraction of the pump with resistance, the supply
+* bench's operating point at slow_cold reached a state drawing 45 uA, and the ripple bench's failed.
+.option rshunt=1e12
 .ic v(vctrl)={vctrl}
 
 .include trim_search.inc

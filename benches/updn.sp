@@ -8,6 +8,9 @@ VDN dn 0 0
 VC vctrl 0 {vctrl}
 IBIAS vdd ibias 2.5u
 XDUT vdd vss up dn vctrl ibias charge_pump
+* Every node has 1 Tohm to ground. On one extraction of the pump with resistance, the supply
+* bench's operating point at slow_cold reached a state drawing 45 uA, and the ripple bench's failed.
+.option rshunt=1e12
 
 .include trim_search.inc
 

@@ -1,7 +1,7 @@
 Design review
 =============
 
-Findings R1 to R7 come from the first review of the plan, which recomputed its budgets against the kit's model files and ran a short transient on the kit's tt models for R3. T1 comes from a second review, made by reading the plan and the specification. Nothing was simulated for T1, and this project has not simulated it yet because the trim flow is not built. S1 to S5 were found while the pump schematic was built and simulated on the kit's models, each by the bench named in its row. V1 to V6 come from a review of the first sizing of the pump schematic by a reviewer who had no part in it, who worked concrete cases through it with the project's runner. The figures of their failing cases are from the reviewer's own decks, which the project does not keep, except where a run is named. L1 to L9 come from a review of the pump's first layout (commit cad2498) by a reviewer who had no part in it. The reviewer read the code and the placement report, and ran short cases on copies of the extracted netlist with elements removed or lumped resistances added; those decks are not kept, and their figures are marked as the reviewer's. W1 to W7 come from a review of the current reference's schematic, before MCP, MCG and the longer MSI were added, by a reviewer who had no part in it. The reviewer read the block description and the benches and ran cases of their own on the kit's models (supply dips, a 1 ms ramp, a current step on VG, the gate line forced); those decks are not kept, and their figures are marked as the reviewer's. P1 to P4 come from a review of the reference's first layout by a reviewer who had no part in it, who read the code and the placement report and ran the project's benches on copies of the extracted netlist with coupling moved to ground or resistors shorted; those copies are not kept. The fix and covered-by columns name the project's runs and tests on the kept sizes. The table gives the fix taken for each and what covers it. Where the covering part is not built yet, the entry names that part and its row in ``signoff/pending``.
+Findings R1 to R7 come from the first review of the plan, which recomputed its budgets against the kit's model files and ran a short transient on the kit's tt models for R3. T1 comes from a second review, made by reading the plan and the specification. Nothing was simulated for T1, and this project has not simulated it yet because the trim flow is not built. S1 to S5 were found while the pump schematic was built and simulated on the kit's models, each by the bench named in its row. V1 to V6 come from a review of the first sizing of the pump schematic by a reviewer who had no part in it, who worked concrete cases through it with the project's runner. The figures of their failing cases are from the reviewer's own decks, which the project does not keep, except where a run is named. L1 to L9 come from a review of the pump's first layout (commit cad2498) by a reviewer who had no part in it. The reviewer read the code and the placement report, and ran short cases on copies of the extracted netlist with elements removed or lumped resistances added; those decks are not kept, and their figures are marked as the reviewer's. W1 to W7 come from a review of the current reference's schematic, before MCP, MCG and the longer MSI were added, by a reviewer who had no part in it. The reviewer read the block description and the benches and ran cases of their own on the kit's models (supply dips, a 1 ms ramp, a current step on VG, the gate line forced); those decks are not kept, and their figures are marked as the reviewer's. P1 to P4 come from a review of the reference's first layout by a reviewer who had no part in it, who read the code and the placement report and ran the project's benches on copies of the extracted netlist with coupling moved to ground or resistors shorted; those copies are not kept. P5 was found by a CI run on a clean clone (run 2026-12-20-ci-two-cores). The fix and covered-by columns name the project's runs and tests on the kept sizes. The table gives the fix taken for each and what covers it. Where the covering part is not built yet, the entry names that part and its row in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -200,10 +200,15 @@ Findings R1 to R7 come from the first review of the plan, which recomputed its b
    * - P3
      - Magic extracts no resistance in the wires to an npn13G2, so nothing checks the emitter returns of Q1 and Q2 against ΔVBE.
      - low
-     - None. By hand, Q1's Metal2 emitter bus (1.555 um wide, about 23 um long, 0.103 ohm a square) carries 0.4 uA and drops under 1 uV, against 55 mV of ΔVBE. The estimate is in the datasheet.
+     - None. From its sheet resistance, Q1's Metal2 emitter bus (1.555 um wide, about 23 um long, 0.103 ohm a square) carries 0.4 uA and drops under 1 uV, against 55 mV of ΔVBE. The estimate is in the datasheet.
      - Not covered by a check.
    * - P4
      - The placement report gave the resistor array's outline in the frame before its quarter turn.
      - low
      - The report says that the array is drawn as shown and then turned.
      - ``views/current_reference.placement.txt``, held by the rebuilt check.
+   * - P5
+     - In a CI run on a clean clone, the extracted charge_pump's supply bench at slow_cold reached an operating point drawing 45.4 uA with UP on, where another extraction of the same layout gives 19.7 uA, and the ripple bench found no operating point. Magic names the pieces of a net differently from one extraction to the next, and the new order led ngspice's operating point elsewhere.
+     - high
+     - Every pump bench now sets ``rshunt=1e12``, as the reference benches do; on a later extraction it gave 19.7 uA. Whether the 45 uA state is a true second state of the pump's bias is not studied.
+     - The pump benches of ``make benches`` at slow_cold. Listed miss ``todo:miss:pump_second_state``.

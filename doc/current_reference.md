@@ -101,7 +101,7 @@ signoff runs `benches/reference.sp` on the same netlist for the stretch rows. It
 
 - The arrays are drawn by the row generator in the common-centroid pattern of the placement module. Every matched device of the PMOS and NMOS arrays has its centroid within 0.6 um of the array's centre, and Q1 against Q2 and M1 against M2 have none at all (placement report, views/current_reference.placement.txt).
 - The trim inputs run in a channel of their own under the logic rows. In the extracted netlist they couple at most 1 fF into VG, VA or VB.
-- Magic extracts no resistance in the wires to an npn13G2. By hand, Q1's Metal2 emitter bus (1.555 um wide, about 23 um long, 0.103 ohm a square) drops under 1 uV at 0.4 uA, against 55 mV of ΔVBE.
+- Magic extracts no resistance in the wires to an npn13G2. From its sheet resistance, Q1's Metal2 emitter bus (1.555 um wide, about 23 um long, 0.103 ohm a square) drops under 1 uV at 0.4 uA, against 55 mV of ΔVBE.
 
 ## Trim
 
