@@ -440,13 +440,8 @@ def draw(table):
         xs = [t.x for t in reach[index] if t.net == port]
         y = tracks[index][port]
         width = tech.nm(RAIL_WIDTH) if port in ("VDD", "VSS") else route.TRACK
-        if min(xs) - outline.left <= outline.right - max(xs):
-            route.hwire(top, layout, "Metal4", outline.left, min(xs), y, width)
-            area = db.Box(outline.left, y - width // 2, outline.left + tech.nm(1.0), y + width // 2)
-        else:
-            route.hwire(top, layout, "Metal4", max(xs), outline.right, y, width)
-            area = db.Box(outline.right - tech.nm(1.0), y - width // 2, outline.right, y + width // 2)
-        route.pin(top, layout, "Metal4", port, area)
+        side = "left" if min(xs) - outline.left <= outline.right - max(xs) else "right"
+        route.side_pin(top, layout, "Metal4", port, outline, side, xs, y, width)
 
     report = _layout_report(table, parts, placed, top, layout)
     return layout, top, report

@@ -5,6 +5,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
+from blocks import charge_pump  # noqa: E402
 from iseo_trim import sim, sizes, sizing  # noqa: E402
 
 FIGURES = [("updn", "trim_code"), ("updn", "pump_current_ua"), ("updn", "mismatch_pct"), ("updn", "gain_error_pct"),
@@ -49,7 +50,7 @@ def main():
     corners = [sim.corner(name) for name in args.corners.split(",")]
     if not any(corner.process == "tt" for corner in corners):
         raise SystemExit("the corners must include the typical one")
-    result = sizing.evaluate(sizes.load(args.sizes), args.out, corners, args.workers)
+    result = sizing.evaluate(sizes.load(args.sizes), args.out, corners, args.workers, write=charge_pump.write)
 
     # OPERATING POINTS AND 20 NS PULSES
     extra = [("operating", sim.Run(f"operating_{corner.name}", sim.BENCHES / "operating.sp", corner,

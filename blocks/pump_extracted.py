@@ -5,7 +5,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from blocks import pump_benches  # noqa: E402
+from blocks import charge_pump, pump_benches  # noqa: E402
 from iseo_trim import sim, sizes, sizing  # noqa: E402
 
 FIGURES = [("updn", "trim_code"), ("updn", "pump_current_ua"), ("updn", "mismatch_pct"), ("updn", "gain_error_pct"),
@@ -77,8 +77,8 @@ def main():
     table = sizes.load(args.sizes)
 
     values, errors = {}, []
-    for view, given in (("schematic", None), ("extracted", netlist)):
-        result = sizing.evaluate(table, out / view, corners, args.workers, netlist=given)
+    for view, given, write in (("schematic", None, charge_pump.write), ("extracted", netlist, None)):
+        result = sizing.evaluate(table, out / view, corners, args.workers, netlist=given, write=write)
         errors += result.errors
         for (bench, corner), figures in result.values.items():
             values[view, bench, corner] = figures

@@ -51,7 +51,8 @@ def main():
             if gate < floor:
                 records.append((trial.number, values, None, f"{kind} unit of {gate:g} um2"))
                 return -2 * sizing.FIRST_FAILS
-        result = sizing.evaluate(table, out / f"trial_{trial.number:03d}", corners, args.workers)
+        result = sizing.evaluate(table, out / f"trial_{trial.number:03d}", corners, args.workers,
+                                  write=charge_pump.write)
         least = result.least
         score = sizing.score(result.margins) + TIE_BREAK * sum(m.margin for m in result.margins) / len(result.margins)
         records.append((trial.number, values, result, "; ".join(result.errors)))

@@ -1,9 +1,9 @@
-import string
+import functools
 from dataclasses import dataclass
 
 import klayout.db as db
 
-from . import devices, guardring, placement, route, tech
+from . import arrays, devices, guardring, placement, route, tech
 
 PATTERNS = ("common_centroid", "drawing_order")
 MODEL = "npn13G2"
@@ -13,6 +13,7 @@ MARGIN = 1000        # nm, unit rings and spines to the guard ring
 SPINE_GAP = 1000     # nm, unit rings to the first spine
 LANDING = 1500       # nm, Metal3 terminal beyond the guard ring
 BASE_VIA = 20        # nm, Via1 on a base bar below the bar's centre, clear of the emitter plate
+EMITTER = (33, 0)    # EmWind, the emitter window the PCell draws
 
 
 @dataclass(frozen=True)
@@ -33,7 +34,8 @@ class Hbt:
 
     def line(self):
         name = self.name if self.name.upper().startswith("X") else f"X{self.name}"
-        line = f"{name} {' '.join(self.nets)} {self.model} Nx=1"
+        le, we = kit_emitter()
+        line = f"{name} {' '.join(self.nets)} {self.model} Nx=1 le={le:g}u we={we:g}u"
         if self.units != 1:
             line += f" m={self.units}"
         return line
@@ -79,25 +81,17 @@ class HbtArray:
 
     def grid(self):
         """Devices' pattern, row 0 at the bottom, None for a dummy."""
-        place = getattr(placement, self.pattern)
-        if self.pattern == "common_centroid":
-            return place(self.counts(), self.rows, self.cols, self.seed, self.swaps)
-        return place(self.counts(), self.rows, self.cols)
+        return arrays.grid(self)
 
 
 # INPUT CHECKS
 
 def _check(array):
-    if not isinstance(array.name, str) or not array.name:
-        raise ValueError(f"cell name must be a non-empty str, got {array.name!r}")
+    arrays.check_name(array)
     if not isinstance(array.emitter, str) or not array.emitter:
         raise ValueError(f"{array.name}: emitter net must be a non-empty str, got {array.emitter!r}")
-    if not isinstance(array.devices, dict) or not array.devices:
-        raise ValueError(f"{array.name}: devices must be a non-empty dict of device: (net, units) "
-                         f"or (collector, units, base), "
-                         f"got {array.devices!r}")
-    if len(array.devices) > len(string.ascii_uppercase):
-        raise ValueError(f"{array.name}: {len(array.devices)} devices, the report letters stop at 26")
+    arrays.check_table(array, array.devices, "devices", "device: (net, units) or (collector, units, base)",
+                       "device")
     nets = {}
     for device, value in array.devices.items():
         if not isinstance(device, str) or not device:
@@ -109,20 +103,11 @@ def _check(array):
         if len(value) == 3 and (not isinstance(value[2], str) or not value[2]):
             raise ValueError(f"{array.name}: device {device} must be (net, units) or (collector, units, base) "
                              f"with a base net name, got {value!r}")
-        if not isinstance(net, str) or not net:
-            raise ValueError(f"{array.name}: device {device} has net {net!r}, not a net name")
         if net == array.emitter:
             raise ValueError(f"{array.name}: device {device} has its collector on the emitter net {net}")
-        if net in nets:
-            raise ValueError(f"{array.name}: devices {nets[net]} and {device} share net {net}; "
-                             f"make them one device")
-        nets[net] = device
-        if isinstance(units, bool) or not isinstance(units, int) or units < 1:
-            raise ValueError(f"{array.name}: device {device} needs a whole number of units, 1 or more, "
-                             f"got {units!r}")
-    if array.pattern not in PATTERNS:
-        raise ValueError(f"{array.name}: pattern must be one of {', '.join(PATTERNS)}, got {array.pattern!r}")
-    placement._check_counts(array.counts(), array.rows, array.cols)
+        arrays.check_own_net(array, "device", device, net, "net", nets)
+        arrays.check_count(array, "device", device, units)
+    arrays.check_pattern(array, PATTERNS)
 
 
 # UNIT
@@ -148,8 +133,27 @@ class Unit:
         return self.ring.top - self.hole.bottom
 
 
+def _kit_cell(layout):
+    return devices.kit_cell(layout, MODEL, Nx=1)
+
+
+@functools.cache
+def kit_emitter():
+    """le and we of the unit as drawn, in um: the emitter window's height and width.
+
+    The kit's LVS takes them from the layout the same way and compares both with the schematic."""
+    layout = db.Layout()
+    layout.dbu = tech.DBU
+    pcell = _kit_cell(layout)
+    window = db.Region(pcell.begin_shapes_rec(layout.layer(db.LayerInfo(*EMITTER)))).merged()
+    if window.count() != 1:
+        raise RuntimeError(f"{MODEL} PCell drew {window.count()} emitter windows, expected one")
+    box = window.bbox()
+    return round(box.height() * tech.DBU, 6), round(box.width() * tech.DBU, 6)
+
+
 def kit_unit(layout):
-    pcell = devices.kit_cell(layout, MODEL, Nx=1)
+    pcell = _kit_cell(layout)
 
     def shapes(name):
         return list(db.Region(pcell.begin_shapes_rec(tech.layer(layout, name))).merged().each())
@@ -220,10 +224,10 @@ class Report:
     outline: db.Box
 
     def dummies(self):
-        return sum(name is None for row in self.grid for name in row)
+        return arrays.dummies(self.grid)
 
     def letters(self):
-        return dict(zip(self.array.devices, string.ascii_uppercase))
+        return arrays.letters(self.array.devices)
 
     def origins(self):
         """Each drawn unit's origin and device, None for a dummy."""
@@ -234,8 +238,7 @@ class Report:
         a = self.array
         u = self.unit
         letters = self.letters()
-        width, height = self.outline.width() * tech.DBU, self.outline.height() * tech.DBU
-        lines = [f"# {a.name} placement, generated by {generator}; do not edit", ""]
+        lines = arrays.heading(a.name, generator)
         lines.append(f"unit {MODEL} Nx=1 as the kit's PCell draws it, diode-connected unless a base is listed; "
                      f"pitch {u.pitch_x * tech.DBU:.2f} x {u.pitch_y * tech.DBU:.2f} um, "
                      f"neighbours share their substrate rings")
@@ -244,10 +247,7 @@ class Report:
         lines.append(f"terminals on Metal3 below the guard ring at its right end, left to right: "
                      f"{' '.join(self.terminals)}")
         lines.append("")
-        lines.append("rows, top first (d is a dummy):")
-        for row in reversed(self.grid):
-            lines.append("  " + " ".join(letters[name] if name else "d" for name in row))
-        lines.append("")
+        lines += arrays.rows(self.grid, letters)
         lines.append(f"dummies: {self.dummies()}, collector, base and emitter on {a.emitter}")
         lines.append("")
         lines.append(f"  {'device':<8} {'letter':<6} {'net':<8} {'units':>5}  {'offset_um':>9}  "
@@ -256,14 +256,12 @@ class Report:
             f = self.figures[device]
             lines.append(f"  {device:<8} {letters[device]:<6} {a.collector(device):<8} {units:5d}  "
                          f"{f.offset_um:9.3f}  {f.dispersion_um:13.3f}")
-        lines.append("")
-        for device in a.devices:
-            if a.base(device) is not None:
-                lines.append(f"{device}: base on {a.base(device)}, by a Metal2 line under its row")
-        if any(a.base(device) is not None for device in a.devices):
+        own = [device for device in a.devices if a.base(device) is not None]
+        if own:
             lines.append("")
-        lines.append(f"outline {width:.2f} x {height:.2f} um, {width * height:.2f} um2")
-        return "\n".join(lines) + "\n"
+        for device in own:
+            lines.append(f"{device}: base on {a.base(device)}, by a Metal2 line under its row")
+        return arrays.closing(lines, self.outline)
 
 
 def build(layout, array):

@@ -49,6 +49,17 @@ def pin(cell, layout, metal, net, area):
     cell.shapes(tech.layer(layout, f"{metal}.text")).insert(label)
 
 
+def side_pin(cell, layout, metal, net, outline, side, xs, y, width):
+    """A wire from the outermost of xs to the left or right edge of outline, with a 1 um pin at its end."""
+    if side == "left":
+        hwire(cell, layout, metal, outline.left, min(xs), y, width)
+        area = db.Box(outline.left, y - width // 2, outline.left + tech.nm(1.0), y + width // 2)
+    else:
+        hwire(cell, layout, metal, max(xs), outline.right, y, width)
+        area = db.Box(outline.right - tech.nm(1.0), y - width // 2, outline.right, y + width // 2)
+    pin(cell, layout, metal, net, area)
+
+
 def via3(cell, layout, x, y):
     _stacked(cell, layout, "Via3", ("Metal3", "Metal4"), x, y)
 

@@ -184,16 +184,18 @@ def with_values(data, values, path="sizing trial"):
     return sizes.Sizes(Path(path), data)
 
 
-def evaluate(table, folder, corners, workers, benches_folder=sim.BENCHES, netlist=None):
-    """Run every bench at every corner on the schematic written from the table, or on a given
-    netlist such as an extracted one, and hold the figures."""
-    from blocks import charge_pump
+def evaluate(table, folder, corners, workers, benches_folder=sim.BENCHES, netlist=None, write=None):
+    """Run every bench at every corner and hold the figures.
 
+    The benches run on the schematic that write(table, folder) writes and returns the path of, or
+    on a given netlist such as an extracted one. Exactly one of the two must be given."""
+    if (netlist is None) == (write is None):
+        raise SizingError("evaluate needs either a netlist or a schematic writer, not both or neither")
     folder = Path(folder)
     runs = [sim.Run(f"{bench}_{corner.name}", f"{benches_folder}/{bench}.sp", corner, wanted=wanted)
             for bench, wanted in BENCHES.items() for corner in corners]
     if netlist is None:
-        netlist = charge_pump.write(table, folder)
+        netlist = write(table, folder)
         # The operating bench probes devices by their schematic names, which extraction renumbers.
         typical = next(corner for corner in corners if corner.process == "tt")
         runs.append(sim.Run("operating_typical", f"{benches_folder}/operating.sp", typical,

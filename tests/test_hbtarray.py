@@ -1,7 +1,8 @@
 import klayout.db as db
 import pytest
 
-from iseo_trim import guardring, hbtarray, netlist, tech
+from blocks import current_reference
+from iseo_trim import guardring, hbtarray, netlist, sizes, tech
 from iseo_trim.hbtarray import HbtArray
 
 STACK = ("Metal1", "Via1", "Metal2", "Via2", "Metal3")
@@ -120,7 +121,7 @@ def test_a_unit_with_its_own_base(devices, rows, cols):
         base = net("Metal1", unit.base.moved(x, y).center())
         assert collector == terminal[array.collector(device)]
         assert base == terminal[array.base(device) or array.collector(device)]
-    assert [hbt.line() for hbt in array.transistors()][-1].startswith("XQ3 SP VA VSS VSS npn13G2 Nx=1")
+    assert [hbt.line() for hbt in array.transistors()][-1].startswith("XQ3 SP VA VSS VSS npn13G2 Nx=1 ")
     assert "Q3: base on VA" in report.text("test")
 
 
@@ -171,7 +172,27 @@ def test_garbled_input_is_refused(changes, message):
 
 def test_schematic_lines():
     array = banba()
-    assert [hbt.line() for hbt in array.transistors()] == ["XQ1 VA VA VSS VSS npn13G2 Nx=1",
-                                                         "XQ2 VQ2 VQ2 VSS VSS npn13G2 Nx=1 m=8"]
+    assert [hbt.line() for hbt in array.transistors()] == [
+        "XQ1 VA VA VSS VSS npn13G2 Nx=1 le=0.9u we=0.07u",
+        "XQ2 VQ2 VQ2 VSS VSS npn13G2 Nx=1 le=0.9u we=0.07u m=8"]
     text = netlist.subckt("hbt_banba", ["VA", "VQ2", "VSS"], array.transistors(), "test")
     assert ".subckt hbt_banba VA VQ2 VSS\n" in text and text.endswith(".ends hbt_banba\n")
+
+
+def test_every_npn_line_carries_the_emitter_as_placed(tmp_path):
+    path = current_reference.write(sizes.load(current_reference.SIZES), tmp_path)
+    lines = [line for line in path.read_text().splitlines() if " npn13G2 " in line]
+    layout = db.Layout()
+    layout.dbu = tech.DBU
+    placed = hbtarray.kit_unit(layout).cell.pcell_parameters_by_name()
+    assert len(lines) == 3
+    for line in lines:
+        values = dict(word.split("=") for word in line.split() if "=" in word)
+        assert (values["le"], values["we"]) == (placed["le"], placed["we"]), line
+
+
+def test_emitter_needs_exactly_one_window(monkeypatch):
+    monkeypatch.setattr(hbtarray, "_kit_cell", lambda layout: layout.create_cell("bare"))
+    hbtarray.kit_emitter.cache_clear()
+    with pytest.raises(RuntimeError, match="drew 0 emitter windows"):
+        hbtarray.kit_emitter()

@@ -31,10 +31,11 @@ def test_lock_widths_stop_the_drift(tmp_path):
     assert 200 <= values["lock_width_ps"] <= 1000
 
 
-@pytest.mark.xfail(strict=True, reason="design review V5: the gain error is 2.5 % at fast_hot, where MNC0 has no headroom")
+@pytest.mark.xfail(strict=True, raises=AssertionError, reason="design review V5: the gain error is 2.5 % at fast_hot, where MNC0 has no headroom")
 def test_gain_error_within_half_a_code_at_fast_hot(tmp_path):
     path = charge_pump.write(sizes.load(ROOT / "blocks/charge_pump.sizes.toml"), tmp_path / "views")
     run = sim.Run("updn", sim.BENCHES / "updn.sp", sim.corner("fast_hot"), wanted=("gain_error_pct",))
     sim.batch([run], [path], tmp_path / "runs", workers=1)
-    assert run.error is None, run.error
+    if run.error:
+        raise sim.SimError(run.error)
     assert abs(run.values["gain_error_pct"]) <= 1.1

@@ -25,7 +25,8 @@ def run_bench(tmp_path, bench, corner, params, wanted, elements=None):
         path.write_text(netlist.subckt("charge_pump", charge_pump.PORTS, elements, "tests/test_pump_pulses.py"))
     run = sim.Run(bench, sim.BENCHES / f"{bench}.sp", sim.corner(corner), params=params, wanted=wanted)
     sim.batch([run], [path], tmp_path / "runs", workers=1)
-    assert run.error is None, run.error
+    if run.error:
+        raise sim.SimError(run.error)
     return run.values
 
 
@@ -34,21 +35,21 @@ def test_ripple_in_lock_at_the_top_of_the_range(tmp_path):
     assert values["ripple_lock_mv"] <= 2.0
 
 
-@pytest.mark.xfail(strict=True, reason="design review V2: 20 ns UP and DN pulses pass charges 5 % apart at typical")
+@pytest.mark.xfail(strict=True, raises=AssertionError, reason="design review V2: 20 ns UP and DN pulses pass charges 5 % apart at typical")
 def test_long_pulses_pass_matched_charge(tmp_path):
     values = run_bench(tmp_path, "charge", "typical", {"width": "20n"}, ("q_up_fc", "q_dn_fc"))
     mean = (values["q_up_fc"] + values["q_dn_fc"]) / 2
     assert abs(values["q_up_fc"] - values["q_dn_fc"]) / mean <= 0.03
 
 
-@pytest.mark.xfail(strict=True, reason="design review V3: with the long sources in four segments a 200 ps pulse passes nothing")
+@pytest.mark.xfail(strict=True, raises=AssertionError, reason="design review V3: with the long sources in four segments a 200 ps pulse passes nothing")
 def test_short_pulse_passes_charge_with_segmented_sources(tmp_path):
     elements = netlist.segmented(charge_pump.elements(sizes.load(SIZES)), ("MN0", "MN1", "MN2", "MP0", "MP1"), 4)
     values = run_bench(tmp_path, "charge", "typical", {"width": "200p"}, ("q_up_fc", "q_dn_fc"), elements)
     assert min(values["q_up_fc"], values["q_dn_fc"]) >= 1.0
 
 
-@pytest.mark.xfail(strict=True, reason="design review L1: on the extracted layout a 200 ps DN pulse passes under 0.1 fC")
+@pytest.mark.xfail(strict=True, raises=AssertionError, reason="design review L1: on the extracted layout a 200 ps DN pulse passes under 0.1 fC")
 def test_short_pulse_passes_charge_after_extraction(tmp_path):
     subprocess.run([sys.executable, "blocks/pump_mirrors.py", "--out", "build"], cwd=ROOT, check=True,
                    capture_output=True)
@@ -59,5 +60,6 @@ def test_short_pulse_passes_charge_after_extraction(tmp_path):
     run = sim.Run("charge", sim.BENCHES / "charge.sp", sim.corner("typical"), params={"width": "200p"},
                   wanted=("q_up_fc", "q_dn_fc"))
     sim.batch([run], [ROOT / "build/extracted/charge_pump.spice"], tmp_path / "runs", workers=1)
-    assert run.error is None, run.error
+    if run.error:
+        raise sim.SimError(run.error)
     assert min(run.values["q_up_fc"], run.values["q_dn_fc"]) >= 1.0

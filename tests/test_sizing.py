@@ -1,3 +1,4 @@
+import ast
 import math
 from pathlib import Path
 
@@ -174,3 +175,23 @@ def test_a_failed_first_row_ranks_below_any_pass():
 def test_score_just_past_zero():
     assert sizing.score([sizing.Margin("ripple", "typical", 2.0, 0.0)]) == 0.0
     assert sizing.score([sizing.Margin("ripple", "typical", 2.0, -0.001)]) < -sizing.FIRST_FAILS
+
+
+# EVALUATION
+
+@pytest.mark.parametrize("given", [{}, {"netlist": "pump.spice", "write": lambda table, folder: "pump.spice"}])
+def test_evaluate_needs_exactly_one_netlist_source(tmp_path, given):
+    with pytest.raises(sizing.SizingError, match="either a netlist or a schematic writer"):
+        sizing.evaluate(None, tmp_path, [], 1, **given)
+
+
+def test_the_library_imports_no_block():
+    for path in sorted((ROOT / "iseo_trim").glob("*.py")):
+        for node in ast.walk(ast.parse(path.read_text())):
+            if isinstance(node, ast.Import):
+                names = [alias.name for alias in node.names]
+            elif isinstance(node, ast.ImportFrom):
+                names = [node.module or ""]
+            else:
+                continue
+            assert not any(name.split(".")[0] == "blocks" for name in names), path.name
