@@ -4,11 +4,15 @@ from pathlib import Path
 
 import klayout.db as db
 
-from . import tech
+from . import resarray, route, tech
 
 # One grid step. The ring's edges lie on the 5 nm grid, so a centre that falls on a half step
 # can miss by 2.5 nm; a real placement fault moves the array by microns.
 CENTRING_TOLERANCE = tech.GRID   # nm
+
+# rows.build sets its first spine's centre a ring margin from the rows and hbtarray its first
+# spine's edge, so a field that ends at a spine is known to half a Metal3 track.
+WIRING_TOLERANCE = route.TRACK // 2   # nm
 
 CONDUCTORS = ("GatPoly", "Cont", "Metal1", "Via1", "Metal2", "Via2", "Metal3")
 LABELS = {"Metal1.text": "Metal1", "Metal2.text": "Metal2", "Metal3.text": "Metal3"}
@@ -72,25 +76,36 @@ def _um(layout, point):
 class Array:
     ring: db.Polygon          # the guard ring's active
     inner: db.Box             # the ring's inner edge
-    rows: list                # matched rows, bottom first, each a list of unit active boxes
+    rows: list                # matched rows, bottom first, each a list of unit boxes
+
+
+def _hole_box(poly):
+    """Box around every hole of a ring; a well tie across the ring splits its hole in two."""
+    box = db.Box()
+    for index in range(poly.holes()):
+        for point in poly.each_point_hole(index):
+            box += point
+    return box
 
 
 def _array(layout, cell):
-    """The guard ring and the matched rows, read from the active layer alone."""
+    """The outermost guard ring that holds units, and the rows of its matched unit.
+
+    A unit is an active island or an rppd body; the ring is found on the active layer."""
     active = _region(layout, cell, "Activ")
+    bodies = db.Region(cell.begin_shapes_rec(layout.layer(db.LayerInfo(*resarray.POLYRES)))).merged()
     islands = [poly.bbox() for poly in active.each() if poly.holes() == 0]
-    rings = []
-    for poly in active.each():
-        if poly.holes() == 1:
-            inner = db.Box()
-            for point in poly.each_point_hole(0):
-                inner += point
-            rings.append((poly, inner))
+    islands += [poly.bbox() for poly in bodies.each()]
+    rings = [(poly, _hole_box(poly)) for poly in active.each() if poly.holes() > 0]
     if not rings:
         raise CheckError(f"{cell.name}: no guard ring on the active layer")
     rings = [(poly, inner) for poly, inner in rings if any(island.inside(inner) for island in islands)]
     if not rings:
         raise CheckError(f"{cell.name}: no units inside the guard ring")
+
+    # Unit rings of the kit's npn13G2 stand inside the guard ring and hold units too.
+    rings = [(poly, inner) for poly, inner in rings
+             if not any(poly.bbox().inside(other) for _, other in rings)]
     if len(rings) > 1:
         raise CheckError(f"{cell.name}: {len(rings)} guard rings hold units, expected one")
     ring, inner = rings[0]
@@ -108,21 +123,46 @@ def _array(layout, cell):
     return Array(ring, inner, rows)
 
 
-def array_centring(gds_path, cell_name, tolerance_nm=CENTRING_TOLERANCE):
-    """x offset (nm) of the matched rows' centre, dummies included, from the ring's inner centre.
+def _field(layout, cell, array, matched):
+    """x span between the ring and the nearest Metal3 standing wholly beside the matched rows."""
+    left, right = array.inner.left, array.inner.right
+    wiring = _region(layout, cell, "Metal3") & db.Region(array.inner)
+    for piece in wiring.each():
+        box = piece.bbox()
+        if box.right <= matched.left:
+            left = max(left, box.right)
+        elif box.left >= matched.right:
+            right = min(right, box.left)
+    return left, right
 
+
+def array_centring(gds_path, cell_name, tolerance_nm=None, wiring=False):
+    """x offset (nm) of the matched rows' centre, dummies included, from the centre of their field.
+
+    The field is the box inside the ring, about which mirror.build centres its array. With wiring
+    set, the field ends on each side at the ring or at the Metal3 spines and lanes beside the rows,
+    whichever is nearer, since rows.build, hbtarray and resarray draw the ring around the array and
+    its wiring. The tolerance defaults to CENTRING_TOLERANCE, or WIRING_TOLERANCE with wiring set.
     Returns the offset and a list of findings, empty when it is within the tolerance."""
+    if tolerance_nm is None:
+        tolerance_nm = WIRING_TOLERANCE if wiring else CENTRING_TOLERANCE
     layout, cell = _read(gds_path, cell_name)
     array = _array(layout, cell)
     matched = db.Box()
     for row in array.rows:
         for box in row:
             matched += box
-    offset = (matched.left + matched.right - array.inner.left - array.inner.right) / 2 * layout.dbu * 1000
+    if wiring:
+        left, right = _field(layout, cell, array, matched)
+        field = "its field between the ring and the wiring"
+    else:
+        left, right = array.inner.left, array.inner.right
+        field = "the ring centre"
+    offset = (matched.left + matched.right - left - right) / 2 * layout.dbu * 1000
     findings = []
     if abs(offset) > tolerance_nm:
         findings.append(Finding(_um(layout, matched.center()), (),
-                                f"matched array centre is {offset / 1000:.3f} um off the ring centre in x, "
+                                f"matched array centre is {offset / 1000:.3f} um off {field} in x, "
                                 f"over the {tolerance_nm:g} nm tolerance"))
     return offset, findings
 

@@ -1,3 +1,8 @@
+import os
+import shutil
+import subprocess
+import sys
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -73,14 +78,51 @@ def test_startup_at_another_code_uses_that_code_range(schematic):
         reference_benches.startup_figures(job, BASE, code=15)
 
 
-def test_reference_bench_figures_match_its_tables(schematic):
-    job = bench_run(schematic, "reference", "reference.sp")
+@pytest.fixture(scope="module")
+def reference(schematic):
+    return bench_run(schematic, "reference", "reference.sp")
+
+
+def spec_max(name):
+    """The maximum of a row of the locked specification."""
+    rows = {row["name"]: row for row in tomllib.loads(sim.LIMITS.read_text())["spec"]}
+    return rows[name]["max"]
+
+
+def tempco(job):
+    return reference_benches.reference_figures(job)["tempco_ppm"]
+
+
+def test_reference_bench_figures_match_its_tables(reference):
+    job = reference
     figures = reference_benches.reference_figures(job)
     temps, currents = refmeasure.read_wrdata(job.folder / "tempco.txt", 2)
     assert temps == [-40.0, -15.0, 10.0, 35.0, 60.0, 85.0]
     box = (max(currents) - min(currents)) / (sum(currents) / len(currents)) / 125 * 1e6
     assert figures["tempco_ppm"] == pytest.approx(box, rel=1e-6)
     assert figures["ibias_095_ua"] == pytest.approx(figures["ibias_132_ua"], rel=0.01)
+
+
+def test_tempco_meets_its_row(reference):
+    assert tempco(reference) <= spec_max("reference_tempco")
+
+
+def test_r2_short_fails_the_tempco(tmp_path):
+    copy = tmp_path / "copy"
+    for folder in ("iseo_trim", "blocks"):
+        shutil.copytree(ROOT / folder, copy / folder, ignore=shutil.ignore_patterns("__pycache__"))
+    env = {key: value for key, value in os.environ.items() if key != "PYTHONPATH"}
+    subprocess.run(["patch", "-p1", "--batch", "--forward", "-i", str(ROOT / "tests/faults/r2_short.patch")],
+                   cwd=copy, env=env, check=True, capture_output=True)
+    write = ("from blocks import current_reference as block; from iseo_trim import sizes; "
+             "block.write(sizes.load(block.SIZES), 'views')")
+    subprocess.run([sys.executable, "-c", write], cwd=copy, env=env, check=True, capture_output=True)
+    netlist = copy / "views/current_reference.spice"
+    text = netlist.read_text()
+    assert text.count("\nXR2A_") == text.count("\nXR2B_") == 56
+
+    job = bench_run((netlist, tmp_path), "r2_short", "reference.sp")
+    assert tempco(job) > spec_max("reference_tempco")
 
 
 def test_untrimmed_range_ends_half_a_code_past_codes_0_and_15():
