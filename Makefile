@@ -2,7 +2,7 @@ VENV := .venv
 PYTHON := $(VENV)/bin/python
 SIGNOFF := signoff run signoff/fll_pump.toml
 
-.PHONY: all layouts views benches test pytest signoff clean
+.PHONY: all layouts views benches test pytest antenna signoff clean
 
 all: layouts signoff
 
@@ -39,10 +39,14 @@ benches: layouts
 	$(PYTHON) blocks/reference_benches.py --netlist build/extracted/current_reference.spice \
 		--corners typical --out build/reference_extracted
 
+# The kit's antenna deck on every cell of the library; signoff's drc leaves antennas out.
+antenna: layouts
+	$(PYTHON) -m iseo_trim.antenna signoff/fll_pump.toml --out build/antenna
+
 signoff: layouts
 	$(SIGNOFF)
 
-test: pytest benches signoff
+test: pytest antenna benches signoff
 
 clean:
 	rm -rf build

@@ -125,6 +125,25 @@ def startup(table):
             Device("MCP", "pmos", "VDD", "SP", "VDD", "VDD", cap_w, cap_l, 2)]
 
 
+@dataclass(frozen=True)
+class Diode:
+    """The kit's dpantenna, p+ diffusion in an n-well; the cathode is the well."""
+    name: str
+    anode: str
+    cathode: str
+    width: float         # um
+    length: float
+
+    model = "dpantenna"
+
+    @property
+    def nets(self):
+        return (self.anode, self.cathode)
+
+    def line(self):
+        return f"X{self.name} {self.anode} {self.cathode} {self.model} w={self.width:g}u l={self.length:g}u"
+
+
 def trim_inverters(table):
     nmos_w, pmos_w, length = (table.length("logic.nmos_w"), table.length("logic.pmos_w"),
                               table.length("logic.l"))
@@ -133,6 +152,17 @@ def trim_inverters(table):
         out += [Device(f"MIN{bit}", "nmos", f"NT{bit}", f"TRIM{bit}", "VSS", "VSS", nmos_w, length, 2),
                 Device(f"MIP{bit}", "pmos", f"NT{bit}", f"TRIM{bit}", "VDD", "VDD", pmos_w, length, 2)]
     return out
+
+
+def trim_diodes(table):
+    """Antenna diodes on the trim inputs. The metal of a trim net inside the cell alone is several
+    times the kit's limit for the inverter gates it reaches, and the driver's diffusion, which
+    would protect the net, joins it only at the level above.
+
+    They are p+ diodes to VDD, because a transient with the kit's dantenna on an input that
+    ramps with the supply stalls ngspice at 85 C."""
+    width, length = table.length("logic.diode_w"), table.length("logic.diode_l")
+    return [Diode(f"DT{bit}", f"TRIM{bit}", "VDD", width, length) for bit in range(BITS)]
 
 
 def compensation(table):
@@ -145,7 +175,7 @@ def elements(table):
     out = pmos_array(table).devices() + nmos_array(table).devices() + compensation(table)
     out += hbt_array(table).transistors()
     out += resistor_array(table).resistors(split=True)
-    out += startup(table) + trim_inverters(table)
+    out += startup(table) + trim_inverters(table) + trim_diodes(table)
     return out
 
 
@@ -178,7 +208,9 @@ FLOORPLAN = {
     "ref_hbt_startup": (159.9, 124.4),
     "ref_pmos_comp": (141.9, 149.45),
     "bridges": {"SP": 178.4, "VSS": 179.0, "VDD": 179.6},    # x of the Metal3 between the main channels
+    "diodes": (96.0, 4.6),    # lower left of DT0's diffusion, under the PMOS logic, in a tab of its well
 }
+DIODE_PITCH = 2.0        # um, antenna diodes side by side
 TURNS = {"ref_resistors": 1}    # quarter turns, anticlockwise
 LOCAL = {0: [f"TRIM{bit}" for bit in range(BITS)] + ["SD"]}     # the only nets of a channel
 UNTAPPED = {("ref_pmos_array", "down")}    # behind MSI; the array's upper side carries its taps
@@ -312,6 +344,7 @@ def cells(layout, table):
               for row in description.extra_rows for single in row]
     drawn += list(hbt_array(table).devices) + list(_startup_hbt(table).devices) + list(resistor_array(table).groups)
     drawn += [name for _, _, *names in groups.values() for row in names for name in row]
+    drawn += [diode.name for diode in trim_diodes(table)]     # by _antenna_diodes, into the top cell
     wanted = [element.name for element in elements(table)]
     if sorted(drawn) != sorted(wanted):
         raise ValueError(f"the layout draws {sorted(set(drawn) - set(wanted))} and leaves out "
@@ -529,6 +562,9 @@ def draw(table):
                 raise ValueError(f"a drop of {net} at x = {terminal.x / 1000:g} um crosses {', '.join(crossed)}")
         drops += drawn
 
+    # ANTENNA DIODES
+    drops += _antenna_diodes(top, layout, table, tracks[0])
+
     # BRIDGES
     for net, (x, *ends) in bridges.items():
         ys = [tracks[index][net] for index in ends]
@@ -562,13 +598,7 @@ def draw(table):
         xs = [t.x for t in used[index] if t.net == port] + ([bridges[port][0]] if port in bridges else [])
         y = tracks[index][port]
         width = tech.nm(RAIL_WIDTH) if port in ("VDD", "VSS") else route.TRACK
-        if side == "left":
-            route.hwire(top, layout, "Metal4", outline.left, min(xs), y, width)
-            area = db.Box(outline.left, y - width // 2, outline.left + tech.nm(1.0), y + width // 2)
-        else:
-            route.hwire(top, layout, "Metal4", max(xs), outline.right, y, width)
-            area = db.Box(outline.right - tech.nm(1.0), y - width // 2, outline.right, y + width // 2)
-        route.pin(top, layout, "Metal4", port, area)
+        route.side_pin(top, layout, "Metal4", port, outline, side, xs, y, width)
 
     spans = {}
     for index, found in tracks.items():
@@ -579,6 +609,38 @@ def draw(table):
             spans.setdefault(index, {})[net] = (max(xs) - min(xs)) * tech.DBU
     report = _layout_report(parts, placed, top, tracks, spans)
     return layout, top, report
+
+
+def _antenna_diodes(top, layout, table, tracks):
+    """Each trim input's dpantenna, with its via stack below it and a Metal3 drop to the input's
+    track in the bottom channel; returns the drops. An n-well tab joins the diodes' wells to the
+    PMOS logic's well, whose tap ring ties them to VDD."""
+    drops = []
+    left, bottom = (tech.nm(value) for value in FLOORPLAN["diodes"])
+    well = db.Region()
+    for index, diode in enumerate(trim_diodes(table)):
+        cell = devices.kit_cell(layout, diode.model, w=diode.width, l=diode.length)
+        x = left + index * tech.nm(DIODE_PITCH)
+        top.insert(db.CellInstArray(cell.cell_index(), db.Trans(x, bottom)))
+        body = db.Box(x, bottom, x + tech.nm(diode.width), bottom + tech.nm(diode.length))
+
+        # The PCell's Metal1 only just covers its contacts (M1.c1), so the whole diffusion is covered.
+        centre = body.center().x
+        via_y = body.bottom - 600
+        route.box(top, layout, "Metal1", body.left, via_y - 200, body.right, body.top)
+        route.tap(top, layout, centre, via_y)
+        track_y = tracks[diode.anode]
+        drop = db.Box(centre - route.TRACK // 2, track_y - 145, centre + route.TRACK // 2, via_y + 145)
+        top.shapes(tech.layer(layout, "Metal3")).insert(drop)
+        route.via3(top, layout, centre, track_y)
+        drops.append((diode.anode, drop))
+        well += db.Region(cell.bbox_per_layer(tech.layer(layout, "NWell")).moved(x, bottom))
+
+    # WELL TAB
+    reach = tech.nm(FLOORPLAN["ref_pmos_logic"][1])
+    tab = well.bbox()
+    top.shapes(tech.layer(layout, "NWell")).insert(db.Box(tab.left, tab.bottom, tab.right, reach))
+    return drops
 
 
 def _layout_report(parts, placed, top, tracks, spans):

@@ -33,6 +33,7 @@ Sizes are those of `blocks/current_reference.sizes.toml`. Every element is a kit
 | MCP | gate capacitor on SP | PMOS 4/4 um |
 | MCG | compensation, gate capacitor from VG to VDD | PMOS 48/16 um |
 | MIN0 to MIN3, MIP0 to MIP3 | trim input inverters | 0.5/0.13 um |
+| DT0 to DT3 | antenna diodes, TRIM0 to TRIM3 to VDD | dpantenna 0.78 x 0.78 um |
 
 A PMOS unit is W/L 1/4 um in two fingers. Every PMOS current device (core, tail bias, load and DAC) is made of this unit, in one common-centroid array of 7 x 15 units.
 
@@ -40,6 +41,7 @@ A PMOS unit is W/L 1/4 um in two fingers. Every PMOS current device (core, tail 
 - The start-up senses Q1's base-emitter voltage with Q3, a copy of Q1. While Q3 carries less than the sink MSR divided by the MSD to MSM ratio (about 20), SD is low, SU is high and MSI pulls VG down. The release therefore sits at a fixed fraction of Q1's operating current, which tracks temperature and the HBT corner. A plain NMOS threshold on VA would have to release above the core's band of no current, which reaches about VA = 0.56 V at slow_cold, and below the running VA of 0.55 V at fast_hot. In schematic trials that were not kept, NMOS sensors of three sizes released at 0.37 to 0.58 V at -40 C.
 - Each DAC leg has its own source switch with 0.5 um of width for each of its units, so on the schematic every unit sees the same switch drop. The base units sit behind MSB, whose gate is tied to VSS.
 - MCG sets the dominant pole of the loop through the amplifier and the core on VG. Without it a 20 nA step drawn out of VG overshot by 27 to 29 % at the cold corners. At 16/16 um it held the schematic, but the extracted layout overshot by about 30 %, so it is 48/16 um. MSI is 80 um long, which brought the peak IBIAS of the 10 us start-up at fast_cold from 27.5 uA (design review W4) to 4.2 uA. MCP keeps the kit's npn13G2 model from stopping supply ramps with "timestep too small" while Q3 saturates.
+- DT0 to DT3 are the kit's dpantenna diodes, because inside the cell a TRIM net holds several times the metal that the kit's antenna rule allows for the small gates of its inverters, and a diode protects it however the level above wires the pin. Larger gates would not fit the logic rows without a new floorplan, a jump to a higher metal does not help because the kit's antenna deck adds up every metal level, and the n+ dantenna stalled the start-up transient at fast_hot (run 2026-12-20-antenna).
 
 ## Figures on the schematic
 
