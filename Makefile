@@ -1,8 +1,9 @@
 VENV := .venv
 PYTHON := $(VENV)/bin/python
 SIGNOFF := signoff run signoff/fll_pump.toml
+FLOW_CORNERS := typical,slow_cold,slow_hot,fast_cold,fast_hot,slow_n_fast_p,fast_n_slow_p
 
-.PHONY: all layouts views benches test pytest antenna signoff clean
+.PHONY: all layouts views extracted benches flow test pytest antenna signoff clean
 
 all: layouts signoff
 
@@ -23,21 +24,35 @@ layouts: $(VENV)/installed
 views: layouts
 	cp build/views/*.spice build/views/*.placement.txt views/
 
-pytest: $(VENV)/installed
-	$(PYTHON) -m pytest -q tests
+# One extraction of each cell a job, for pytest and the benches alike. signoff run extracts
+# again for its own checks.
+extracted: layouts
+	signoff extract signoff/fll_pump.toml charge_pump current_reference
 
-# Short form of the pump and reference benches, three corners, on the schematic and on signoff's
-# extracted netlist. signoff cannot hold the pump rows yet: each of them is about fll_pump, which
-# is not built. The reference's extracted netlist carries wire resistance, and its start-up and step
-# transients take minutes, so it runs at typical here; signoff's own reference bench runs every corner.
-benches: layouts
-	$(PYTHON) blocks/pump_benches.py --corners typical,slow_cold,fast_hot --out build/benches
-	signoff extract signoff/fll_pump.toml charge_pump
-	$(PYTHON) blocks/pump_extracted.py --corners typical,slow_cold,fast_hot --samples 0 --out build/extracted_benches
-	$(PYTHON) blocks/reference_benches.py --corners typical,slow_cold,fast_hot --out build/reference_benches
-	signoff extract signoff/fll_pump.toml current_reference
+# Two workers, one ngspice thread each. A test module stays on one worker, so a module's
+# fixtures run once.
+pytest: extracted
+	$(PYTHON) -m pytest -q -n 2 --dist loadfile tests
+
+# Short form of the benches for CI, at typical, on the schematic and on the extracted netlists.
+# signoff cannot hold the pump rows yet: each of them is about fll_pump, which is not built.
+# The charge bench runs on the extracted pump once in the job, in tests/test_pump_pulses.py,
+# so it is left out here.
+benches: extracted
+	$(PYTHON) blocks/pump_extracted.py --corners typical --samples 0 --extracted-benches updn,ripple,supply \
+		--out build/extracted_benches
 	$(PYTHON) blocks/reference_benches.py --netlist build/extracted/current_reference.spice \
 		--corners typical --out build/reference_extracted
+
+# The rest of the characterisation, out of CI, whose figures are kept in runs/: the pump on the
+# schematic with its operating points and 20 ns pulses, both blocks on the schematic and the
+# extracted netlists at every corner, and the Monte Carlo runs.
+flow: extracted
+	$(PYTHON) blocks/pump_benches.py --corners $(FLOW_CORNERS) --out build/flow/pump_benches
+	$(PYTHON) blocks/pump_extracted.py --corners all --samples 40 --out build/flow/pump_extracted
+	$(PYTHON) blocks/reference_benches.py --out build/flow/reference_schematic
+	$(PYTHON) blocks/reference_benches.py --netlist build/extracted/current_reference.spice \
+		--samples 40 --out build/flow/reference_extracted
 
 # The kit's antenna deck on every cell of the library; signoff's drc leaves antennas out.
 antenna: layouts

@@ -40,15 +40,18 @@ def limits_of(name):
     return sizing.spec_limits()[row]
 
 
-def comparison(values, corners):
-    """Markdown rows: each figure at each corner, schematic then extracted, and the moves."""
+def comparison(values, corners, not_run=()):
+    """Markdown rows: each figure at each corner, schematic then extracted, and the moves.
+
+    not_run holds the (view, bench) pairs left out on purpose, which read as not run, not failed."""
     lines = ["| figure | corner | schematic | extracted | change | moved by more than a quarter of its margin |",
              "|---|---|---|---|---|---|"]
     for name in FIGURES:
         for corner in corners:
             a = values.get(("schematic", name[0], corner.name), {}).get(name[1])
             b = values.get(("extracted", name[0], corner.name), {}).get(name[1])
-            text = [("failed" if v is None else f"{v:.4g}") for v in (a, b)]
+            text = [("not run" if (view, name[0]) in not_run else "failed" if v is None else f"{v:.4g}")
+                    for view, v in (("schematic", a), ("extracted", b))]
             change = "" if a is None or b is None else f"{b - a:+.3g}"
             limits = limits_of(name)
             flag = ""
@@ -66,6 +69,8 @@ def main():
     parser.add_argument("--samples", type=int, default=40)
     parser.add_argument("--workers", type=int, default=2)
     parser.add_argument("--out", default=str(ROOT / "build/extracted_benches"))
+    parser.add_argument("--extracted-benches", default=",".join(sizing.BENCHES),
+                        help="benches run on the extracted netlist; the schematic runs them all")
     args = parser.parse_args()
 
     netlist = Path(args.netlist)
@@ -77,12 +82,15 @@ def main():
     table = sizes.load(args.sizes)
 
     values, errors = {}, []
+    chosen = {"schematic": None, "extracted": args.extracted_benches.split(",")}
     for view, given, write in (("schematic", None, charge_pump.write), ("extracted", netlist, None)):
-        result = sizing.evaluate(table, out / view, corners, args.workers, netlist=given, write=write)
+        result = sizing.evaluate(table, out / view, corners, args.workers, netlist=given, write=write,
+                                 benches=chosen[view])
         errors += result.errors
         for (bench, corner), figures in result.values.items():
             values[view, bench, corner] = figures
-    text = comparison(values, corners)
+    left = {("extracted", bench) for bench in sizing.BENCHES if bench not in chosen["extracted"]}
+    text = comparison(values, corners, left)
 
     if args.samples:
         text += "\n| VCTRL V | schematic mean % | schematic sigma % | schematic 3 sigma % | " \

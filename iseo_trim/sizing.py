@@ -184,7 +184,7 @@ def with_values(data, values, path="sizing trial"):
     return sizes.Sizes(Path(path), data)
 
 
-def evaluate(table, folder, corners, workers, benches_folder=sim.BENCHES, netlist=None, write=None):
+def evaluate(table, folder, corners, workers, benches_folder=sim.BENCHES, netlist=None, write=None, benches=None):
     """Run every bench at every corner and hold the figures.
 
     The benches run on the schematic that write(table, folder) writes and returns the path of, or
@@ -192,8 +192,12 @@ def evaluate(table, folder, corners, workers, benches_folder=sim.BENCHES, netlis
     if (netlist is None) == (write is None):
         raise SizingError("evaluate needs either a netlist or a schematic writer, not both or neither")
     folder = Path(folder)
-    runs = [sim.Run(f"{bench}_{corner.name}", f"{benches_folder}/{bench}.sp", corner, wanted=wanted)
-            for bench, wanted in BENCHES.items() for corner in corners]
+    chosen = list(BENCHES) if benches is None else list(benches)
+    unknown = [bench for bench in chosen if bench not in BENCHES]
+    if unknown or not chosen:
+        raise SizingError(f"benches must be some of {', '.join(BENCHES)}, got {chosen}")
+    runs = [sim.Run(f"{bench}_{corner.name}", f"{benches_folder}/{bench}.sp", corner, wanted=BENCHES[bench])
+            for bench in chosen for corner in corners]
     if netlist is None:
         netlist = write(table, folder)
         # The operating bench probes devices by their schematic names, which extraction renumbers.

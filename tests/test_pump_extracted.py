@@ -1,6 +1,7 @@
 import pytest
 
 from blocks import pump_extracted
+from iseo_trim import sim, sizing
 
 
 def test_margin_is_the_distance_to_the_nearer_limit():
@@ -24,3 +25,20 @@ def test_charge_is_held_to_the_budget_on_both_sides():
 
 def test_figures_without_a_limit_are_not_judged():
     assert pump_extracted.limits_of(("updn", "trim_code")) is None
+
+
+def test_a_bench_left_out_reads_as_not_run_and_a_missing_one_as_failed():
+    corners = [sim.corner("typical")]
+    values = {("schematic", "charge", "typical"): {"q_up_fc": 1.5}}
+    text = pump_extracted.comparison(values, corners, {("extracted", "charge")})
+    row = next(line for line in text.splitlines() if line.startswith("| charge.q_up_fc |"))
+    assert "| 1.5 | not run |" in row
+    row = next(line for line in text.splitlines() if line.startswith("| updn.mismatch_pct |"))
+    assert "| failed | failed |" in row
+
+
+def test_evaluate_refuses_an_unknown_bench(tmp_path):
+    with pytest.raises(sizing.SizingError, match="benches must be"):
+        sizing.evaluate(None, tmp_path, [], 1, netlist=tmp_path / "x.spice", benches=["charge", "ripples"])
+    with pytest.raises(sizing.SizingError, match="benches must be"):
+        sizing.evaluate(None, tmp_path, [], 1, netlist=tmp_path / "x.spice", benches=[])

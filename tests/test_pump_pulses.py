@@ -1,5 +1,3 @@
-import subprocess
-import sys
 from pathlib import Path
 
 import pytest
@@ -51,15 +49,14 @@ def test_short_pulse_passes_charge_with_segmented_sources(tmp_path):
 
 @pytest.mark.xfail(strict=True, raises=AssertionError, reason="design review L1: on the extracted layout a 200 ps DN pulse passes under 0.1 fC")
 def test_short_pulse_passes_charge_after_extraction(tmp_path):
-    subprocess.run([sys.executable, "blocks/pump_mirrors.py", "--out", "build"], cwd=ROOT, check=True,
-                   capture_output=True)
-    subprocess.run([sys.executable, "blocks/charge_pump.py", "--out", "build"], cwd=ROOT, check=True,
-                   capture_output=True)
-    subprocess.run(["signoff", "extract", "signoff/fll_pump.toml", "charge_pump"], cwd=ROOT, check=True,
-                   capture_output=True)
+    # The job extracts each cell once (make extracted), and this is the one run of the charge
+    # bench on the extracted pump in CI.
+    gds, extracted = ROOT / "build/gds/charge_pump.gds", ROOT / "build/extracted/charge_pump.spice"
+    if not extracted.exists() or not gds.exists() or extracted.stat().st_mtime < gds.stat().st_mtime:
+        raise FileNotFoundError(f"{extracted} is missing or older than {gds}; run make extracted")
     run = sim.Run("charge", sim.BENCHES / "charge.sp", sim.corner("typical"), params={"width": "200p"},
                   wanted=("q_up_fc", "q_dn_fc"))
-    sim.batch([run], [ROOT / "build/extracted/charge_pump.spice"], tmp_path / "runs", workers=1)
+    sim.batch([run], [extracted], tmp_path / "runs", workers=1)
     if run.error:
         raise sim.SimError(run.error)
     assert min(run.values["q_up_fc"], run.values["q_dn_fc"]) >= 1.0

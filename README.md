@@ -11,13 +11,13 @@ The cells so far are the pump's two current-source mirrors, the whole pump and t
 | charge_pump | both mirrors, interdigitated source and park switch pairs, replica switches, park and cascode bias, UP and DN drivers, each in its own tap ring; the cap_cmim loop filter and decoupling arrays drawn over them | layout, schematic |
 | current_reference | Banba core on npn13G2 (Q1 amid Q2's eight units) and interdigitated rppd segments, NMOS-input amplifier, start-up released on Q1's base-emitter voltage, 4-bit trim DAC in one common-centroid PMOS array with the core | layout, schematic |
 
-The library's primitives are in `iseo_trim/`: common-centroid placement (`placement`), mirrors (`mirror`), rows of devices in a tap ring (`rows`), the interdigitated switch pair (`pair`), cap_cmim arrays with a dummy ring (`caparray`), npn13G2 arrays (`hbtarray`), rppd segment arrays (`resarray`), guard rings, and routing with a channel of one Metal4 track a net (`route`). `layoutcheck` reads a built GDS and checks that a mirror's array is centred in its ring, that every unit has its drain on the centre strip, and that every tap ring reaches its rail's pin through metal.
+The library's primitives are in `iseo_trim/`: common-centroid placement (`placement`), mirrors (`mirror`), rows of devices in a tap ring (`rows`), the interdigitated switch pair (`pair`), cap_cmim arrays with a dummy ring (`caparray`), npn13G2 arrays (`hbtarray`), rppd segment arrays (`resarray`), guard rings, and routing with a channel of one Metal4 track a net (`route`). The three arrays share their input checks and report pieces (`arrays`). `antenna` runs the kit's antenna deck on every cell, because signoff's drc leaves antennas out. `layoutcheck` reads a built GDS and checks that a mirror's array is centred in its ring, that every unit has its drain on the centre strip, and that every tap ring reaches its rail's pin through metal.
 
 The unit sizes, unit counts and pattern seed are in `blocks/charge_pump.sizes.toml`, which the sizing flow writes, and in `blocks/current_reference.sizes.toml`. Placement reports and schematic netlists are committed under `views/`. The datasheets are `doc/charge_pump.md` and `doc/current_reference.md`.
 
 ## Benches and sizing
 
-The pump benches are plain ngspice decks under `benches/` (updn, ripple, supply, charge and operating). They drive the pump's IBIAS from a bench source that stands in for the reference's trim DAC, 2.5 uA x (B + code) / (B + 7.5) with B = 38, and search the 16 codes themselves. `blocks/size_pump.py` sizes the pump on the schematic over the seven corners of the specification with Optuna and runs the 40-sample Monte Carlo at typical. `make benches` runs the short form of the benches at typical, slow_cold and fast_hot, on the schematic and on the netlist that `signoff extract` writes from the layout. `blocks/pump_extracted.py` runs the same comparison at every corner with the 40-sample Monte Carlo. `blocks/pump_segments.py` splits the long matched devices into segments in series and measures the charge a pulse passes, to show where the kit's quasi-static models stop holding.
+The pump benches are plain ngspice decks under `benches/` (updn, ripple, supply, charge and operating). They drive the pump's IBIAS from a bench source that stands in for the reference's trim DAC, 2.5 uA x (B + code) / (B + 7.5) with B = 38, and search the 16 codes themselves. `blocks/size_pump.py` sizes the pump on the schematic over the seven corners of the specification with Optuna and runs the 40-sample Monte Carlo at typical. `make benches` runs the short form of the benches in CI, at typical, on the schematic and on the netlists that `make extracted` writes once a job with `signoff extract`. `make flow` runs the rest out of CI: the pump benches on the schematic with their operating points, both blocks on the schematic and the extracted netlists at every corner, and the Monte Carlo runs; their figures are kept in `runs/`. `blocks/pump_segments.py` splits the long matched devices into segments in series and measures the charge a pulse passes, to show where the kit's quasi-static models stop holding.
 
 The reference benches are `benches/reference*.sp`: IBIAS over temperature and supply at code 8, the start-up from a 10 us supply ramp against the DC point, IBIAS at every code, and the response to a current step on the gate line. `blocks/reference_benches.py` runs them at every corner on the schematic or on the extracted netlist, with the start-up Monte Carlo at slow_cold, and `iseo_trim/refmeasure.py` holds their measures. signoff runs `benches/reference.sp` itself for the reference's tempco and line rows.
 
@@ -26,7 +26,7 @@ The reference benches are `benches/reference*.sp`: IBIAS over temperature and su
 On a fresh machine two commands do everything:
 
     make        # installs what is missing into .venv, builds every layout and netlist, runs the sign-off
-    make test   # pytest, the short form of the pump and reference benches, then the same sign-off
+    make test   # pytest, the antenna deck, the short form of the benches, then the same sign-off
 
 `make views` copies the built netlists and placement reports over the committed ones after a change of sizes or generator.
 
@@ -34,7 +34,7 @@ On a fresh machine two commands do everything:
 
 The project is signed off by `signoff`, a tool installed on the machine (it is not a Python package and is not installed by `make`). `make` and `make test` run `signoff run signoff/fll_pump.toml`. It runs the kit's KLayout DRC deck, LVS with Magic and Netgen, parasitic extraction, the benches on the extracted netlists over the specification's corners, the checks of committed views and the planted faults.
 
-Every pump row of the specification is about fll_pump, which is not built yet, so signoff cannot hold the pump's figures to them. Until it can, `make benches` runs the pump benches with the project's own runner on the schematic and the extracted layout, prints their figures, and fails only when a run fails. The area row is the exception: signoff measures it on charge_pump's layout.
+Every pump row of the specification is about fll_pump, which is not built yet, so signoff cannot hold the pump's figures to them. Until it can, `make benches` runs the pump benches with the project's own runner on the schematic and the extracted layout at typical, prints their figures, and fails only when a run fails. The area row is the exception: signoff measures it on charge_pump's layout.
 
 Only a last line of `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which CI prints. The specification is `signoff/fll_pump.limits.toml`, a locked copy that is never edited.
 
@@ -45,7 +45,7 @@ Only a last line of `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that e
 | KLayout Python module (klayout) | drawing, the kit's PCells | `make`, from PyPI into .venv |
 | NumPy | the kit's PCell code | `make`, from PyPI into .venv |
 | psutil | the kit's PCell library reads the process chain with it | `make`, from PyPI into .venv |
-| pytest | tests | `make`, from PyPI into .venv |
+| pytest, pytest-xdist | tests, on two workers | `make`, from PyPI into .venv |
 | spicelib, Optuna | batch ngspice runs and the sizing search | `make`, from PyPI into .venv (the `sizing` extra) |
 | ngspice, Magic, Netgen, KLayout | simulation, extraction and rule decks, run by `signoff` | on the machine |
 | IHP SG13G2 kit | PCells, models and decks | on the machine under `$PDK_ROOT` |
