@@ -30,9 +30,10 @@ extracted: layouts
 	signoff extract signoff/fll_pump.toml charge_pump current_reference
 
 # Two workers, one ngspice thread each. A test module stays on one worker, so a module's
-# fixtures run once.
+# fixtures run once. test_pump_pulses.py is named first, because its extracted charge run is the
+# longest test and should start while the other worker takes the rest.
 pytest: extracted
-	$(PYTHON) -m pytest -q -n 2 --dist loadfile tests
+	$(PYTHON) -m pytest -q -n 2 --dist loadfile tests/test_pump_pulses.py tests
 
 # Short form of the benches for CI, at typical, on the schematic and on the extracted netlists.
 # signoff cannot hold the pump rows yet: each of them is about fll_pump, which is not built.
@@ -46,13 +47,14 @@ benches: extracted
 
 # The rest of the characterisation, out of CI, whose figures are kept in runs/: the pump on the
 # schematic with its operating points and 20 ns pulses, both blocks on the schematic and the
-# extracted netlists at every corner, and the Monte Carlo runs.
+# extracted netlists at every corner, the Monte Carlo runs and the pump's power-up.
 flow: extracted
 	$(PYTHON) blocks/pump_benches.py --corners $(FLOW_CORNERS) --out build/flow/pump_benches
 	$(PYTHON) blocks/pump_extracted.py --corners all --samples 40 --out build/flow/pump_extracted
 	$(PYTHON) blocks/reference_benches.py --out build/flow/reference_schematic
 	$(PYTHON) blocks/reference_benches.py --netlist build/extracted/current_reference.spice \
 		--samples 40 --out build/flow/reference_extracted
+	$(PYTHON) blocks/pump_powerup.py --states 00,10,01,11 --out build/flow/powerup
 
 # The kit's antenna deck on every cell of the library; signoff's drc leaves antennas out.
 antenna: layouts

@@ -9,6 +9,8 @@ charge: charge per pulse that each side of the charge pump gives VCTRL, and its 
 * is off by half a fC, because the current is all spikes between coarse time points.
 .param vctrl=0.6
 .param width=200p
+* filter_step=0 leaves out the last run, for a run that needs only the two held charges.
+.param filter_step=1
 * VC sits straight across the loop filter, where the trapezoidal rule rings in i(vc). The
 * tight tolerances keep the integrated charge to about 0.05 fC; at the defaults it was off by
 * up to 1.4 fC.
@@ -24,6 +26,7 @@ IBIAS vdd ibias 2.5u
 FQ 0 charge vc 1
 CQ charge 0 1f
 RQ charge 0 1e18
+VSTEP stepflag 0 {filter_step}
 XDUT vdd vss up dn vctrl ibias charge_pump
 * Every node has 1 Tohm to ground. On one extraction of the pump with resistance, the supply
 * bench's operating point at slow_cold reached a state drawing 45 uA, and the ripple bench's failed.
@@ -33,6 +36,7 @@ XDUT vdd vss up dn vctrl ibias charge_pump
 .include trim_search.inc
 
 .control
+echo "gate-only sources: vup vdn"
 setplot const
 let supply = @vdd[dc]
 let shape = @vup[pulse]
@@ -47,16 +51,19 @@ let settled = 1
 alter vup dc = $&supply
 alter vdn dc = 0
 op
+print i(vup) i(vdn)
 let const.iup = i(vc)
 alter vup dc = 0
 alter vdn dc = $&supply
 op
+print i(vup) i(vdn)
 let const.idn = -i(vc)
 alter vdn dc = 0
 
 * UP ALONE, VCTRL HELD
 alter @vdn[pulse] = [ 0 0 0.5u 50p 50p 150p 1u ]
 tran 5p 9u 0 2n
+print i(vup)[0] i(vdn)[0]
 meas tran up_before find v(charge) at=7u
 meas tran up_start find v(charge) at=8u
 meas tran up_end find v(charge) at=9u
@@ -67,6 +74,7 @@ let const.settled = abs(up_end - 2 * up_start + up_before) < 0.05 + 0.005 * abs(
 alter @vup[pulse] = [ 0 0 0.5u 50p 50p 150p 1u ]
 alter @vdn[pulse] = const.shape
 tran 5p 9u 0 2n
+print i(vup)[0] i(vdn)[0]
 meas tran dn_before find v(charge) at=7u
 meas tran dn_start find v(charge) at=8u
 meas tran dn_end find v(charge) at=9u
@@ -74,18 +82,24 @@ let const.qdn = (dn_start - dn_end) * 1e-15
 let const.settled = const.settled * (abs(dn_end - 2 * dn_start + dn_before) < 0.05 + 0.005 * abs(dn_end - dn_start))
 
 * UP ALONE, VCTRL ON THE LOOP FILTER
-alter @vdn[pulse] = [ 0 0 0.5u 50p 50p 150p 1u ]
-alter @vup[pulse] = const.shape
-alter rhold = 1e15
-tran 5p 9u 0 2n
-meas tran before find v(vctrl) at=8u
-meas tran after find v(vctrl) at=9u
+let const.stepped = 0
+let stepping = @vstep[dc]
+if stepping > 0.5
+  alter @vdn[pulse] = [ 0 0 0.5u 50p 50p 150p 1u ]
+  alter @vup[pulse] = const.shape
+  alter rhold = 1e15
+  tran 5p 9u 0 2n
+  print i(vup)[0] i(vdn)[0]
+  meas tran before find v(vctrl) at=8u
+  meas tran after find v(vctrl) at=9u
+  let const.up_step_uv = (after - before) * 1e6
+  let const.stepped = 1
+end
 
 let q_up_fc = const.qup * 1e15
 let q_dn_fc = const.qdn * 1e15
 let charge_up_fc = (const.qup - const.iup * const.width) * 1e15
 let charge_dn_fc = (const.qdn - const.idn * const.width) * 1e15
-let up_step_uv = (after - before) * 1e6
 let ok = const.settled
 if $trim_ok = 0
   let ok = 0
@@ -98,14 +112,18 @@ if ok = 0
   echo "q_dn_fc = failed"
   echo "charge_up_fc = failed"
   echo "charge_dn_fc = failed"
-  echo "up_step_uv = failed"
+  if const.stepped
+    echo "up_step_uv = failed"
+  end
 else
   echo "trim_code = $trim_code"
   echo "q_up_fc = $&q_up_fc"
   echo "q_dn_fc = $&q_dn_fc"
   echo "charge_up_fc = $&charge_up_fc"
   echo "charge_dn_fc = $&charge_dn_fc"
-  echo "up_step_uv = $&up_step_uv"
+  if const.stepped
+    echo "up_step_uv = $&const.up_step_uv"
+  end
 end
 .endc
 .end

@@ -16,11 +16,13 @@ XDUT vdd vss up dn vctrl ibias charge_pump
 .include trim_search.inc
 
 .control
+echo "gate-only sources: vup vdn"
 setplot const
 let supply = @vdd[dc]
 
 * BOTH SIDES PARKED
 op
+print i(vup) i(vdn)
 let leak_na = i(vc) * 1e9
 let v_ibias = v(ibias)
 let v_pbias = v(xdut.pbias)
@@ -42,6 +44,7 @@ echo "pmos_park_v = $&pmos_park_v"
 alter vup dc = $&supply
 alter vdn dc = $&supply
 op
+print i(vup) i(vdn)
 let mn0_vds = v(xdut.dn0) - v(xdut.sn0)
 let mnc0_vds = v(ibias) - v(xdut.dn0)
 let mnc0_vdsat = @n.xdut.xmnc0.nsg13_lv_nmos[vdss]

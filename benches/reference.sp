@@ -17,6 +17,7 @@ XDUT vdd vss ibias trim0 trim1 trim2 trim3 current_reference
 .option reltol=1e-5 rshunt=1e12
 
 .control
+echo "gate-only sources: vt0 vt1 vt2 vt3"
 let corner_vdd = @vdd[dc]
 let failed = 0
 
@@ -27,6 +28,7 @@ let k = 0
 foreach supply 0.95 1.045 1.14 1.23 1.32
   alter vdd dc = $supply
   op
+  print i(vt0) i(vt1) i(vt2) i(vt3)
   if abs(v(vdd) - $supply) > 1e-3
     let failed = failed + 1
   end
@@ -45,6 +47,7 @@ let k = 0
 foreach celsius -40 -15 10 35 60 85
   option temp=$celsius
   op
+  print i(vt0) i(vt1) i(vt2) i(vt3)
   if abs(v(vdd) - corner_vdd) > 1e-3
     let failed = failed + 1
   end

@@ -15,6 +15,7 @@ XDUT vdd vss ibias trim0 trim1 trim2 trim3 current_reference
 .option reltol=1e-5 rshunt=1e12
 
 .control
+echo "gate-only sources: vt0 vt1 vt2 vt3"
 let supply = @vdd[dc]
 let failed = 0
 let codes = vector(16)
@@ -30,6 +31,7 @@ while code < 16
   let level = supply * floor(code / 8)
   alter vt3 dc = $&level
   op
+  print i(vt0) i(vt1) i(vt2) i(vt3)
   if abs(v(vdd) - supply) > 1e-3
     let failed = failed + 1
   end

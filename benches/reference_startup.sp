@@ -19,7 +19,9 @@ XDUT vdd vss ibias trim0 trim1 trim2 trim3 current_reference
 .option reltol=1e-4 rshunt=1e12 method=gear
 
 .control
+echo "gate-only sources: vt0 vt1 vt2 vt3"
 op
+print i(vt0) i(vt1) i(vt2) i(vt3)
 let dc_ua = i(vout) * 1e6
 let dc_vdd = v(vdd)
 let supply_ua = -i(vdd) * 1e6
@@ -27,6 +29,7 @@ echo "dc_ua = $&dc_ua"
 echo "dc_vdd = $&dc_vdd"
 echo "supply_ua = $&supply_ua"
 tran 20n 40u 0 50n
+print i(vt0)[0] i(vt1)[0] i(vt2)[0] i(vt3)[0]
 let current = i(vout)
 wrdata startup.txt current
 .endc

@@ -18,7 +18,9 @@ XDUT vdd vss ibias trim0 trim1 trim2 trim3 current_reference
 .option reltol=1e-5 rshunt=1e12 method=gear
 
 .control
+echo "gate-only sources: vt0 vt1 vt2 vt3"
 tran 5n 16u 0 5n
+print i(vt0)[0] i(vt1)[0] i(vt2)[0] i(vt3)[0]
 let current = i(vout) * 1e6
 let before = current[0]
 let settled = current[length(current) - 1]

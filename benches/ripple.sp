@@ -17,6 +17,7 @@ XDUT vdd vss up dn vctrl ibias charge_pump
 .include trim_search.inc
 
 .control
+echo "gate-only sources: vup vdn"
 * RHOLD ties VCTRL to VC for the trim search and lets it go for the transient, where the loop
 * filter alone holds it. The operating point before the transient still starts it at VC.
 setplot const
@@ -31,6 +32,7 @@ let second_width = 0
 let wide_drift = 0
 alter rhold = 1e15
 tran 5p 10u 0 20n
+print i(vup)[0] i(vdn)[0]
 meas tran pp_last pp v(vctrl) from=9u to=10u
 meas tran pp_before pp v(vctrl) from=8u to=9u
 meas tran start_last find v(vctrl) at=9u
@@ -53,6 +55,7 @@ else
   alter @vdn[pulse] = [ 0 $&const.supply 0.5u 50p 50p $&const.second 1u ]
 end
 tran 5p 10u 0 20n
+print i(vup)[0] i(vdn)[0]
 meas tran wide_start find v(vctrl) at=9u
 meas tran wide_end find v(vctrl) at=10u
 let const.wide_drift = wide_end - wide_start
@@ -63,6 +66,7 @@ else
   alter @vdn[pulse] = [ 0 $&const.supply 0.5u 50p 50p $&const.balanced 1u ]
 end
 tran 5p 10u 0 20n
+print i(vup)[0] i(vdn)[0]
 meas tran near_start find v(vctrl) at=9u
 meas tran near_end find v(vctrl) at=10u
 let near_drift = near_end - near_start
@@ -76,6 +80,7 @@ else
   alter @vdn[pulse] = [ 0 $&const.supply 0.5u 50p 50p $&const.balanced 1u ]
 end
 tran 5p 10u 0 20n
+print i(vup)[0] i(vdn)[0]
 meas tran lock_pp pp v(vctrl) from=9u to=10u
 meas tran lock_start find v(vctrl) at=9u
 meas tran lock_end find v(vctrl) at=10u

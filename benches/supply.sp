@@ -16,6 +16,7 @@ XDUT vdd vss up dn vctrl ibias charge_pump
 .include trim_search.inc
 
 .control
+echo "gate-only sources: vup vdn"
 setplot const
 let supply = @vdd[dc]
 let largest = 0
@@ -31,6 +32,7 @@ foreach state 00 10 01 11
     alter vdn dc = 0
   end
   op
+  print i(vup) i(vdn)
   let drawn = -i(vdd)
   echo "state $state draws $&drawn A"
   if drawn > const.largest

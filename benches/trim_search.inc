@@ -19,10 +19,19 @@ alter vc dc = 0.6
 alter vup dc = $&supply
 alter vdn dc = 0
 dc ibias $&first $&last $&unit
+* Largest gate currents of the sweep, in the form of print's readings
+let gate_up = vecmax(abs(vup#branch))
+let gate_dn = vecmax(abs(vdn#branch))
+echo "i(vup) = $&gate_up"
+echo "i(vdn) = $&gate_dn"
 set upplot = $curplot
 alter vup dc = 0
 alter vdn dc = $&supply
 dc ibias $&first $&last $&unit
+let gate_up = vecmax(abs(vup#branch))
+let gate_dn = vecmax(abs(vdn#branch))
+echo "i(vup) = $&gate_up"
+echo "i(vdn) = $&gate_dn"
 let iu = {$upplot}.vc#branch[1,16]
 let id = -vc#branch[1,16]
 let miss = abs((iu + id) / 2 - 10e-6)

@@ -15,6 +15,7 @@ XDUT vdd vss up dn vctrl ibias charge_pump
 .include trim_search.inc
 
 .control
+echo "gate-only sources: vup vdn"
 let supply = @vdd[dc]
 let held = @vc[dc]
 set at = $&held
@@ -24,10 +25,19 @@ set at = $&held
 alter vup dc = $&supply
 alter vdn dc = 0
 dc vc 0.39 0.8 0.01
+* Largest gate currents of the sweep, in the form of print's readings
+let gate_up = vecmax(abs(vup#branch))
+let gate_dn = vecmax(abs(vdn#branch))
+echo "i(vup) = $&gate_up"
+echo "i(vdn) = $&gate_dn"
 set upplot = $curplot
 alter vup dc = 0
 alter vdn dc = $&supply
 dc vc 0.39 0.8 0.01
+let gate_up = vecmax(abs(vup#branch))
+let gate_dn = vecmax(abs(vdn#branch))
+echo "i(vup) = $&gate_up"
+echo "i(vdn) = $&gate_dn"
 let iu = {$upplot}.vc#branch[1,41]
 let id = -vc#branch[1,41]
 let mismatch = abs(iu - id) / ((iu + id) / 2) * 100

@@ -42,8 +42,13 @@ def run(job, netlist):
                           timeout=sim.HANG_GUARD)
     job.log = done.stdout + done.stderr
     (job.folder / "run.log").write_text(job.log)
-    if done.returncode != 0 or any(sim.FAILURE.search(line) for line in job.log.split("\n")):
+    if done.returncode != 0:
         job.error = f"{job.name}: ngspice failed, see {job.folder / 'run.log'}"
+        return job
+    try:
+        sim.check(job.log)
+    except sim.SimError as error:
+        job.error = f"{job.name}: {error}, see {job.folder / 'run.log'}"
     return job
 
 

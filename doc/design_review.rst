@@ -1,7 +1,7 @@
 Design review
 =============
 
-Findings R1 to R7 come from the first review of the plan, which recomputed its budgets against the kit's model files and ran a short transient on the kit's tt models for R3. T1 comes from a second review, made by reading the plan and the specification. Nothing was simulated for T1, and this project has not simulated it yet because the trim flow is not built. S1 to S5 were found while the pump schematic was built and simulated on the kit's models, each by the bench named in its row. V1 to V6 come from a review of the first sizing of the pump schematic by a reviewer who had no part in it, who worked concrete cases through it with the project's runner. The figures of their failing cases are from the reviewer's own decks, which the project does not keep, except where a run is named. L1 to L9 come from a review of the pump's first layout (commit cad2498) by a reviewer who had no part in it. The reviewer read the code and the placement report, and ran short cases on copies of the extracted netlist with elements removed or lumped resistances added; those decks are not kept, and their figures are marked as the reviewer's. W1 to W7 come from a review of the current reference's schematic, before MCP, MCG and the longer MSI were added, by a reviewer who had no part in it. The reviewer read the block description and the benches and ran cases of their own on the kit's models (supply dips, a 1 ms ramp, a current step on VG, the gate line forced); those decks are not kept, and their figures are marked as the reviewer's. P1 to P4 come from a review of the reference's first layout by a reviewer who had no part in it, who read the code and the placement report and ran the project's benches on copies of the extracted netlist with coupling moved to ground or resistors shorted; those copies are not kept. P5 was found by a CI run on a clean clone (run 2026-12-20-ci-two-cores). The fix and covered-by columns name the project's runs and tests on the kept sizes. The table gives the fix taken for each and what covers it. Where the covering part is not built yet, the entry names that part and its row in ``signoff/pending``.
+Findings R1 to R7 come from the first review of the plan, which recomputed its budgets against the kit's model files and ran a short transient on the kit's tt models for R3. T1 comes from a second review, made by reading the plan and the specification. Nothing was simulated for T1, and this project has not simulated it yet because the trim flow is not built. S1 to S5 were found while the pump schematic was built and simulated on the kit's models, each by the bench named in its row. V1 to V6 come from a review of the first sizing of the pump schematic by a reviewer who had no part in it, who worked concrete cases through it with the project's runner. The figures of their failing cases are from the reviewer's own decks, which the project does not keep, except where a run is named. L1 to L9 come from a review of the pump's first layout (commit cad2498) by a reviewer who had no part in it. The reviewer read the code and the placement report, and ran short cases on copies of the extracted netlist with elements removed or lumped resistances added; those decks are not kept, and their figures are marked as the reviewer's. W1 to W7 come from a review of the current reference's schematic, before MCP, MCG and the longer MSI were added, by a reviewer who had no part in it. The reviewer read the block description and the benches and ran cases of their own on the kit's models (supply dips, a 1 ms ramp, a current step on VG, the gate line forced); those decks are not kept, and their figures are marked as the reviewer's. P1 to P4 come from a review of the reference's first layout by a reviewer who had no part in it, who read the code and the placement report and ran the project's benches on copies of the extracted netlist with coupling moved to ground or resistors shorted; those copies are not kept. P5 was found by a CI run on a clean clone (run 2026-12-20-ci-two-cores). A1, D1 and the rewritten P5 come from a review of main at c83a119 by a reviewer who had no part in it, who ran the kit's antenna deck on every cell, drew four buildable faults at random (seed 20261220) and built each with its views, and studied the pump's operating points; the review's own decks are not kept, and its figures are marked as the review's. The fix and covered-by columns name the project's runs and tests on the kept sizes. The table gives the fix taken for each and what covers it. Where the covering part is not built yet, the entry names that part and its row in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -208,7 +208,17 @@ Findings R1 to R7 come from the first review of the plan, which recomputed its b
      - The report says that the array is drawn as shown and then turned.
      - ``views/current_reference.placement.txt``, held by the rebuilt check.
    * - P5
-     - In a CI run on a clean clone, the extracted charge_pump's supply bench at slow_cold reached an operating point drawing 45.4 uA with UP on, where another extraction of the same layout gives 19.7 uA, and the ripple bench found no operating point. Magic names the pieces of a net differently from one extraction to the next, and the new order led ngspice's operating point elsewhere.
+     - In a CI run on a clean clone the extracted charge_pump's supply bench at slow_cold read 45.4 uA where another extraction gave 19.7 uA, and the ripple bench found no operating point (run 2026-12-20-ci-two-cores). It was not a second state of the pump. Without ``rshunt`` the operating point depends on the names Magic gives the pieces of VDD and VSS. On one extraction the supply bench's point with both sides off failed gmin and source stepping, and ngspice took the end of a transient as the operating point. That point drew 20.9 uA from VDD and left 0.80 uA in VUP, which drives only gates, while the bench still printed 19.7 uA from another state. On the same extraction the charge bench fell back at four operating points and printed 6.5 fC a pulse against -0.1 fC. Another extraction of the same layout converged by source stepping (run 2026-12-20-pump-powerup).
      - high
-     - Every pump bench now sets ``rshunt=1e12``, as the reference benches do; on a later extraction it gave 19.7 uA. Whether the 45 uA state is a true second state of the pump's bias is not studied.
-     - The pump benches of ``make benches`` at slow_cold. Listed miss ``todo:miss:pump_second_state``.
+     - The runner fails a run whose log shows the transient fallback, or in which a source that the bench declares gate-only carries more than 10 nA at an operating point. The pump benches declare VUP and VDN and the reference benches their TRIM sources, and each prints their currents at every operating point. The limit is 10 nA and not 1 nA, because the kit's gate leakage of the UP and DN inverters reaches 1.09 nA at fast_hot on the schematic, and the broken point carried 600 to 800 nA. The pump benches keep ``rshunt=1e12``, with which no operating point needed the fallback. Power-up transients with VDD ramps of 1 and 100 us and IBIAS switched on 10 us late, at slow_cold, typical and fast_hot, in all four UP/DN states, end within 0.3 nA of the supply bench's operating point on the schematic and on two extractions, so no second state was found (run 2026-12-20-pump-powerup).
+     - ``tests/test_sim.py`` (the fallback lines and a real fallback log, 11 and 9 nA in both orders, a negative, a garbled and a missing reading). Every pump and reference bench run through the runner, in CI at typical. The power-up bench is a flow run (``make flow``).
+   * - A1
+     - signoff's drc leaves antennas out, and the review's run of the kit's antenna deck found 80 Ant.b markers (Metal2 to TopMetal2) on current_reference at c83a119, all on the gates of the trim inverters MIN0 to MIN3 and MIP0 to MIP3, with metal-to-gate ratios of 376 to 759 against the kit's 200. Inside the cell each TRIM net reaches only those gates. Run 2026-12-20-antenna found the same 80 markers, at 372 to 759.
+     - high
+     - A dpantenna (0.78 x 0.78 um) from each TRIM input to VDD, DT0 to DT3, in a tab of the PMOS logic's n-well and in the schematic netlist. Larger gates would not fit the logic rows, and a jump to a higher metal does not help because the kit's deck adds up every metal level. The n+ dantenna to VSS stalled the start-up transient at fast_hot (run 2026-12-20-antenna).
+     - ``make antenna`` in ``make test`` runs the kit's antenna deck on every cell and fails on a marker, a KLayout error, or a missing, garbled or incomplete report (``tests/test_antenna.py``). LVS of current_reference with the diodes in every sign-off run.
+   * - D1
+     - A random draw of buildable faults (seed 20261220) found R2A and R2B at 56 segments each instead of 58. The schematic and the layout build and LVS agrees, since both come from the same sizes, while the tempco at typical rose from 27.5 to 75.5 ppm/C in the review's run. The row reference_tempco is a stretch row, which gates nothing, so no check bounded it.
+     - medium
+     - The tempco row is met at every corner (run 2026-12-20-signoff-reference), so a project test now holds it on the schematic at typical to the specification's 50 ppm/C. The fault is kept as ``tests/faults/r2_short.patch``. The line row is not met at every corner and is not held yet.
+     - ``tests/test_reference.py::test_tempco_meets_its_row`` and ``test_r2_short_fails_the_tempco``, which applies the patch to a copy and rebuilds its schematic; run 2026-12-20-r2-short gives the figures.

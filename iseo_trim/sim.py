@@ -3,6 +3,7 @@ import logging
 import math
 import os
 import re
+import subprocess
 import sys
 import tomllib
 from dataclasses import dataclass, field
@@ -14,9 +15,18 @@ LIMITS = Path(__file__).resolve().parents[1] / "signoff/fll_pump.limits.toml"
 BENCHES = Path(__file__).resolve().parents[1] / "benches"
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 FIGURE = re.compile(rf"^\s*([A-Za-z_]\w*)\s*=\s*({NUMBER})\s*$")
+# ngspice writes these two lines when gmin and source stepping have failed and it takes the end
+# of a transient as the operating point. On the extracted pump such a point left 0.8 uA in VUP,
+# which drives only gates.
+FALLBACK = r"^Note: Transient op started\s*$|^Note: Transient op finished successfully\s*$"
 FAILURE = re.compile(r"(?i)^\s*(error\b|fatal\b)|timestep too small|simulation\(s\) aborted|"
                      r"undefined parameter|could not find a valid modelname|unable to open|"
-                     r"no such (vector|variable)|\bmeas\w*\b.*\bfailed|=\s*failed\s*$|invalid\s*$")
+                     r"no such (vector|variable)|\bmeas\w*\b.*\bfailed|=\s*failed\s*$|invalid\s*$|" + FALLBACK)
+GATE_SOURCES = re.compile(r"^\s*gate-only sources:(.*)$", re.I)
+GATE_READING = re.compile(r"^\s*i\((\w+)\)(.*)$", re.I)
+# The kit's gate leakage of the pump's UP and DN inverters reaches 1.09 nA at fast_hot, so the
+# limit sits a decade above it; a transient fallback point left 600 to 800 nA.
+GATE_LIMIT = 10e-9    # A
 HANG_GUARD = 3600.0   # s
 
 
@@ -107,11 +117,46 @@ def _included(line, folder):
 
 # RESULTS
 
+def gate_currents(text):
+    """{source: largest magnitude} of the 'i(vup) = number' readings of the sources that a
+    'gate-only sources: vup vdn' line declares; a garbled reading or a source without one raises."""
+    lines = text.split("\n")
+    declared = set()
+    for line in lines:
+        match = GATE_SOURCES.match(line)
+        if match:
+            declared.update(match[1].lower().split())
+    worst = {}
+    for line in lines:
+        match = GATE_READING.match(line)
+        if not match or match[1].lower() not in declared:
+            continue
+        value = re.fullmatch(rf"(?:\[0\])?\s*=\s*({NUMBER})\s*", match[2])
+        if not value or not math.isfinite(float(value[1])):
+            raise SimError(f"garbled gate current: {line.strip()[:160]}")
+        name = match[1].lower()
+        worst[name] = max(worst.get(name, 0.0), abs(float(value[1])))
+    missing = sorted(declared - set(worst))
+    if missing:
+        raise SimError(f"no gate current printed for {', '.join(missing)}")
+    return worst
+
+
+def check(text):
+    """Raises on an ngspice failure line, a transient fallback or a gate-only source over GATE_LIMIT."""
+    for line in text.split("\n"):
+        if re.search(FALLBACK, line):
+            raise SimError("ngspice fell back to its transient operating point, whose currents do not balance")
+        if FAILURE.search(line):
+            raise SimError(f"ngspice reported: {line.strip()[:160]}")
+    for name, current in gate_currents(text).items():
+        if current > GATE_LIMIT:
+            raise SimError(f"{name} carries {current:.3g} A at an operating point, where it drives only gates")
+
+
 def figures(text, wanted=()):
-    """{name: value} of the 'name = number' lines of a log; a failure line or a wanted name missing raises."""
-    bad = [line.strip() for line in text.split("\n") if FAILURE.search(line)]
-    if bad:
-        raise SimError(f"ngspice reported: {bad[0][:160]}")
+    """{name: value} of the 'name = number' lines of a log, after check."""
+    check(text)
     found = {}
     for line in text.split("\n"):
         match = FIGURE.match(line)
@@ -167,21 +212,39 @@ class Run:
     log: Path = None
 
 
+def log_only():
+    """spicelib's ngspice with the log as the run's only output."""
+    from spicelib.simulators.ngspice_simulator import NGspiceSimulator
+
+    # spicelib's own command adds -D ngbehavior=kiltpsa, which breaks the kit's .lib sections, and
+    # -r. With a raw file named, ngspice runs one more operating point after the control section,
+    # which no bench reads, writes no raw file for it, and spicelib then reports a missing file.
+    class LogOnly(NGspiceSimulator):
+        raw_extension = ".log"
+
+        @classmethod
+        def run(cls, netlist_file, cmd_line_switches=None, timeout=None, stdout=None, stderr=None, cwd=None,
+                exe_log=False):
+            netlist = Path(netlist_file)
+            command = [*cls.spice_exe, "-b", "-o", netlist.with_suffix(".log").as_posix(), netlist.as_posix()]
+            return subprocess.run(command, timeout=timeout, stdout=stdout, stderr=stderr, cwd=cwd).returncode
+
+    if not LogOnly.is_available():
+        raise SimError("ngspice not found")
+    return LogOnly
+
+
 def batch(runs, netlists, folder, workers=2):
     """Runs each deck through spicelib, one ngspice thread a run; fills values or error of each."""
     from spicelib.sim.sim_runner import SimRunner
-    from spicelib.simulators.ngspice_simulator import NGspiceSimulator
 
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     os.environ.update(environment(folder / "init"))
-    # Every run is read from its log; spicelib's notes of the raw file it finds none of are noise.
     logging.getLogger("spicelib").setLevel(logging.ERROR)
-    # spicelib starts ngspice with ngbehavior=kiltpsa, which breaks the kit's .lib sections.
-    NGspiceSimulator.set_compatibility_mode(None)
     # spicelib needs a time-out. It is only a guard against a hung ngspice, and a run that
     # reaches it has no log values, so it fails.
-    runner = SimRunner(simulator=NGspiceSimulator, parallel_sims=workers, output_folder=str(folder),
+    runner = SimRunner(simulator=log_only(), parallel_sims=workers, output_folder=str(folder),
                        timeout=HANG_GUARD)
     names = [run.name for run in runs]
     if len(set(names)) != len(names):
@@ -192,12 +255,16 @@ def batch(runs, netlists, folder, workers=2):
         path.write_text(deck(run.bench, netlists, run.corner, run.seed, run.params))
         run.log = folder / f"{run.name}.log"
         run.log.unlink(missing_ok=True)
+        run.log.with_suffix(".fail").unlink(missing_ok=True)
         with quiet():
             runner.run(path, run_filename=f"{run.name}.sp", wait_resource=True)
     with quiet():
         runner.wait_completion()
     for run in runs:
         try:
+            # spicelib renames the log of a run that exits non-zero.
+            if run.log.with_suffix(".fail").exists():
+                raise SimError(f"ngspice exited with an error, see {run.log.with_suffix('.fail')}")
             if not run.log.exists():
                 raise SimError(f"no log at {run.log}")
             run.values = figures(run.log.read_text(errors="replace"), run.wanted)

@@ -54,8 +54,8 @@ def test_short_pulse_passes_charge_after_extraction(tmp_path):
     gds, extracted = ROOT / "build/gds/charge_pump.gds", ROOT / "build/extracted/charge_pump.spice"
     if not extracted.exists() or not gds.exists() or extracted.stat().st_mtime < gds.stat().st_mtime:
         raise FileNotFoundError(f"{extracted} is missing or older than {gds}; run make extracted")
-    run = sim.Run("charge", sim.BENCHES / "charge.sp", sim.corner("typical"), params={"width": "200p"},
-                  wanted=("q_up_fc", "q_dn_fc"))
+    run = sim.Run("charge", sim.BENCHES / "charge.sp", sim.corner("typical"),
+                  params={"width": "200p", "filter_step": 0}, wanted=("q_up_fc", "q_dn_fc"))
     sim.batch([run], [extracted], tmp_path / "runs", workers=1)
     if run.error:
         raise sim.SimError(run.error)

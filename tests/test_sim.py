@@ -1,4 +1,5 @@
 import re
+import subprocess
 from pathlib import Path
 
 import pytest
@@ -143,3 +144,111 @@ def test_short_include_gets_a_whole_path(tmp_path):
     bench.write_text("bench\n.inc part.inc\n.end\n")
     text = sim.deck(bench, [], sim.corner("typical", LIMITS))
     assert f'.include "{(tmp_path / "part.inc").resolve()}"' in text
+
+
+# GATE-ONLY SOURCES
+
+def supply_log(name="supply_slow_cold.log", **readings):
+    """A case log with some readings of a source replaced, by their index among its readings."""
+    lines = (CASES / name).read_text().split("\n")
+    for source, changes in readings.items():
+        places = [index for index, line in enumerate(lines) if line.startswith(f"i({source}) = ")]
+        for which, value in changes.items():
+            lines[places[which]] = f"i({source}) = {value}"
+    return "\n".join(lines)
+
+
+def test_supply_log_with_its_gate_readings():
+    text = supply_log()
+    assert sim.figures(text, wanted=("supply_ua",))["supply_ua"] == 19.6995
+    assert sim.gate_currents(text) == {"vup": 2.30581e-11, "vdn": 2.30542e-11}
+
+
+@pytest.mark.parametrize("first, last", [("1.1e-08", "9e-09"), ("9e-09", "1.1e-08")])
+def test_gate_current_over_10na_fails_in_either_order(first, last):
+    with pytest.raises(sim.SimError, match="vup carries 1.1e-08 A at an operating point"):
+        sim.figures(supply_log(vup={0: first, -1: last}))
+
+
+@pytest.mark.parametrize("first, last", [("9e-09", "1.09e-09"), ("1.09e-09", "9e-09")])
+def test_gate_current_under_10na_passes_in_either_order(first, last):
+    text = supply_log(vup={0: first, -1: last})
+    assert sim.gate_currents(text)["vup"] == 9e-09
+    assert sim.figures(text)["supply_ua"] == 19.6995
+
+
+def test_negative_gate_current_counts_by_magnitude():
+    with pytest.raises(sim.SimError, match="vdn carries 1.1e-08 A"):
+        sim.figures(supply_log(vdn={2: "-1.1e-08"}))
+    assert sim.gate_currents(supply_log(vdn={2: "-9e-09"}))["vdn"] == 9e-09
+
+
+@pytest.mark.parametrize("line", ["i(vup) = 2.30581E-1l", "i(vup) = nan", "i(vup) = ", "i(vup) 2.30581E-11",
+                                  "i(vup)[3] = 2.30581E-11", "i(vup) = 2.30581E-11 A"])
+def test_garbled_gate_current_fails(line):
+    text = supply_log().replace("i(vup) = -2.30572e-11", line)
+    with pytest.raises(sim.SimError, match="garbled gate current: i\\(vup\\)"):
+        sim.figures(text)
+
+
+def test_declared_source_without_a_reading_fails():
+    text = "\n".join(line for line in supply_log().split("\n") if not line.startswith("i(vdn)"))
+    with pytest.raises(sim.SimError, match="no gate current printed for vdn$"):
+        sim.figures(text)
+
+
+def test_declared_sources_with_no_readings_fail():
+    text = "\n".join(line for line in supply_log().split("\n") if not line.startswith("i("))
+    with pytest.raises(sim.SimError, match="no gate current printed for vdn, vup"):
+        sim.figures(text)
+
+
+def test_undeclared_source_is_not_judged():
+    text = supply_log().replace("state 11 draws", "i(vdd) = -1.96995e-05\nstate 11 draws")
+    assert set(sim.gate_currents(text)) == {"vup", "vdn"}
+
+
+# TRANSIENT OPERATING POINT
+
+def test_transient_fallback_fails():
+    with pytest.raises(sim.SimError, match="fell back to its transient operating point"):
+        sim.figures(supply_log("supply_fallback.log"))
+
+
+@pytest.mark.parametrize("line", ["Note: Transient op started", "Note: Transient op finished successfully"])
+def test_each_fallback_line_fails_alone(line):
+    text = supply_log().replace("state 00 draws", f"{line}\nstate 00 draws")
+    assert sim.FAILURE.search(line)
+    with pytest.raises(sim.SimError, match="fell back to its transient operating point"):
+        sim.figures(text)
+
+
+def test_fallback_point_breaks_the_gate_limit_too():
+    text = supply_log("supply_fallback.log").replace("Note: Transient op", "Note: skipped")
+    with pytest.raises(sim.SimError, match="vup carries 8.04e-07 A"):
+        sim.figures(text)
+
+
+# SPICELIB
+
+def test_ngspice_runs_without_a_raw_file(monkeypatch, tmp_path):
+    commands = []
+
+    def record(command, **options):
+        commands.append(command)
+        return subprocess.CompletedProcess(command, 0)
+
+    simulator = sim.log_only()
+    monkeypatch.setattr(sim.subprocess, "run", record)
+    assert simulator.run(tmp_path / "supply.sp") == 0
+    assert commands[0][-4:] == ["-b", "-o", (tmp_path / "supply.log").as_posix(), (tmp_path / "supply.sp").as_posix()]
+    assert "-r" not in commands[0] and not any("ngbehavior" in part for part in commands[0])
+    assert simulator.raw_extension == ".log"
+
+
+def test_missing_ngspice_fails(monkeypatch):
+    from spicelib.simulators.ngspice_simulator import NGspiceSimulator
+
+    monkeypatch.setattr(NGspiceSimulator, "is_available", classmethod(lambda cls: False))
+    with pytest.raises(sim.SimError, match="ngspice not found"):
+        sim.log_only()
