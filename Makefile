@@ -33,7 +33,8 @@ extracted: layouts
 # fixtures run once. test_pump_pulses.py is named first, because its extracted charge run is the
 # longest test and should start while the other worker takes the rest.
 pytest: extracted
-	$(PYTHON) -m pytest -q -n 2 --dist loadfile tests/test_pump_pulses.py tests
+	$(PYTHON) -m pytest -q -n 2 --dist loadfile tests/test_pump_pulses.py \
+		$(filter-out tests/test_pump_pulses.py,$(sort $(wildcard tests/test_*.py)))
 
 # Short form of the benches for CI, at typical, on the schematic and on the extracted netlists.
 # signoff cannot hold the pump rows yet: each of them is about fll_pump, which is not built.
