@@ -56,7 +56,7 @@ Findings R1 to R7 come from the first review of the plan, which recomputed its b
      - A cascode bias mirrored from the PMOS bias leg has a state with no current. The leg is MN2 under MNC2, whose gate is that bias, so at slow_cold the updn bench found 0.001 uA at every code, with IBIAS pushed above VDD.
      - high
      - MN3 copies IBIAS without a cascode into a PMOS diode (PB3), which feeds the NMOS cascode bias, the PMOS cascode bias and the park level. With no cascode current IBIAS rises and turns MN3 on.
-     - updn at the seven corners in every trial of the sizing run, and ``make benches`` in CI.
+     - updn at the seven corners in every trial of the sizing run, ``make benches`` at typical in CI, and ``make flow`` at every corner.
    * - S2
      - Without a PMOS cascode MP1's channel charge is drawn from VCTRL when its source switch closes. With source switches fast enough to pass the pulse, the ripple bench read 3.0 mV at typical and 3.5 mV at fast_hot against the 2 mV row.
      - high
@@ -116,7 +116,7 @@ Findings R1 to R7 come from the first review of the plan, which recomputed its b
      - The extraction held capacitance only, while the rails were single 0.3 um Metal4 tracks shared by the drivers, the mirrors and the loop filter's plate, with each ring tied at one point. The reviewer's lumped resistances gave 0.92 to 1.36 mV of ripple against 0.11 to 0.31 mV without them. signoff's resistance extraction then gave 1.07 to 1.23 mV on the first layout at typical, fast_cold and slow_hot (run 2026-12-19-pump-rails).
      - high
      - charge_pump is now extracted with resistance (``parasitics = "rc"``). The drivers run on rails of their own to the pins, with a 36 um2 gate capacitor (MDC) between them beside the inverters, and sit in a guard ring of their own. The rails are 1.5 um wide and every ring is tapped at points no more than 30 um apart. The typical ripple went from 1.11 to 0.55 mV. A separate return of the loop filter's plate to the pin made it 3.64 mV and was not kept. With the rails' resistance set to zero in the netlist the ripple is 0.19 mV, so the rails still carry most of what is left.
-     - The benches on the resistance extraction, in CI at three corners (``make benches``) and in run 2026-12-19-pump-extracted-rc at seven, and run 2026-12-19-pump-rails.
+     - The benches on the resistance extraction, in CI at typical (``make benches``) and in run 2026-12-19-pump-extracted-rc at seven corners (``make flow``), and run 2026-12-19-pump-rails.
    * - L3
      - VCTRL ran beside PBIAS for about 320 um in the mirrors' cascode rows (55 fF). PBIAS swings 51 mV in a period, about 2.8 fC on the loop filter, and taking out that one capacitance took the typical ripple from 0.23 to 0.08 mV in the reviewer's run.
      - medium

@@ -204,4 +204,4 @@ We aimed at 12,000 um2, 1.8 times the cmim area of 10 pF, and the layout misses 
 
 ## Open rows
 
-Every pump row of the specification but the area is about fll_pump, which is not built, so signoff does not judge these figures yet. The rows and the parts they wait for are listed in `signoff/pending`. `make benches` runs the short form of the benches (typical, slow_cold and fast_hot) in CI with the project's runner, on the schematic and on signoff's extracted netlist, and fails only when a run fails. The seven corners and the Monte Carlo on both views (`blocks/pump_extracted.py --corners all --samples 40`) are left to the flow, for CI time.
+Every pump row of the specification but the area is about fll_pump, which is not built, so signoff does not judge these figures yet. The rows and the parts they wait for are listed in `signoff/pending`. `make benches` runs the short form of the benches at typical in CI with the project's runner, on the schematic and on signoff's extracted netlist, and fails only when a run fails. The charge bench on the extracted pump runs once a job, in the test of the listed miss dead_zone. The other corners, the schematic benches with their operating points and the Monte Carlo on both views run in `make flow`, out of CI, for CI time; their figures are in the run records named below.
