@@ -12,7 +12,10 @@ XDUT vdd vss ibias trim0 trim1 trim2 trim3 current_reference
 .nodeset v(xdut.vg)=0.6 v(xdut.va)=0.74 v(xdut.vb)=0.745 v(xdut.vq2)=0.70 v(xdut.vx)=0.6 v(xdut.su)=0 v(xdut.sd)=0.9 v(xdut.sp)=0.5 v(xdut.tail)=0.3 v(xdut.vn)=0.4 v(xdut.sb)=0.93 v(xdut.s0)=0.93 v(xdut.s1)=0.93 v(xdut.s2)=0.93 v(xdut.s3)=0.93
 * Every node has 1 Tohm to ground. Without it the kit's npn13G2 with self-heating leaves
 * some operating points at -40 C unsolved.
-.option reltol=1e-5 rshunt=1e12
+* gmin is 1e-15 S. At the default 1e-12 S the extracted reference at fast_n_slow_p and 60 C failed
+* gmin and source stepping, and ngspice's transient operating point then stalled, since the
+* antenna diodes on the TRIM inputs joined the cell.
+.option reltol=1e-5 rshunt=1e12 gmin=1e-15
 
 .control
 echo "gate-only sources: vt0 vt1 vt2 vt3"

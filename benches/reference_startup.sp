@@ -16,7 +16,10 @@ XDUT vdd vss ibias trim0 trim1 trim2 trim3 current_reference
 * some operating points at -40 C unsolved.
 * Gear integration: with the trapezoidal rule IBIAS alternated between two values at every step
 * on the extracted netlist with wire resistance, some 5 % apart.
-.option reltol=1e-4 rshunt=1e12 method=gear
+* gmin is 1e-15 S. At the default 1e-12 S the extracted reference at fast_n_slow_p and 60 C failed
+* gmin and source stepping, and ngspice's transient operating point then stalled, since the
+* antenna diodes on the TRIM inputs joined the cell.
+.option reltol=1e-4 rshunt=1e12 method=gear gmin=1e-15
 
 .control
 echo "gate-only sources: vt0 vt1 vt2 vt3"

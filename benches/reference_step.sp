@@ -15,7 +15,10 @@ XDUT vdd vss ibias trim0 trim1 trim2 trim3 current_reference
 * Every node has 1 Tohm to ground. Without it the kit's npn13G2 with self-heating leaves
 * some operating points at -40 C unsolved.
 * Gear integration, as in the start-up bench.
-.option reltol=1e-5 rshunt=1e12 method=gear
+* gmin is 1e-15 S. At the default 1e-12 S the extracted reference at fast_n_slow_p and 60 C failed
+* gmin and source stepping, and ngspice's transient operating point then stalled, since the
+* antenna diodes on the TRIM inputs joined the cell.
+.option reltol=1e-5 rshunt=1e12 method=gear gmin=1e-15
 
 .control
 echo "gate-only sources: vt0 vt1 vt2 vt3"

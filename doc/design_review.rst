@@ -1,7 +1,7 @@
 Design review
 =============
 
-Findings R1 to R7 come from the first review of the plan, which recomputed its budgets against the kit's model files and ran a short transient on the kit's tt models for R3. T1 comes from a second review, made by reading the plan and the specification. Nothing was simulated for T1, and this project has not simulated it yet because the trim flow is not built. S1 to S5 were found while the pump schematic was built and simulated on the kit's models, each by the bench named in its row. V1 to V6 come from a review of the first sizing of the pump schematic by a reviewer who had no part in it, who worked concrete cases through it with the project's runner. The figures of their failing cases are from the reviewer's own decks, which the project does not keep, except where a run is named. L1 to L9 come from a review of the pump's first layout (commit cad2498) by a reviewer who had no part in it. The reviewer read the code and the placement report, and ran short cases on copies of the extracted netlist with elements removed or lumped resistances added; those decks are not kept, and their figures are marked as the reviewer's. W1 to W7 come from a review of the current reference's schematic, before MCP, MCG and the longer MSI were added, by a reviewer who had no part in it. The reviewer read the block description and the benches and ran cases of their own on the kit's models (supply dips, a 1 ms ramp, a current step on VG, the gate line forced); those decks are not kept, and their figures are marked as the reviewer's. P1 to P4 come from a review of the reference's first layout by a reviewer who had no part in it, who read the code and the placement report and ran the project's benches on copies of the extracted netlist with coupling moved to ground or resistors shorted; those copies are not kept. P5 was found by a CI run on a clean clone (run 2026-12-20-ci-two-cores). A1, D1 and the rewritten P5 come from a review of main at c83a119 by a reviewer who had no part in it, who ran the kit's antenna deck on every cell, drew four buildable faults at random (seed 20261220) and built each with its views, and studied the pump's operating points; the review's own decks are not kept, and its figures are marked as the review's. The fix and covered-by columns name the project's runs and tests on the kept sizes. The table gives the fix taken for each and what covers it. Where the covering part is not built yet, the entry names that part and its row in ``signoff/pending``.
+Findings R1 to R7 come from the first review of the plan, which recomputed its budgets against the kit's model files and ran a short transient on the kit's tt models for R3. T1 comes from a second review, made by reading the plan and the specification. Nothing was simulated for T1, and this project has not simulated it yet because the trim flow is not built. S1 to S5 were found while the pump schematic was built and simulated on the kit's models, each by the bench named in its row. V1 to V6 come from a review of the first sizing of the pump schematic by a reviewer who had no part in it, who worked concrete cases through it with the project's runner. The figures of their failing cases are from the reviewer's own decks, which the project does not keep, except where a run is named. L1 to L9 come from a review of the pump's first layout (commit cad2498) by a reviewer who had no part in it. The reviewer read the code and the placement report, and ran short cases on copies of the extracted netlist with elements removed or lumped resistances added; those decks are not kept, and their figures are marked as the reviewer's. W1 to W7 come from a review of the current reference's schematic, before MCP, MCG and the longer MSI were added, by a reviewer who had no part in it. The reviewer read the block description and the benches and ran cases of their own on the kit's models (supply dips, a 1 ms ramp, a current step on VG, the gate line forced); those decks are not kept, and their figures are marked as the reviewer's. P1 to P4 come from a review of the reference's first layout by a reviewer who had no part in it, who read the code and the placement report and ran the project's benches on copies of the extracted netlist with coupling moved to ground or resistors shorted; those copies are not kept. P5 was found by a CI run on a clean clone (run 2026-12-20-ci-two-cores). A1, D1 and the rewritten P5 come from a review of main at c83a119 by a reviewer who had no part in it, who ran the kit's antenna deck on every cell, drew four buildable faults at random (seed 20261220) and built each with its views, and studied the pump's operating points; the review's own decks are not kept, and its figures are marked as the review's. A2 was found by a two-core CI trial of this work. The fix and covered-by columns name the project's runs and tests on the kept sizes. The table gives the fix taken for each and what covers it. Where the covering part is not built yet, the entry names that part and its row in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -217,6 +217,11 @@ Findings R1 to R7 come from the first review of the plan, which recomputed its b
      - high
      - A dpantenna (0.78 x 0.78 um) from each TRIM input to VDD, DT0 to DT3, in a tab of the PMOS logic's n-well and in the schematic netlist. Larger gates would not fit the logic rows, and a jump to a higher metal does not help because the kit's deck adds up every metal level. The n+ dantenna to VSS stalled the start-up transient at fast_hot (run 2026-12-20-antenna).
      - ``make antenna`` in ``make test`` runs the kit's antenna deck on every cell and fails on a marker, a KLayout error, or a missing, garbled or incomplete report (``tests/test_antenna.py``). LVS of current_reference with the diodes in every sign-off run.
+   * - A2
+     - With the antenna diodes in current_reference, signoff's reference bench on the extracted netlist at fast_n_slow_p failed gmin and source stepping at 60 C in a two-core CI trial, and ngspice's transient operating point then ran for more than 10 minutes. The same deck without the four diode lines converged (run 2026-12-20-reference-gmin).
+     - high
+     - The four reference decks set gmin to 1e-15 S. More gmin or source steps and more iterations did not help. With it every operating point converged at the seven corners, on the schematic and the extracted netlist, and IBIAS moved by at most 0.04 % against the deck without diodes.
+     - signoff's reference bench at seven corners in every CI run, the project's reference runs at typical in CI with the runner's fallback check, and run 2026-12-20-reference-gmin at seven corners.
    * - D1
      - A random draw of buildable faults (seed 20261220) found R2A and R2B at 56 segments each instead of 58. The schematic and the layout build and LVS agrees, since both come from the same sizes, while the tempco at typical rose from 27.5 to 75.5 ppm/C in the review's run. The row reference_tempco is a stretch row, which gates nothing, so no check bounded it.
      - medium
