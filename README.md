@@ -11,7 +11,7 @@ The cells so far are the pump's two current-source mirrors, the whole pump and t
 | charge_pump | both mirrors, interdigitated source and park switch pairs, replica switches, park and cascode bias, UP and DN drivers, each in its own tap ring; the cap_cmim loop filter and decoupling arrays drawn over them | layout, schematic |
 | current_reference | Banba core on npn13G2 (Q1 amid Q2's eight units) and interdigitated rppd segments, NMOS-input amplifier, start-up released on Q1's base-emitter voltage, 4-bit trim DAC in one common-centroid PMOS array with the core | layout, schematic |
 
-The library's primitives are in `iseo_trim/`: common-centroid placement (`placement`), mirrors (`mirror`), rows of devices in a tap ring (`rows`), the interdigitated switch pair (`pair`), cap_cmim arrays with a dummy ring (`caparray`), npn13G2 arrays (`hbtarray`), rppd segment arrays (`resarray`), guard rings, and routing with a channel of one Metal4 track a net (`route`). The three arrays share their input checks and report pieces (`arrays`). `antenna` runs the kit's antenna deck on every cell, because signoff's drc leaves antennas out. `layoutcheck` reads a built GDS and checks that a mirror's array is centred in its ring, that every unit has its drain on the centre strip, and that every tap ring reaches its rail's pin through metal.
+The library's primitives are in `iseo_trim/`: common-centroid placement (`placement`), mirrors (`mirror`), rows of devices in a tap ring (`rows`), the interdigitated switch pair (`pair`), cap_cmim arrays with a dummy ring (`caparray`), npn13G2 arrays (`hbtarray`), rppd segment arrays (`resarray`), guard rings, and routing with a channel of one Metal4 track a net (`route`). The three arrays share their input checks and report pieces (`arrays`). `antenna` runs the kit's antenna deck on every cell, because signoff's drc leaves antennas out. `layoutcheck` reads a built GDS and checks that a mirror's array is centred in its ring and that the reference's row, HBT and resistor arrays are centred between their ring and their wiring, that every unit has its drain on the centre strip, and that every tap ring reaches its rail's pin through metal.
 
 The unit sizes, unit counts and pattern seed are in `blocks/charge_pump.sizes.toml`, which the sizing flow writes, and in `blocks/current_reference.sizes.toml`. Placement reports and schematic netlists are committed under `views/`. The datasheets are `doc/charge_pump.md` and `doc/current_reference.md`.
 
