@@ -46,6 +46,8 @@ let idn = 0
 let qup = 0
 let qdn = 0
 let settled = 1
+let stepped = 0
+let up_step_uv = 0
 
 * DC CURRENTS AT THE CHOSEN CODE
 alter vup dc = $&supply
@@ -82,7 +84,6 @@ let const.qdn = (dn_start - dn_end) * 1e-15
 let const.settled = const.settled * (abs(dn_end - 2 * dn_start + dn_before) < 0.05 + 0.005 * abs(dn_end - dn_start))
 
 * UP ALONE, VCTRL ON THE LOOP FILTER
-let const.stepped = 0
 let stepping = @vstep[dc]
 if stepping > 0.5
   alter @vdn[pulse] = [ 0 0 0.5u 50p 50p 150p 1u ]
