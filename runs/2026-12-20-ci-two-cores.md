@@ -1,4 +1,64 @@
-# CI on two cores, commit 4c7fcb1
+# CI on two cores
+
+## Commit 3113b3f, within the budget
+
+Command: `HOME=$(mktemp -d) taskset -c 6,7 /usr/bin/time -v bash .ci/run` on a clean clone of commit 3113b3f beside the shared folder, on 2026-12-20. No other simulation ran on the machine during the job. The job created .venv and installed its packages from PyPI, and ended with exit 0: pytest 414 passed and the 5 listed misses failed as expected, the antenna deck found nothing on the four cells, `make benches` passed, and the sign-off ended SIGNOFF OPEN with lock, rebuilt, lvs, pex, drc and faults passing and every open row on the pending list.
+
+| figure | value |
+|---|---|
+| wall time | 1244 s (20 min 44 s) |
+| user + system CPU | 1555.8 s, 25.9 core-minutes |
+| budget | 45 minutes on two cores, 100 core-minutes |
+
+The stages start at the times that make's trace lines carry in the job's output.
+
+| stage | start (s) | wall time (s) |
+|---|---|---|
+| .venv from PyPI | 0 | 58 |
+| `make layouts` | 58 | 5 |
+| `make extracted` (charge_pump and current_reference, once) | 63 | 12 |
+| `make pytest` (two workers) | 75 | 637 |
+| `make antenna` | 712 | 20 |
+| `make benches` (typical) | 732 | 306 |
+| `make signoff` | 1038 | 206 |
+
+The module tests/test_pump_pulses.py holds the longest test, the extracted charge run of the listed miss dead_zone (666 s at commit c83a119, when it still ran the filter step and extracted the pump again). make names that module first, so that one worker starts on it while the other takes the rest of the suite.
+
+## What left CI
+
+The stage measurements of commit c83a119 below led to these cuts. Every figure that left CI is made by `make flow`, whose runs are kept in runs/.
+
+| left CI | where its figures come from now |
+|---|---|
+| pump benches on the schematic at slow_cold and fast_hot, with the operating points and 20 ns pulses at three corners (`blocks/pump_benches.py`) | `make flow`, at every corner; runs 2026-12-19-pump-benches and 2026-12-19-pump-extracted-rc |
+| pump benches on the extracted pump at slow_cold and fast_hot (`blocks/pump_extracted.py`) | `make flow`, at every corner with the Monte Carlo; run 2026-12-19-pump-extracted-rc |
+| the charge bench on the extracted pump at typical in `make benches` | the same deck on the same extraction at typical, once, in `tests/test_pump_pulses.py::test_short_pulse_passes_charge_after_extraction`, which now leaves out the third transient (the filter step) that it does not read |
+| reference benches on the schematic at three corners | `make flow`, at every corner; runs 2026-12-20-reference-schematic and 2026-12-20-reference-gmin |
+| a second extraction of charge_pump inside pytest | `make extracted` once a job, read by pytest and the benches |
+
+The extracted reference at typical and the pump on both views at typical stay in CI. signoff runs the reference bench at every corner on its own extraction in the same job.
+
+## Stages of commit c83a119
+
+Command: the stages of `make test` run one by one under `taskset -c 6,7` on a clean clone of commit c83a119 with an empty HOME, each under `/usr/bin/time`. The sign-off stage failed on the lock only, because the shared limits had gained the pulse_gain row since that commit.
+
+| stage | wall time (s) | user CPU (s) |
+|---|---|---|
+| .venv from PyPI | 45 | 41 |
+| `make layouts` | 5 | 4 |
+| pytest, one process | 823 | 807 |
+| pump benches on the schematic, three corners | 129 | 207 |
+| `signoff extract` charge_pump | 7 | 7 |
+| pump benches on both views, three corners | 1668 | 2600 |
+| reference benches on the schematic, three corners | 19 | 36 |
+| `signoff extract` current_reference | 8 | 8 |
+| reference benches on the extracted netlist, typical | 118 | 149 |
+| `signoff run` | 198 | 326 |
+| total | 3020 | 4185 |
+
+The slowest tests (`pytest --durations`): the extracted charge run of the listed miss dead_zone 666 s, which extracted charge_pump again; the segmented-source charge run 40 s; the 20 ns charge run 32 s; the filter-step charge run 28 s; everything else under 10 s each. The bench runs on the extracted pump each took, from their logs, 604 to 704 s for the charge bench, 130 to 146 s for ripple, 23 to 26 s for supply and 19 to 22 s for updn; on the schematic the charge bench took 26 to 31 s and every other bench under 9 s.
+
+## Commit 4c7fcb1, which failed
 
 Command: `HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` on a clean clone of commit 4c7fcb1 beside the shared folder.
 
