@@ -210,7 +210,7 @@ Findings R1 to R7 come from the first review of the plan, which recomputed its b
    * - P5
      - In a CI run on a clean clone the extracted charge_pump's supply bench at slow_cold read 45.4 uA where another extraction gave 19.7 uA, and the ripple bench found no operating point (run 2026-12-20-ci-two-cores). It was not a second state of the pump. Without ``rshunt`` the operating point depends on the names Magic gives the pieces of VDD and VSS. On one extraction the supply bench's point with both sides off failed gmin and source stepping, and ngspice took the end of a transient as the operating point. That point drew 20.9 uA from VDD and left 0.80 uA in VUP, which drives only gates, while the bench still printed 19.7 uA from another state. On the same extraction the charge bench fell back at four operating points and printed 6.5 fC a pulse against -0.1 fC. Another extraction of the same layout converged by source stepping (run 2026-12-20-pump-powerup).
      - high
-     - The runner fails a run whose log shows the transient fallback, or in which a source that the bench declares gate-only carries more than 10 nA at an operating point. The pump benches declare VUP and VDN and the reference benches their TRIM sources, and each prints their currents at every operating point. The limit is 10 nA and not 1 nA, because the kit's gate leakage of the UP and DN inverters reaches 1.09 nA at fast_hot on the schematic, and the broken point carried 600 to 800 nA. The pump benches keep ``rshunt=1e12``, with which no operating point needed the fallback. Power-up transients with VDD ramps of 1 and 100 us and IBIAS switched on 10 us late, at slow_cold, typical and fast_hot, in all four UP/DN states, end within 0.3 nA of the supply bench's operating point on the schematic and on two extractions, so no second state was found (run 2026-12-20-pump-powerup).
+     - The runner fails a run whose log shows the transient fallback, or in which a source that the bench declares gate-only carries more than 10 nA at an operating point. The pump benches declare VUP and VDN and the reference benches their TRIM sources, and each prints their currents at every operating point. The limit is 10 nA and not 1 nA, because the kit's gate leakage of the UP and DN inverters reaches 1.09 nA at fast_hot on the schematic, and the broken point carried 600 to 800 nA (run 2026-12-20-pump-powerup). The pump benches keep ``rshunt=1e12``, with which no operating point needed the fallback. Power-up transients with VDD ramps of 1 and 100 us and IBIAS switched on 10 us late, at slow_cold, typical and fast_hot, in all four UP/DN states, end within 0.3 nA of the supply bench's operating point on the schematic and on two extractions, so no second state was found (run 2026-12-20-pump-powerup).
      - ``tests/test_sim.py`` (the fallback lines and a real fallback log, 11 and 9 nA in both orders, a negative, a garbled and a missing reading). Every pump and reference bench run through the runner, in CI at typical. The power-up bench is a flow run (``make flow``).
    * - A1
      - signoff's drc leaves antennas out, and the review's run of the kit's antenna deck found 80 Ant.b markers (Metal2 to TopMetal2) on current_reference at c83a119, all on the gates of the trim inverters MIN0 to MIN3 and MIP0 to MIP3, with metal-to-gate ratios of 376 to 759 against the kit's 200. Inside the cell each TRIM net reaches only those gates. Run 2026-12-20-antenna found the same 80 markers, at 372 to 759.

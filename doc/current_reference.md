@@ -80,6 +80,7 @@ From run 2026-12-20-reference-extracted-rc, on signoff's extracted netlist with 
 | peak IBIAS during start-up (uA) | 3.80 | 4.94 | 2.82 | 5.33 | 3.06 | 5.03 | 5.19 |
 | overshoot after a 20 nA step on VG (%) | 0.24 | 4.54 | 0.00 | 4.42 | 0.00 | 4.22 | 4.45 |
 
+- With the antenna diodes DT0 to DT3 and the decks at a gmin of 1e-15 S, run 2026-12-20-reference-gmin gives the same figures within a unit of the fourth digit but at fast_n_slow_p, where the tempco is 32.7 ppm/C and the line 4.81 %/V. The start-up Monte Carlo was not run again.
 - IBIAS is 0.55 % lower than on the schematic at every code. The DAC's source wiring drops more than its switches, so after layout the units no longer see one drop, and the rppd links add 51 to 86 ohm each (design review P2). The shift is trimmed out at the cost of about a quarter code.
 - In 40 samples at slow_cold every start-up settled within 11.8 us. The sigma of IBIAS is 2.42 %, against 3.60 % on the schematic, because the extracted netlist draws every finger and every npn13G2 unit apart. Sample 4 ends at 2.109 uA, below the trim range (listed miss trim_range_mismatch).
 - The step response overshoots by 4.2 to 4.5 % at the cold corners, which MCG at 48/16 um holds. At 16/16 um the extracted layout rang at about 30 % (design review P1).
