@@ -1,5 +1,26 @@
 # CI on two cores
 
+## Commit 1913c9b, within the budget
+
+The same command on a clean clone of commit 1913c9b, which differs from 3113b3f below only in documents, ended with exit 0 and the same results (414 passed, 5 listed misses, the antenna deck clean on the four cells, `make benches` passed, SIGNOFF OPEN with lock, rebuilt, lvs, pex, drc and faults passing).
+
+| figure | value |
+|---|---|
+| wall time | 942 s (15 min 42 s) |
+| user + system CPU | 1208.3 s, 20.1 core-minutes |
+
+| stage | start (s) | wall time (s) |
+|---|---|---|
+| .venv from PyPI | 0 | 51 |
+| `make layouts` | 51 | 5 |
+| `make extracted` | 56 | 11 |
+| `make pytest` (two workers) | 67 | 466 |
+| `make antenna` | 533 | 15 |
+| `make benches` (typical) | 548 | 213 |
+| `make signoff` | 761 | 181 |
+
+The two runs differ mostly in pytest (466 against 637 s) and the benches (213 against 306 s). Both ran on the same two cores with nothing else simulating, so the spread is the machine's; the budget is held by the slower of them.
+
 ## Commit 3113b3f, within the budget
 
 Command: `HOME=$(mktemp -d) taskset -c 6,7 /usr/bin/time -v bash .ci/run` on a clean clone of commit 3113b3f beside the shared folder, on 2026-12-20. No other simulation ran on the machine during the job. The job created .venv and installed its packages from PyPI, and ended with exit 0: pytest 414 passed and the 5 listed misses failed as expected, the antenna deck found nothing on the four cells, `make benches` passed, and the sign-off ended SIGNOFF OPEN with lock, rebuilt, lvs, pex, drc and faults passing and every open row on the pending list.
