@@ -252,3 +252,31 @@ def test_missing_ngspice_fails(monkeypatch):
     monkeypatch.setattr(NGspiceSimulator, "is_available", classmethod(lambda cls: False))
     with pytest.raises(sim.SimError, match="ngspice not found"):
         sim.log_only()
+
+
+# Without its declaration a bench's gate readings are not judged, so every deck of a block declares
+# the sources that drive only the block's gates.
+GATE_ONLY = {"charge_pump": {"vup", "vdn"}, "current_reference": {"vt0", "vt1", "vt2", "vt3"}}
+
+
+def declared(text):
+    found = set()
+    for line in text.split("\n"):
+        match = sim.GATE_SOURCES.match(line.replace('"', "").replace("echo", "", 1))
+        if match:
+            found.update(match[1].lower().split())
+    return found
+
+
+@pytest.mark.parametrize("bench", sorted(path.name for path in sim.BENCHES.glob("*.sp")))
+def test_every_bench_declares_its_gate_only_sources(bench):
+    text = (sim.BENCHES / bench).read_text()
+    cells = {cell for cell in GATE_ONLY if re.search(rf"^XDUT\b.*\b{cell}\s*$", text, re.M | re.I)}
+    assert cells, f"{bench} instantiates no known cell"
+    for cell in cells:
+        assert declared(text) == GATE_ONLY[cell]
+
+
+def test_a_bench_without_its_declaration_is_found():
+    text = (sim.BENCHES / "supply.sp").read_text().replace('echo "gate-only sources: vup vdn"', "")
+    assert declared(text) == set()
