@@ -2,7 +2,8 @@ powerup: supply current and bias of the charge pump after VDD ramps up and IBIAS
 * VDD ramps from 0 in the time ramp, and UP and DN follow it to the levels up and dn (0 or 1).
 * IBIAS is off until 10 us after the ramp and then steps in 100 ns to the current that the trim
 * search chose. The end of the run is compared with the operating point of the same sources,
-* which is the supply bench's operating point for that UP/DN state.
+* which is the supply bench's operating point for that UP/DN state. PARK is the steered pump's
+* buffer output; the first design's park node was VPARK (run 2026-12-20-pump-powerup).
 .param vctrl=0.6 ramp=1u up=0 dn=0
 
 VDD vdd 0 dc {vdd} pwl(0 0 {ramp} {vdd})
@@ -46,7 +47,7 @@ let end_ibias_v = v(ibias)[last]
 let end_pbias_v = v(xdut.pbias)[last]
 let end_ncas_v = v(xdut.ncas)[last]
 let end_pcas_v = v(xdut.pcas)[last]
-let end_vpark_v = v(xdut.vpark)[last]
+let end_park_v = v(xdut.park)[last]
 if $trim_ok
   echo "end_supply_ua = $&end_supply_ua"
   echo "drift_ua = $&drift_ua"
@@ -54,7 +55,7 @@ if $trim_ok
   echo "end_pbias_v = $&end_pbias_v"
   echo "end_ncas_v = $&end_ncas_v"
   echo "end_pcas_v = $&end_pcas_v"
-  echo "end_vpark_v = $&end_vpark_v"
+  echo "end_park_v = $&end_park_v"
 end
 
 * OPERATING POINT OF THE SAME SOURCES
@@ -69,7 +70,7 @@ let op_ibias_v = v(ibias)
 let op_pbias_v = v(xdut.pbias)
 let op_ncas_v = v(xdut.ncas)
 let op_pcas_v = v(xdut.pcas)
-let op_vpark_v = v(xdut.vpark)
+let op_park_v = v(xdut.park)
 if $trim_ok
   echo "trim_code = $trim_code"
   echo "op_supply_ua = $&op_supply_ua"
@@ -77,7 +78,7 @@ if $trim_ok
   echo "op_pbias_v = $&op_pbias_v"
   echo "op_ncas_v = $&op_ncas_v"
   echo "op_pcas_v = $&op_pcas_v"
-  echo "op_vpark_v = $&op_vpark_v"
+  echo "op_park_v = $&op_park_v"
 else
   echo "trim_code = failed"
 end

@@ -1,4 +1,4 @@
-supply: largest VDD current of the charge pump over the four UP/DN states after the trim search
+supply: largest VDD current of the charge pump over the four UP/DN states and VCTRL 0.4 to 0.8 V after the trim search
 * IBIAS is drawn from VDD, so the figure holds the pump's bias input as well.
 .param vctrl=0.6
 
@@ -20,23 +20,28 @@ echo "gate-only sources: vup vdn"
 setplot const
 let supply = @vdd[dc]
 let largest = 0
-foreach state 00 10 01 11
-  if $state = 10 | $state = 11
-    alter vup dc = $&supply
-  else
-    alter vup dc = 0
-  end
-  if $state = 01 | $state = 11
-    alter vdn dc = $&supply
-  else
-    alter vdn dc = 0
-  end
-  op
-  print i(vup) i(vdn)
-  let drawn = -i(vdd)
-  echo "state $state draws $&drawn A"
-  if drawn > const.largest
-    let const.largest = drawn
+* Each state at three levels of VCTRL; the pins lines feed the check of the PARK buffer.
+foreach level 0.4 0.6 0.8
+  alter vc dc = $level
+  foreach state 00 10 01 11
+    if $state = 10 | $state = 11
+      alter vup dc = $&supply
+    else
+      alter vup dc = 0
+    end
+    if $state = 01 | $state = 11
+      alter vdn dc = $&supply
+    else
+      alter vdn dc = 0
+    end
+    op
+    print i(vup) i(vdn)
+    let drawn = -i(vdd)
+    let control = i(vc)
+    echo "pins: state $state vctrl $level supply $&drawn control $&control"
+    if drawn > const.largest
+      let const.largest = drawn
+    end
   end
 end
 let supply_ua = const.largest * 1e6

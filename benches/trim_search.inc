@@ -56,6 +56,7 @@ if missed > step / 2
 end
 let chosen = unit * (base + best)
 alter ibias dc = $&chosen
+set trim_current = $&chosen
 alter vdn dc = 0
 alter vc dc = $&held
 .endc

@@ -44,12 +44,39 @@ def _mos(table, name, kind, drain, gate, source):
                   table.count(f"bias.{name}.fingers", high=64))
 
 
+DESIGNS = ("switched", "steered")
+
+# The steered pump's sources stay on, so their own source nodes go to the rails.
+STEERED_NMOS_NETS = {"DNOUT": "DNC", "PBOUT": "PBIAS", "SN0": "VSS", "SN1": "VSS", "SN2": "VSS"}
+STEERED_PMOS_NETS = {"UPOUT": "UPC", "SP0": "VDD", "SP1": "VDD"}
+
+
+def design(table):
+    return table.choice("design.sources", DESIGNS)
+
+
+def mirror_nets(table):
+    if design(table) == "steered":
+        return STEERED_NMOS_NETS, STEERED_PMOS_NETS
+    return NMOS_NETS, PMOS_NETS
+
+
 def elements(table):
     nmos_mirror, pmos_mirror = pump_mirrors.nmos_mirror(table), pump_mirrors.pmos_mirror(table)
-    nmos = [_renamed(d, NMOS_NETS) for d in nmos_mirror.devices()]
-    pmos = [_renamed(d, PMOS_NETS) for d in pmos_mirror.devices()]
+    nmos_nets, pmos_nets = mirror_nets(table)
+    nmos = [_renamed(d, nmos_nets) for d in nmos_mirror.devices()]
+    pmos = [_renamed(d, pmos_nets) for d in pmos_mirror.devices()]
     units = {**nmos_mirror.counts(), **pmos_mirror.counts()}
     out = nmos + pmos
+    if design(table) == "steered":
+        out += _steered(table)
+    else:
+        out += _switched(table, units)
+    return out + _drivers_and_filter(table)
+
+
+def _switched(table, units):
+    out = []
 
     # SOURCE SWITCH PAIRS
     nw, nl = table.length("switch.nmos_finger_w"), table.length("switch.nmos_l")
@@ -70,22 +97,104 @@ def elements(table):
     out.append(Device("MPR0", "pmos", "SP0", "VSS", "VDD", "VDD", pw * fingers, pl, fingers))
 
     # PARK AND CASCODE BIAS
-    # MN3 copies IBIAS without a cascode. A cascode bias taken from the PMOS leg would have a
-    # stable state with no current, since that leg itself hangs on the cascodes.
-    out += [_mos(table, "MN3", "nmos", "PB3", "IBIAS", "VSS"),
-            _mos(table, "MP3", "pmos", "PB3", "PB3", "VDD"),
-            _mos(table, "MPC", "pmos", "NCAS", "PB3", "VDD"),
-            _mos(table, "MNB", "nmos", "NCAS", "NCAS", "VSS"),
-            _mos(table, "MNQ", "nmos", "PCAS", "IBIAS", "VSS"),
-            _mos(table, "MPQ", "pmos", "PCAS", "PCAS", "VDD"),
-            _mos(table, "MPB", "pmos", "VPARK", "PB3", "VDD"),
+    out += _cascode_bias(table)
+    out += [_mos(table, "MPB", "pmos", "VPARK", "PB3", "VDD"),
             _mos(table, "MNP", "nmos", "VPARK", "VPARK", "VSS")]
 
     # DECOUPLING
     # The mirror gates are held against the kick of their switched sources through Cgs.
+    out += _decoupling(table, (("VPARK", "VSS"), ("NCAS", "VSS"), ("PCAS", "VDD"), ("IBIAS", "VSS"), ("PBIAS", "VDD")))
+    return out
+
+
+def _steered(table):
+    out = []
+
+    # STEERING PAIRS
+    # Each source's current goes to VCTRL while its pulse is high and to PARK otherwise.
+    nw, nl = table.length("steer.nmos_finger_w"), table.length("steer.nmos_l")
+    pw, pl = table.length("steer.pmos_finger_w"), table.length("steer.pmos_l")
+    mns, mnk = table.count("steer.MNS", high=64), table.count("steer.MNK", high=64)
+    mps, mpk = table.count("steer.MPS", high=64), table.count("steer.MPK", high=64)
+    out += [Device("MNS", "nmos", "VCTRL", "DNT", "DNC", "VSS", nw * mns, nl, mns),
+            Device("MNK", "nmos", "PARK", "DNB", "DNC", "VSS", nw * mnk, nl, mnk),
+            Device("MPS", "pmos", "VCTRL", "UPB", "UPC", "VDD", pw * mps, pl, mps),
+            Device("MPK", "pmos", "PARK", "UPT", "UPC", "VDD", pw * mpk, pl, mpk)]
+
+    # CASCODE BIAS AND PARK BUFFER
+    out += _cascode_bias(table)
+    out += park_buffer(table)
+
+    # DECOUPLING
+    # IBIAS comes first, so that the VSS array's landings clear the lower channel.
+    out += _decoupling(table, (("IBIAS", "VSS"), ("NCAS", "VSS"), ("PARK", "VSS"), ("PCAS", "VDD"), ("PBIAS", "VDD")),
+                       "decap.steered")
+    return out
+
+
+def _cascode_bias(table):
+    # MN3 copies IBIAS without a cascode. A cascode bias taken from the PMOS leg would have a
+    # stable state with no current, since that leg itself hangs on the cascodes.
+    return [_mos(table, "MN3", "nmos", "PB3", "IBIAS", "VSS"),
+            _mos(table, "MP3", "pmos", "PB3", "PB3", "VDD"),
+            _mos(table, "MPC", "pmos", "NCAS", "PB3", "VDD"),
+            _mos(table, "MNB", "nmos", "NCAS", "NCAS", "VSS"),
+            _mos(table, "MNQ", "nmos", "PCAS", "IBIAS", "VSS"),
+            _mos(table, "MPQ", "pmos", "PCAS", "PCAS", "VDD")]
+
+
+def _decoupling(table, nets, units="decap"):
     side = table.length("decap.unit")
-    for net, rail in (("VPARK", "VSS"), ("NCAS", "VSS"), ("PCAS", "VDD"), ("IBIAS", "VSS"), ("PBIAS", "VDD")):
-        out.append(Capacitor(f"C{net}", net, rail, side, side, table.count(f"decap.{net}", high=64)))
+    return [Capacitor(f"C{net}", net, rail, side, side, table.count(f"{units}.{net}", high=64)) for net, rail in nets]
+
+
+# PARK BUFFER
+# Two stages with a class-AB output: an NMOS pair whose halves are copied into one branch, a
+# floating pair (MBPF, MBNF) between the output gates BX and BY, and replica stacks that set
+# the output's quiescent current. Each line: name, kind, drain, gate, source.
+BUFFER = [
+    ("MBT", "nmos", "BTAIL", "IBIAS", "VSS"),
+    ("MB1", "nmos", "BDA", "VCTRL", "BTAIL"),
+    ("MB2", "nmos", "BDB", "PARK", "BTAIL"),
+    ("MBA", "pmos", "BDA", "BDA", "VDD"),
+    ("MBB", "pmos", "BDB", "BDB", "VDD"),
+    ("MBXA", "pmos", "BDC", "BDA", "VDD"),
+    ("MBND", "nmos", "BDC", "BDC", "VSS"),
+    ("MBNY", "nmos", "BY", "BDC", "VSS"),
+    ("MBXB", "pmos", "BX", "BDB", "VDD"),
+    ("MBPF", "pmos", "BY", "BVBP", "BX"),
+    ("MBNF", "nmos", "BX", "BVBN", "BY"),
+    ("MBPO", "pmos", "PARK", "BX", "VDD"),
+    ("MBNO", "nmos", "PARK", "BY", "VSS"),
+    ("MBSP", "nmos", "BVBP", "IBIAS", "BSP"),
+    ("MBSP2", "nmos", "BSP", "IBIAS", "VSS"),
+    ("MBPD2", "pmos", "BVBP", "BVBP", "BGP"),
+    ("MBPD1", "pmos", "BGP", "BGP", "VDD"),
+    ("MBSN", "pmos", "BVBN", "BGP", "VDD"),
+    ("MBND2", "nmos", "BVBN", "BVBN", "BGN"),
+    ("MBND1", "nmos", "BGN", "BGN", "VSS"),
+]
+
+
+def park_buffer(table):
+    """PARK follows VCTRL, which drives only the gate of MB1."""
+    out = []
+    for name, kind, drain, gate, source in BUFFER:
+        body = "VSS" if kind == "nmos" else "VDD"
+        fingers = table.count(f"buffer.{name}.fingers", high=16)
+        out.append(Device(name, kind, drain, gate, source, body, table.length(f"buffer.{name}.w") * fingers,
+                          table.length(f"buffer.{name}.l"), fingers))
+
+    # The Miller capacitors' bottom plates are on PARK, which the PARK capacitor holds anyway. The
+    # one on BX lifts the gain margin with a held side from about 2 dB to 11 dB.
+    side = table.length("buffer.miller_side")
+    out.append(Capacitor("CMB", "BY", "PARK", side, side, table.count("buffer.miller_y_units", high=16)))
+    out.append(Capacitor("CXB", "BX", "PARK", side, side, table.count("buffer.miller_x_units", high=16)))
+    return out
+
+
+def _drivers_and_filter(table):
+    out = []
 
     # DRIVERS
     # Both chains have the same stages. UPB and DNB come one stage after UPT and DNT.
@@ -127,7 +236,7 @@ def write(table, folder):
 # rows: the NMOS mirror, then a channel, the PMOS mirror with the switches and drivers, a second
 # channel, and the bias cells. The capacitor arrays are drawn over them: their bottom plates on
 # Metal5 shield the devices from VCTRL, and the routing below stays on Metal1 to Metal4.
-FLOORPLAN = {
+SWITCHED_FLOORPLAN = {
     "channels": [(26.0, 46.0), (77.0, 86.0)],
     "bridges": 6.0,                         # x of the first Metal3 bridge between the channels
     "cp_nmos_mirror": (10.0, 0.0),
@@ -144,6 +253,27 @@ FLOORPLAN = {
     "steps": {"cp_filter": 1, "cp_decap_vss": 1, "cp_decap_vdd": -1},   # sense in x of the landing steps
     "joins": 4.4,                           # x of the Metal3 that joins each rail's groups
 }
+
+# The steered pump's pairs stand next to the cascode spines they hang on, so their drain nodes
+# stay short: the PMOS pair beside its mirror, the NMOS pair over the right end of its mirror.
+STEERED_FLOORPLAN = dict(SWITCHED_FLOORPLAN)
+STEERED_FLOORPLAN.update({
+    "cp_nmos_drivers": (128.0, 47.0),
+    "cp_pmos_drivers": (150.5, 47.0),
+    "cp_nmos_buffer": (171.8, 47.0),
+    "cp_pmos_buffer": (216.5, 47.0),
+    "channels": [(26.0, 46.0), (82.0, 93.0)],
+    "cp_nmos_bias": (60.0, 94.0),
+    "cp_pmos_bias": (120.0, 94.0),
+    "cp_miller": (180.0, 94.5),
+})
+for name in ("cp_nmos_switches", "cp_pmos_switches"):
+    del STEERED_FLOORPLAN[name]
+# The NMOS mirror and the PMOS buffer are drawn mirrored, so their spines drop into the channels at
+# their left ends, clear of the other cells' spines and of the arrays' landings.
+STEERED_FLOORPLAN["mirrored"] = ("cp_nmos_mirror", "cp_pmos_buffer")
+STEERED_FLOORPLAN["steps"] = {**SWITCHED_FLOORPLAN["steps"], "cp_miller": 0}    # landings in a row drop straight
+STEERED_FLOORPLAN["array_channels"] = {"cp_miller": 1}       # the others join the lower channel
 RAIL_GROUPS = {(cell, rail): f"{rail}.drivers" for cell in ("cp_nmos_drivers", "cp_pmos_drivers")
                for rail in ("VDD", "VSS")}
 RAIL_WIDTH = 1.5         # um, Metal4 rail tracks
@@ -158,10 +288,20 @@ SWITCHED = ["UP", "DN", "UPD1", "DND1", "UPT", "UPB", "DNT", "DNB", "VDD.drivers
 QUIET = ["VDD", "VSS", "VCTRL"]
 
 
-def track_order(terminals):
+# In the steered pump PARK and the steered drain nodes come next, and the bias lines run between
+# the two rails, since PARK and the buffer's output gates swing by 0.2 V while a side is held.
+STEERED_NODES = ["PARK", "DNC", "UPC"]
+BIAS_LINES = ["IBIAS", "NCAS", "PBIAS", "PCAS", "PB3"]
+
+
+def track_order(terminals, steered=False):
     nets = {terminal.net for terminal in terminals}
-    middle = sorted(nets - set(SWITCHED) - set(QUIET))
-    return [net for net in SWITCHED if net in nets] + middle + [net for net in QUIET if net in nets]
+    if not steered:
+        middle = sorted(nets - set(SWITCHED) - set(QUIET))
+        return [net for net in SWITCHED if net in nets] + middle + [net for net in QUIET if net in nets]
+    groups = [SWITCHED, sorted(nets - set(SWITCHED) - set(QUIET) - set(STEERED_NODES) - set(BIAS_LINES)),
+              STEERED_NODES, ["VDD"], BIAS_LINES, ["VSS", "VCTRL"]]
+    return [net for group in groups for net in group if net in nets]
 
 
 def _renamed_mirror(description, nets, name):
@@ -211,8 +351,9 @@ def cells(layout, table):
     out = {}
 
     # MIRRORS
-    for description, nets, name in ((pump_mirrors.nmos_mirror(table), NMOS_NETS, "cp_nmos_mirror"),
-                                     (pump_mirrors.pmos_mirror(table), PMOS_NETS, "cp_pmos_mirror")):
+    nmos_nets, pmos_nets = mirror_nets(table)
+    for description, nets, name in ((pump_mirrors.nmos_mirror(table), nmos_nets, "cp_nmos_mirror"),
+                                     (pump_mirrors.pmos_mirror(table), pmos_nets, "cp_pmos_mirror")):
         described = _renamed_mirror(description, nets, name)
         cell, report = mirror.build(layout, described)
         gate = sum(d.gate_area for d in described.devices() if d.name in described.counts())
@@ -220,37 +361,67 @@ def cells(layout, table):
                          "mirrors", gate)
 
     # SWITCH PAIRS AND REPLICAS
-    for kind, rail, main, park, shared, replicas in (
-            ("nmos", "VSS", "MNS", "MNK", "SN1", ("MNR0", "MNR2")),
-            ("pmos", "VDD", "MPS", "MPK", "SP1", ("MPR0",))):
+    # The steered pump's pairs hang on the cascode drains and have no replicas.
+    steered = design(table) == "steered"
+    pairs = (("nmos", "VSS", "MNS", "MNK", "DNC", ()), ("pmos", "VDD", "MPS", "MPK", "UPC", ())) if steered else \
+        (("nmos", "VSS", "MNS", "MNK", "SN1", ("MNR0", "MNR2")), ("pmos", "VDD", "MPS", "MPK", "SP1", ("MPR0",)))
+    steering = {}
+    for kind, rail, main, park, shared, replicas in pairs:
         a, b = parts[main], parts[park]
         if (a.width / a.fingers, a.length) != (b.width / b.fingers, b.length):
             raise ValueError(f"{main} and {park} fingers differ; a pair shares one finger size")
-        described = pair.Pair(kind, shared, pair.Switch(main, a.gate, a.source, a.fingers),
-                              pair.Switch(park, b.gate, b.source, b.fingers),
+        own = {d.name: d.drain if d.source == shared else d.source for d in (a, b)}
+        described = pair.Pair(kind, shared, pair.Switch(main, a.gate, own[main], a.fingers),
+                              pair.Switch(park, b.gate, own[park], b.fingers),
                               a.width / a.fingers, a.length, rail,
                               table.count("placement.seed", low=0, high=2**31))
         switch_row = pair.row(layout, described)
-        unit = switch_row.slots[0].unit
-        block = rows.Block(f"cp_{kind}_switches", kind, rail,
-                           [switch_row, _replicas(layout, kind, [parts[name] for name in replicas], rail, unit)])
-        cell, block = rows.build(layout, block)
         gate = (a.fingers + b.fingers) * described.finger_width * described.length
+        if steered:
+            steering[kind] = (switch_row, pair.report(switch_row, described).splitlines(), gate)
+            continue
+        unit = switch_row.slots[0].unit
+        block_rows = [switch_row, _replicas(layout, kind, [parts[name] for name in replicas], rail, unit)]
+        cell, block = rows.build(layout, rows.Block(f"cp_{kind}_switches", kind, rail, block_rows))
         out[block.name] = Part(cell, block.outer, block.spines, rail, pair.report(switch_row, described).splitlines(),
                                "switch pairs and replicas", gate)
 
     # BIAS AND DRIVERS
     stages = table.count("driver.stages", low=2, high=8)
+    bias = {"nmos": ["MN3", "MNB", "MNQ"], "pmos": ["MP3", "MPC", "MPQ"]}
+    if not steered:
+        bias = {"nmos": bias["nmos"] + ["MNP"], "pmos": bias["pmos"] + ["MPB"]}
     groups = {
-        "cp_nmos_bias": ("nmos", "VSS", ["MN3", "MNB", "MNQ", "MNP"]),
-        "cp_pmos_bias": ("pmos", "VDD", ["MP3", "MPC", "MPQ", "MPB"]),
+        "cp_nmos_bias": ("nmos", "VSS", bias["nmos"]),
+        "cp_pmos_bias": ("pmos", "VDD", bias["pmos"]),
         "cp_nmos_drivers": ("nmos", "VSS", [f"MD{p}N{i}" for p in ("UP", "DN") for i in range(1, stages + 1)], ["MDC"]),
         "cp_pmos_drivers": ("pmos", "VDD", [f"MD{p}P{i}" for p in ("UP", "DN") for i in range(1, stages + 1)]),
     }
+    if steered:
+        for kind, rail in (("nmos", "VSS"), ("pmos", "VDD")):
+            names = [name for name, device_kind, *_ in BUFFER if device_kind == kind]
+            half = (len(names) + 1) // 2
+            groups[f"cp_{kind}_buffer"] = (kind, rail, names[:half], names[half:])
+    # The steered pump's pairs stand in the driver cells, on top of the inverters that drive their
+    # gates. Edges that cross the pump on long tracks are slow enough to eat a 100 ps pulse.
     for name, (kind, rail, *names) in groups.items():
-        block = rows.Block(name, kind, rail, [_singles(layout, kind, [parts[n] for n in row], rail) for row in names])
-        cell, block = rows.build(layout, block)
-        out[name] = Part(cell, block.outer, block.spines, rail, [], "drivers and park bias")
+        block_rows = [_singles(layout, kind, [parts[n] for n in row], rail) for row in names]
+        text, gate, last = [], 0.0, ()
+        if name.endswith("_drivers") and kind in steering:
+            switch_row, text, gate = steering[kind]
+            block_rows.append(switch_row)
+            # The steered drain node's spine stands between PARK and VCTRL, away from the edges.
+            last = ("PARK", "DNC" if kind == "nmos" else "UPC", "VCTRL")
+        first = ()
+        if name.endswith("_buffer"):
+            # The bias line stands at the near end, away from the output gates and PARK, which swing
+            # while the buffer takes up a held side's current.
+            first, last = ("IBIAS",), ("BX", "BY", "PARK")
+        cell, block = rows.build(layout, rows.Block(name, kind, rail, block_rows, last=last, first=first))
+        group = "PARK buffer" if name.endswith("_buffer") else "drivers and bias" if steered else "drivers and park bias"
+        if gate:
+            group = "drivers and steering pairs"
+        out[name] = Part(cell, block.outer, block.spines, rail, text, group, gate)
 
     # CAPACITOR ARRAYS
     filter_cap = caps["CF"]
@@ -261,12 +432,18 @@ def cells(layout, table):
         "cp_decap_vss": _decaps(caps, "VSS", "cp_decap_vss", table),
         "cp_decap_vdd": _decaps(caps, "VDD", "cp_decap_vdd", table),
     }
+    if steered:
+        groups = {name: (caps[name].plus, caps[name].units) for name in ("CMB", "CXB")}
+        arrays["cp_miller"] = caparray.CapArray("cp_miller", caps["CMB"].width, caps["CMB"].minus, groups, 1,
+                                                sum(units for _, units in groups.values()), ring=False,
+                                                pattern="drawing_order")
     for name, described in arrays.items():
-        side = "left" if name == "cp_filter" else "right"
+        side = {"cp_filter": "left", "cp_miller": "bottom"}.get(name, "right")
         cell, report = caparray.build(layout, described, side=side)
         plates = sum(cap.area for cap in described.capacitors())
-        out[name] = Part(cell, report.outline, report.terminals, None, report.text(GENERATOR).splitlines(),
-                         "loop filter" if name == "cp_filter" else "decoupling", plates)
+        group = {"cp_filter": "loop filter", "cp_miller": "PARK buffer"}.get(name, "decoupling")
+        out[name] = Part(cell, report.outline, report.terminals, None, report.text(GENERATOR).splitlines(), group,
+                         plates)
     return out
 
 
@@ -284,14 +461,18 @@ def draw(table):
     layout.dbu = tech.DBU
     top = layout.create_cell("charge_pump")
     parts = cells(layout, table)
-    channels = [tuple(tech.nm(value) for value in pair_) for pair_ in FLOORPLAN["channels"]]
+    floorplan = STEERED_FLOORPLAN if design(table) == "steered" else SWITCHED_FLOORPLAN
+    channels = [tuple(tech.nm(value) for value in pair_) for pair_ in floorplan["channels"]]
 
     # PLACE
     placed, shifts = {}, {}
     for name, part in parts.items():
         cell, outline = part.cell, part.outline
-        x, y = (tech.nm(value) for value in FLOORPLAN[name])
-        shifts[name] = db.Trans(x - outline.left, y - outline.bottom)
+        x, y = (tech.nm(value) for value in floorplan[name])
+        if name in floorplan.get("mirrored", ()):
+            shifts[name] = db.Trans(db.Trans.M90, x + outline.right, y - outline.bottom)
+        else:
+            shifts[name] = db.Trans(x - outline.left, y - outline.bottom)
         top.insert(db.CellInstArray(cell.cell_index(), shifts[name]))
         placed[name] = outline.transformed(shifts[name])
 
@@ -314,15 +495,17 @@ def draw(table):
             # by its own track before it drops, to keep the drops apart.
             landings = sorted((box.transformed(shifts[name]).center(), net)
                               for net, boxes in pins.items() for box in boxes)
-            sense = FLOORPLAN["steps"][name]
+            sense = floorplan["steps"][name]
             base = (max if sense > 0 else min)(centre.x for centre, _ in landings)
             for step, (centre, net) in enumerate(landings):
-                if lower[0] - tech.nm(1.0) < centre.y < lower[1] + tech.nm(1.0):
-                    raise ValueError(f"the {net} landing of {name} lies in the lower channel; move the array")
-                x = base + sense * step * route.PITCH
+                index = floorplan.get("array_channels", {}).get(name, 0)
+                low, high = channels[index]
+                if low - tech.nm(1.0) < centre.y < high + tech.nm(1.0):
+                    raise ValueError(f"the {net} landing of {name} lies in a channel; move the array")
+                x = base + sense * step * route.PITCH if sense else centre.x
                 route.hwire(top, layout, "Metal4", centre.x, x, centre.y)
                 route.via3(top, layout, x, centre.y)
-                reach[0].append(route.Terminal(RAIL_GROUPS.get((name, net), net), x, centre.y))
+                reach[index].append(route.Terminal(RAIL_GROUPS.get((name, net), net), x, centre.y))
             continue
         for bottom, top_ in channels:
             if outline.bottom < top_ and outline.top > bottom:
@@ -339,6 +522,9 @@ def draw(table):
     for name, sides in facing.items():
         if sides == [(1, "down")]:
             upper_nets |= set(parts[name].pins) | {parts[name].rail}
+    for name, index in floorplan.get("array_channels", {}).items():
+        if index == 1:
+            upper_nets |= set(parts[name].pins)
     provided = set()
     taps = []
     for name, sides in facing.items():
@@ -368,6 +554,8 @@ def draw(table):
         spines = [spine.transformed(shifts[name]) for spine in parts[name].pins.values()] if name in parts else []
         end = (min(spine.left for spine in spines) if spines else metal.right) - tech.nm(1.5)
         start = metal.left + tech.nm(1.0)
+        if spines and min(spine.left for spine in spines) < metal.center().x:
+            start, end = max(spine.right for spine in spines) + tech.nm(1.5), metal.right - tech.nm(1.0)
         count = max(1, -(-(end - start) // tech.nm(TAP_PITCH)) + 1)
         edge_y = (metal.top - guardring.METAL // 2) if side == "up" else (metal.bottom + guardring.METAL // 2)
         for step in range(count):
@@ -389,9 +577,17 @@ def draw(table):
         used = [t for t in reach[index]
                 if nets_of[index].count(t.net) > 1 or t.net in PORTS or t.net in bridged or "." in t.net]
         widths = {net: tech.nm(RAIL_WIDTH) for net in {t.net for t in used} if net.split(".")[0] in ("VDD", "VSS")}
-        tracks[index], drawn = route.channel(top, layout, used, bottom, top_, track_order(used), widths)
+        # The steered pump's local nets share tracks where their spans do not overlap, so no two of
+        # them run side by side. Ports, rails and bridged nets run on beyond their drops, so each
+        # keeps a track of its own.
+        shared = ()
+        if design(table) == "steered":
+            shared = ({t.net for t in used} - set(QUIET) - set(STEERED_NODES) - set(BIAS_LINES) - set(PORTS)
+                      - set(bridged) - set(widths))
+        order = track_order(used, design(table) == "steered")
+        tracks[index], drawn = route.channel(top, layout, used, bottom, top_, order, widths, shared)
         drops += drawn
-    x = tech.nm(FLOORPLAN["bridges"])
+    x = tech.nm(floorplan["bridges"])
     for net in bridged:
         low, high = tracks[0][net], tracks[1][net]
         drops.append((net, route.bridge(top, layout, x, low, high)))
@@ -399,7 +595,10 @@ def draw(table):
             route.hwire(top, layout, "Metal4", x - 150, min(t.x for t in reach[index] if t.net == net), y)
         x += route.PITCH
     stranded = (upper_nets - provided - set(bridged)) - {None}
-    stranded = {net for net in stranded if net in nets_of[1] and nets_of[1].count(net) < 2 and net not in PORTS}
+    # A net that only one cell has, such as a node inside the buffer, is joined by that cell's own spine.
+    owners = {net: {name for name, part in parts.items() if net in part.pins} for net in stranded}
+    stranded = {net for net in stranded if net in nets_of[1] and nets_of[1].count(net) < 2 and net not in PORTS
+                and len(owners[net]) > 1}
     if stranded:
         raise ValueError(f"nets {sorted(stranded)} of the upper row reach nothing")
 
@@ -407,7 +606,7 @@ def draw(table):
     # The drivers' rails reach the pins on tracks of their own, so the drivers' edge currents do
     # not flow in the rails that the mirrors and the loop filter are referred to.
     outline = top.bbox()
-    x_join = tech.nm(FLOORPLAN["joins"])
+    x_join = tech.nm(floorplan["joins"])
     for rail in ("VDD", "VSS"):
         group = sorted(y for net, y in tracks[0].items() if net.split(".")[0] == rail)
         for net, y in tracks[0].items():

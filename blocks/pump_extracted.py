@@ -10,12 +10,19 @@ from iseo_trim import sim, sizes, sizing  # noqa: E402
 
 FIGURES = [("updn", "trim_code"), ("updn", "pump_current_ua"), ("updn", "mismatch_pct"), ("updn", "gain_error_pct"),
            ("updn", "up_ua"), ("updn", "dn_ua"), ("ripple", "ripple_mv"), ("supply", "supply_ua"),
-           ("charge", "q_up_fc"), ("charge", "q_dn_fc"), ("charge", "charge_up_fc"), ("charge", "charge_dn_fc")]
+           ("charge", "q_up_fc"), ("charge", "q_dn_fc"), ("charge", "charge_up_fc"), ("charge", "charge_dn_fc"),
+           ("pulse", "gain_pct"), ("pulse", "equal_width_fc"), ("pulse", "q_up_200_fc"), ("pulse", "q_dn_200_fc"),
+           ("acquisition", "park_edge_mv"), ("acquisition", "park_peak_mv"), ("acquisition", "park_dc_mv"),
+           ("acquisition", "ibias_disturbance_pct"), ("acquisition", "held_swing_pct"), ("acquisition", "charge_error_pct")]
 
 # Each figure's limits for the margin test: the specification's rows, and the plan's charge budget.
 MARGINS = {("updn", "mismatch_pct"): "updn_mismatch", ("updn", "pump_current_ua"): "pump_current",
-           ("ripple", "ripple_mv"): "ripple", ("supply", "supply_ua"): "supply_current"}
-CHARGE = [("charge", "charge_up_fc"), ("charge", "charge_dn_fc")]
+           ("ripple", "ripple_mv"): "ripple", ("supply", "supply_ua"): "supply_current", ("pulse", "gain_pct"): "pulse_gain"}
+CHARGE = [("charge", "charge_up_fc"), ("charge", "charge_dn_fc"), ("pulse", "equal_width_fc")]
+OWN = {("acquisition", "park_edge_mv"): (-sizing.PARK_ERROR_MV, sizing.PARK_ERROR_MV),
+       ("acquisition", "park_dc_mv"): (-sizing.PARK_ERROR_MV, sizing.PARK_ERROR_MV),
+       ("acquisition", "ibias_disturbance_pct"): (-sizing.IBIAS_DISTURBANCE_PCT, sizing.IBIAS_DISTURBANCE_PCT),
+       ("acquisition", "held_swing_pct"): (-sizing.IBIAS_DISTURBANCE_PCT, sizing.IBIAS_DISTURBANCE_PCT)}
 
 
 def margin(value, low, high):
@@ -34,6 +41,8 @@ def moved(schematic, extracted, low, high):
 def limits_of(name):
     if name in CHARGE:
         return -sizing.CHARGE_BUDGET_FC, sizing.CHARGE_BUDGET_FC
+    if name in OWN:
+        return OWN[name]
     row = MARGINS.get(name)
     if row is None:
         return None

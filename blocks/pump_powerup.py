@@ -1,5 +1,4 @@
 import argparse
-import re
 import sys
 from pathlib import Path
 
@@ -7,20 +6,15 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from blocks.pump_benches import finish  # noqa: E402
-from iseo_trim import sim  # noqa: E402
+from iseo_trim import sim, supplypins  # noqa: E402
 
-NODES = ["ibias", "pbias", "ncas", "pcas", "vpark"]
+NODES = ["ibias", "pbias", "ncas", "pcas", "park"]
 FIGURES = (["trim_code", "end_supply_ua", "op_supply_ua", "drift_ua"]
            + [f"{when}_{node}_v" for node in NODES for when in ("end", "op")])
-STATE = re.compile(rf"^state (\d\d) draws ({sim.NUMBER}) A\s*$", re.M)
-
-
-def supply_states(run):
-    """{state: uA} of the supply bench's operating points."""
-    found = {state: float(value) * 1e6 for state, value in STATE.findall(run.log.read_text(errors="replace"))}
-    if sorted(found) != ["00", "01", "10", "11"]:
-        raise sim.SimError(f"{run.log}: the supply bench printed states {sorted(found)}")
-    return found
+def supply_states(run, level=0.6):
+    """{state: uA} of the supply bench's operating points at VCTRL = level."""
+    found = supplypins.readings(run.log.read_text(errors="replace"))
+    return {state: found[level, state][0] * 1e6 for state in supplypins.STATES}
 
 
 def row(view, corner, ramp, state, values, supply):

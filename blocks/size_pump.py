@@ -16,7 +16,7 @@ TIE_BREAK = 0.01     # weight of the mean margin, which only orders trials whose
 
 def suggest(trial, table):
     values = {}
-    for key, low, high, step in sizing.PARAMETERS:
+    for key, low, high, step in sizing.parameters(table):
         if isinstance(low, int):
             values[key] = trial.suggest_int(key, low, high, step=step)
         else:
@@ -60,7 +60,7 @@ def main():
         return score
 
     study = optuna.create_study(direction="maximize", sampler=optuna.samplers.TPESampler(seed=args.seed))
-    study.enqueue_trial({key: _current(start, key) for key, *_ in sizing.PARAMETERS})
+    study.enqueue_trial({key: _current(start, key) for key, *_ in sizing.parameters(start)})
     study.optimize(objective, n_trials=args.trials)
 
     # The sizes file is written before anything else uses the result.

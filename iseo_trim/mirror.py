@@ -162,6 +162,7 @@ def build(layout, mirror):
         array += box
 
     outputs = [single.drain for row in mirror.extra_rows for single in row]
+    rail_tracks = tracks.pop(rail, [])
     spines = _spines(cell, layout, tracks, array.right + MARGIN, rail, outputs)
     inner = _centred(array, spines, _active_box(rows[:len(grid)])).enlarged(MARGIN, MARGIN)
     for box in spines.values():
@@ -169,9 +170,10 @@ def build(layout, mirror):
     kind = "ptap" if mirror.kind == "nmos" else "ntap"
     outer = guardring.ring(cell, layout, inner, kind)
     _tie_dummies(cell, layout, rows, inner)
+    metal = guardring.metal_box(outer)
+    _tie_rail_tracks(cell, layout, rail_tracks, metal)
 
     # PINS
-    metal = guardring.metal_box(outer)
     route.pin(cell, layout, "Metal1", rail,
               db.Box(metal.left, inner.bottom, metal.left + guardring.METAL, inner.top))
     for net, box in spines.items():
@@ -234,10 +236,12 @@ def _join_implant(cell, layout, slots, y, height):
               last.x + last.unit.active.right + 180, y + height + 300)
 
 
-def _spines(cell, layout, tracks, x0, rail, last=()):
-    """Metal3 spines in name order, the nets in last at the far end in their own order."""
+def _spines(cell, layout, tracks, x0, rail, last=(), first=()):
+    """Metal3 spines in name order, the nets in first at the near end and those in last at the far
+    end, each in their own order."""
     spines = {}
-    order = sorted(net for net in tracks if net not in last) + [net for net in last if net in tracks]
+    order = ([net for net in first if net in tracks] + sorted(net for net in tracks if net not in last and net not in first)
+             + [net for net in last if net in tracks])
     for index, net in enumerate(order):
         if net == rail:
             raise ValueError(f"rail {rail} is tied by the ring, not by a track")
@@ -254,6 +258,15 @@ def _spines(cell, layout, tracks, x0, rail, last=()):
         cell.shapes(tech.layer(layout, "Metal3")).insert(spine)
         spines[net] = spine
     return spines
+
+
+def _tie_rail_tracks(cell, layout, rail_tracks, metal):
+    """Sources on the rail: each row's track runs across to the ring's Metal1 on both sides."""
+    left, right = metal.left + guardring.METAL // 2, metal.right - guardring.METAL // 2
+    for _, track_y in rail_tracks:
+        route.hwire(cell, layout, "Metal2", left - 150, right + 150, track_y)
+        route.via1(cell, layout, left, track_y)
+        route.via1(cell, layout, right, track_y)
 
 
 def _active_box(rows):

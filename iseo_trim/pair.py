@@ -39,7 +39,10 @@ class Pair:
 def row(layout, pair):
     """Both switches interdigitated on one diffusion, which is shared only on the common node."""
     counts = pair.units()
-    pattern = placement.common_centroid(counts, 1, sum(counts.values()), pair.seed, pair.swaps)[0]
+    if set(counts.values()) == {1}:
+        pattern = [pair.main.name, pair.park.name]       # a unit each has no centroid to share
+    else:
+        pattern = placement.common_centroid(counts, 1, sum(counts.values()), pair.seed, pair.swaps)[0]
     unit = devices.mos_unit(layout, pair.kind, 2 * pair.finger_width, pair.length)
     switches = {pair.main.name: pair.main, pair.park.name: pair.park}
     slots = [Slot(unit, name, switches[name].gate, pair.shared, switches[name].source) for name in pattern]

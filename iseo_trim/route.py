@@ -82,28 +82,45 @@ class Terminal:
     y: int                       # nm, where the drop leaves its cell
 
 
-def channel(cell, layout, terminals, bottom, top, order=None, widths=None):
-    """One Metal4 track a net across a horizontal channel, Metal3 drops from both sides.
+def channel(cell, layout, terminals, bottom, top, order=None, widths=None, shared=()):
+    """Metal4 tracks across a horizontal channel, Metal3 drops from both sides.
 
-    Returns net -> track y and the drops drawn. Drops of different nets that would touch are refused."""
+    Each net has a track of its own, in the given order from the bottom, except that a net in
+    shared may run on the track of earlier shared nets whose spans it clears. Returns net -> track
+    y and the drops drawn. Drops of different nets that would touch are refused."""
     nets = order or sorted({terminal.net for terminal in terminals})
     if {terminal.net for terminal in terminals} - set(nets):
         raise ValueError("the track order leaves out nets that have terminals")
     widths = {net: (widths or {}).get(net, TRACK) for net in nets}
+    space = tech.nm(tech.rule("Mn_b"))
+    spans = {net: _span([terminal.x for terminal in terminals if terminal.net == net], space) for net in nets}
+    rows = []                    # per track: its nets
+    for net in nets:
+        joined = False
+        if net in shared and widths[net] == TRACK:
+            for row in rows:
+                if all(other in shared and widths[other] == TRACK and _clear(spans[net], spans[other])
+                       for other in row):
+                    row.append(net)
+                    joined = True
+                    break
+        if not joined:
+            rows.append([net])
     tracks = {}
     cursor = bottom + PITCH - TRACK // 2
-    for net in nets:
-        tracks[net] = cursor + widths[net] // 2
-        cursor += widths[net] + PITCH - TRACK
-    if nets and cursor + TRACK // 2 > top:
-        raise ValueError(f"{len(nets)} tracks do not fit a channel of {(top - bottom) / 1000:g} um")
+    for row in rows:
+        width = max(widths[net] for net in row)
+        for net in row:
+            tracks[net] = cursor + width // 2
+        cursor += width + PITCH - TRACK
+    if rows and cursor + TRACK // 2 > top:
+        raise ValueError(f"{len(rows)} tracks do not fit a channel of {(top - bottom) / 1000:g} um")
 
     drops = []
     for terminal in terminals:
         track_y = tracks[terminal.net]
         low, high = sorted((terminal.y, track_y))
         drops.append((terminal.net, db.Box(terminal.x - TRACK // 2, low - 145, terminal.x + TRACK // 2, high + 145)))
-    space = tech.nm(tech.rule("Mn_b"))
     for index, (net, drop) in enumerate(drops):
         for other, box_ in drops[index + 1:]:
             if other != net and drop.enlarged(space - 5, space - 5).overlaps(box_):
@@ -118,6 +135,17 @@ def channel(cell, layout, terminals, bottom, top, order=None, widths=None):
             hwire(cell, layout, "Metal4", min(xs) - 150, max(max(xs) + 150, min(xs) + MIN_TRACK), track_y,
                   widths[net])
     return tracks, drops
+
+
+def _span(xs, space):
+    """x extent of a net's Metal4 track with its via pads, widened by the metal space; None if unused."""
+    if not xs:
+        return None
+    return (min(xs) - 150 - space, max(max(xs) + 150, min(xs) + MIN_TRACK) + space)
+
+
+def _clear(one, other):
+    return one is None or other is None or one[1] <= other[0] or other[1] <= one[0]
 
 
 def bridge(cell, layout, x, low, high):

@@ -25,6 +25,8 @@ class Block:
     outer: db.Box = None         # ring active, nm
     spines: dict = field(default_factory=dict)    # net -> Metal3 box, nm
     ties: tuple = ()             # rows, counted from 0 at the bottom, with a well tie across above them
+    last: tuple = ()             # nets whose spines stand at the far end, in this order
+    first: tuple = ()            # nets whose spines stand at the near end, in this order
 
     def devices(self):
         """Drawn fingers per device name, dummies left out."""
@@ -98,7 +100,8 @@ def build(layout, block):
             tie_ys.append(top + TIE)
 
     tracks.pop(block.rail, None)
-    spines = mirror._spines(cell, layout, tracks, boxes.right + mirror.MARGIN, block.rail) if tracks else {}
+    spines = mirror._spines(cell, layout, tracks, boxes.right + mirror.MARGIN, block.rail, block.last,
+                            block.first) if tracks else {}
     inner = boxes.enlarged(mirror.MARGIN, mirror.MARGIN)
     for box in spines.values():
         inner += box.enlarged(mirror.MARGIN, mirror.MARGIN)

@@ -101,7 +101,38 @@ def deck(bench, netlists, corner, seed=None, params=None):
     tail = [f".param {name}={value!r}" if isinstance(value, (int, float)) else f".param {name}={value}"
             for name, value in values.items()]
     body = [_included(line, Path(bench).parent) for line in body if line.strip().lower() != ".end"]
+    body = probed(body, netlists)
     return "\n".join([title, header(corner, seed), *cells, *body, *tail, ".end"]) + "\n"
+
+
+PROBE = re.compile(r"\bv\(xdut\.(\w+)\)", re.I)
+
+
+def probed(body, netlists):
+    """Bench lines whose v(xdut.NET) reads of internal nets name a node that the netlists hold.
+
+    An extraction with resistance splits a net into nodes such as park__a_10_20t3. A probe then
+    reads the first of them in name order, and a net with no node at all raises."""
+    wanted = {match.lower() for line in body for match in PROBE.findall(line)}
+    if not wanted:
+        return body
+    nodes = set()
+    for path in netlists:
+        for line in Path(path).read_text().split("\n"):
+            words = line.split()
+            if words and words[0][:1].upper() in "XMRCDQ" and not line.startswith("*"):
+                nodes.update(word.lower() for word in words[1:] if "=" not in word)
+    chosen = {}
+    for net in sorted(wanted):
+        if net in nodes:
+            continue
+        split = sorted(node for node in nodes if node.startswith(f"{net}__"))
+        if not split:
+            raise SimError(f"the bench reads v(xdut.{net}), and no netlist has a node {net} or {net}__*")
+        chosen[net] = split[0]
+    if not chosen:
+        return body
+    return [PROBE.sub(lambda match: f"v(xdut.{chosen.get(match[1].lower(), match[1])})", line) for line in body]
 
 
 def _included(line, folder):

@@ -52,12 +52,23 @@ class Sizes:
             raise SizesError(f"{self.path}: key {key} = {value} is outside {low} to {high}")
         return value
 
+    def choice(self, key, options):
+        """A named option, one of options."""
+        value = self._get(key)
+        if value not in options:
+            raise SizesError(f"{self.path}: key {key} must be one of {', '.join(options)}, got {value!r}")
+        return value
+
 
 def dump(data, path, header):
-    """Write nested tables of numbers back as TOML, tables after the plain keys of each level."""
+    """Write nested tables of numbers back as TOML, tables after the plain keys of each level.
+
+    The design table alone also holds names, the options that choose a topology."""
     lines = [f"# {line}" for line in header]
 
-    def value(item):
+    def value(item, prefix):
+        if prefix == "design" and isinstance(item, str) and item.isidentifier():
+            return f'"{item}"'
         if isinstance(item, bool) or not isinstance(item, (int, float)):
             raise SizesError(f"{path}: only numbers can be written, got {item!r}")
         return repr(item)
@@ -68,7 +79,7 @@ def dump(data, path, header):
             lines.append("")
             if prefix:
                 lines.append(f"[{prefix}]")
-            lines.extend(f"{key} = {value(item)}" for key, item in plain)
+            lines.extend(f"{key} = {value(item, prefix)}" for key, item in plain)
         for key, item in node.items():
             if isinstance(item, dict):
                 table(item, f"{prefix}.{key}" if prefix else key)

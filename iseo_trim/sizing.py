@@ -6,14 +6,16 @@ import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import sim, sizes, tech
+from . import sim, sizes, supplypins, tech
 
 # Rows of the locked specification that the schematic benches measure, and the bench figure of each.
 SPEC_ROWS = {"updn_mismatch": "updn.mismatch_pct", "pump_current": "updn.pump_current_ua",
-             "ripple": "ripple.ripple_mv", "supply_current": "supply.supply_ua"}
+             "ripple": "ripple.ripple_mv", "supply_current": "supply.supply_ua", "pulse_gain": "pulse.gain_pct"}
 
 # Budgets of the plan that no row of the specification holds.
-CHARGE_BUDGET_FC = 9.0          # charge per pulse and side that returns to VCTRL
+CHARGE_BUDGET_FC = 9.0          # charge per pulse and side that returns to VCTRL, and net charge at equal widths
+PARK_ERROR_MV = 20.0            # PARK against VCTRL at the edges of the acquisition bench
+IBIAS_DISTURBANCE_PCT = 0.5     # IBIAS line's move and the held side's swing in the acquisition bench
 GAIN_BUDGET_PCT = 1.1           # pump current at the nominal IBIAS against 4 x IBIAS, half a code
 RANDOM_TARGET_PCT = 1.5         # Pelgrom 3 sigma; the 2 % aim on the schematic less a 0.5 % systematic mean
 AREA_LIMIT_UM2 = 30000.0
@@ -23,7 +25,12 @@ CAP_PITCH_UM = 0.6              # spacing added to each cap_cmim unit side
 # Figures that each bench must print for a run to count.
 BENCHES = {"updn": ("trim_code", "pump_current_ua", "mismatch_pct", "up_ua", "dn_ua", "gain_error_pct"),
            "ripple": ("ripple_mv",), "supply": ("supply_ua",),
-           "charge": ("q_up_fc", "q_dn_fc", "charge_up_fc", "charge_dn_fc")}
+           "charge": ("q_up_fc", "q_dn_fc", "charge_up_fc", "charge_dn_fc"),
+           "pulse": ("gain_pct", "equal_width_fc", "q_up_200_fc", "q_dn_200_fc"),
+           "acquisition": ("park_edge_mv", "park_peak_mv", "park_dc_mv", "ibias_disturbance_pct", "held_swing_pct",
+                           "charge_error_pct")}
+DESIGNS = ("switched", "steered")
+STEERED_ONLY = ("acquisition",)       # the first design has no PARK buffer
 
 # Searched sizes: key, low, high, step.
 PARAMETERS = [
@@ -38,8 +45,22 @@ PARAMETERS = [
     ("decap.IBIAS", 2, 16, 2),
     ("decap.PBIAS", 2, 16, 2),
 ]
+# The steered pump keeps the first design's mirrors and searches the steering pairs and the
+# cascodes they hang on. The PARK buffer is held by its own loop and acquisition benches, which
+# its compensation was set on, so it is not searched here.
+STEERED_PARAMETERS = [
+    ("steer.nmos_finger_w", 0.5, 2.0, 0.25),
+    ("steer.pmos_finger_w", 0.5, 2.0, 0.25),
+    ("nmos.cascode.finger_w", 0.5, 3.0, 0.5),
+    ("pmos.cascode.finger_w", 1.0, 3.0, 0.5),
+]
 NMOS_MIN_GATE = 12.0
 PMOS_MIN_GATE = 16.0
+
+
+def parameters(table):
+    """The searched sizes of the table's design."""
+    return STEERED_PARAMETERS if table.choice("design.sources", DESIGNS) == "steered" else PARAMETERS
 
 # Rows that rank trials after every other row passes: the pump's gain against the trim range.
 SECOND_ROWS = ("gain_error",)
@@ -145,7 +166,10 @@ def random_3sigma(table, gm_i, coefficients):
 def area_estimate(table):
     """um2 of the pump: cap_cmim units on their pitch and mirrors at the drawn ratio to gate area."""
     cap = (table.length("filter.unit") + CAP_PITCH_UM) ** 2 * table.count("filter.units", high=1024)
-    decaps = sum(value for value in table.data["decap"].values() if isinstance(value, int))
+    units = table.data["decap"]
+    if table.choice("design.sources", DESIGNS) == "steered":
+        units = units["steered"]
+    decaps = sum(value for value in units.values() if isinstance(value, int))
     cap += (table.length("decap.unit") + CAP_PITCH_UM) ** 2 * decaps
     gate = 0.0
     for kind, names in (("nmos", ("MN0", "MN1", "MN2")), ("pmos", ("MP0", "MP1"))):
@@ -192,25 +216,37 @@ def evaluate(table, folder, corners, workers, benches_folder=sim.BENCHES, netlis
     if (netlist is None) == (write is None):
         raise SizingError("evaluate needs either a netlist or a schematic writer, not both or neither")
     folder = Path(folder)
-    chosen = list(BENCHES) if benches is None else list(benches)
-    unknown = [bench for bench in chosen if bench not in BENCHES]
-    if unknown or not chosen:
-        raise SizingError(f"benches must be some of {', '.join(BENCHES)}, got {chosen}")
+    if benches is not None:
+        chosen = list(benches)
+        unknown = [bench for bench in chosen if bench not in BENCHES]
+        if unknown or not chosen:
+            raise SizingError(f"benches must be some of {', '.join(BENCHES)}, got {chosen}")
+    steered = table.choice("design.sources", DESIGNS) == "steered"
+    if benches is None:
+        chosen = [bench for bench in BENCHES if steered or bench not in STEERED_ONLY]
     runs = [sim.Run(f"{bench}_{corner.name}", f"{benches_folder}/{bench}.sp", corner, wanted=BENCHES[bench])
             for bench in chosen for corner in corners]
     if netlist is None:
         netlist = write(table, folder)
         # The operating bench probes devices by their schematic names, which extraction renumbers.
         typical = next(corner for corner in corners if corner.process == "tt")
-        runs.append(sim.Run("operating_typical", f"{benches_folder}/operating.sp", typical,
+        operating = "operating_steered" if steered else "operating"
+        runs.append(sim.Run("operating_typical", f"{benches_folder}/{operating}.sp", typical,
                             wanted=("gm_i_mn1", "gm_i_mp1")))
     sim.batch(runs, [netlist], folder / "runs", workers)
     result = Evaluation(table)
     for run in runs:
         if run.error:
             result.errors.append(run.error)
-        else:
-            result.values[Path(run.bench).stem, run.corner.name] = run.values
+            continue
+        result.values[Path(run.bench).stem, run.corner.name] = run.values
+        if steered and Path(run.bench).stem == "supply":
+            try:
+                worst = supplypins.Result(supplypins.deviations(supplypins.readings(run.log.read_text()))).worst
+            except sim.SimError as error:
+                result.errors.append(f"{run.name}: {error}")
+                continue
+            result.values["pins", run.corner.name] = {"worst_pct": worst.pct}
     result.margins = margins(result, corners)
     return result
 
@@ -232,6 +268,22 @@ def margins(result, corners, limits=None):
             value = result.values.get(("charge", corner.name), {}).get(f"charge_{side}_fc")
             found.append(Margin(f"charge_{side}", corner.name, value,
                                 normalised(value, high=CHARGE_BUDGET_FC, magnitude=True) if value is not None else -1.0))
+        value = result.values.get(("pulse", corner.name), {}).get("equal_width_fc")
+        found.append(Margin("equal_width", corner.name, value,
+                            normalised(value, high=CHARGE_BUDGET_FC, magnitude=True) if value is not None else -1.0))
+        if result.table.choice("design.sources", DESIGNS) == "steered":
+            value = result.values.get(("pins", corner.name), {}).get("worst_pct")
+            found.append(Margin("supply_pins", corner.name, value,
+                                normalised(value, high=supplypins.LIMIT_PCT, magnitude=True)
+                                if value is not None else -1.0))
+            acquisition = result.values.get(("acquisition", corner.name), {})
+            for row, name, limit in (("park_error", "park_edge_mv", PARK_ERROR_MV),
+                                     ("park_dc", "park_dc_mv", PARK_ERROR_MV),
+                                     ("ibias_disturbance", "ibias_disturbance_pct", IBIAS_DISTURBANCE_PCT),
+                                     ("held_swing", "held_swing_pct", IBIAS_DISTURBANCE_PCT)):
+                value = acquisition.get(name)
+                found.append(Margin(row, corner.name, value,
+                                    normalised(value, high=limit, magnitude=True) if value is not None else -1.0))
     typical = next(corner for corner in corners if corner.process == "tt")
     operating = result.values.get(("operating", typical.name))
     if operating:
@@ -276,29 +328,34 @@ def spread(values):
 # REPORT
 
 def report(args, records, best, result, spread):
+    searched = parameters(result.table)
     lines = [f"# Schematic sizing of charge_pump, run {args.run}", ""]
     lines += [f"Command: `python blocks/size_pump.py --trials {args.trials} --seed {args.seed} "
               f"--samples {args.samples} --workers {args.workers}`. Optuna TPE with seed {args.seed}, "
               f"{args.trials} trials, the first of them the sizes file as it stood. Units under {NMOS_MIN_GATE:g} um2 (NMOS) "
               f"or {PMOS_MIN_GATE:g} um2 (PMOS) were refused unsimulated. Every trial ran the benches "
-              f"updn, ripple, supply and charge at the seven corners of the specification and operating at "
+              f"{', '.join(sorted({bench for bench, _ in result.values if bench not in ('operating', 'pins')}))} "
+              f"at the seven corners of the specification and operating at "
               f"typical, on the schematic netlist with the bench's IBIAS source. Trials rank by their least margin "
               f"over every row but gain_error; once all of those pass, by the least over every row. Trial {best} "
               f"ranked first and was written to the sizes file.", ""]
-    lines += ["| trial | least margin | row | corner | " + " | ".join(key for key, *_ in PARAMETERS) + " |",
-              "|---" * (4 + len(PARAMETERS)) + "|"]
+    lines += ["| trial | least margin | row | corner | " + " | ".join(key for key, *_ in searched) + " |",
+              "|---" * (4 + len(searched)) + "|"]
     for number, values, trial, note in records:
         if trial is None:
-            lines.append(f"| {number} | refused | {note} | | " + " | ".join(f"{values[key]:g}" for key, *_ in PARAMETERS) + " |")
+            lines.append(f"| {number} | refused | {note} | | " + " | ".join(f"{values[key]:g}" for key, *_ in searched) + " |")
             continue
         least = trial.least
         lines.append(f"| {number} | {least.margin:.3f} | {least.row} | {least.corner} | "
-                     + " | ".join(f"{values[key]:g}" for key, *_ in PARAMETERS) + " |")
+                     + " | ".join(f"{values[key]:g}" for key, *_ in searched) + " |")
     lines += ["", f"## Margins of trial {best}", "",
               "Margins are normalised to each limit: (limit - value) / limit for a maximum, and the distance "
               "to the nearer end over half the range for pump_current and gain_error. gain_error holds the pump's "
               "current at the nominal IBIAS within half a trim code (1.1 %) of 10 uA, so that the pump spends little "
-              "of the trim range. The charge rows hold the plan's 9 fC a pulse and side, random_3sigma a Pelgrom estimate from the kit's coefficients and gm/I at typical against "
+              "of the trim range. The charge rows hold the plan's 9 fC a pulse and side and equal_width the net charge at equal widths to the same 9 fC. "
+              "For the steered pump, supply_pins holds the pin check of the PARK buffer to 10 % of the DN current, park_error and park_dc the acquisition bench's PARK error at the edges and "
+              f"at its operating points to {PARK_ERROR_MV:g} mV, and ibias_disturbance and held_swing its IBIAS-line move and the held side's swing to {IBIAS_DISTURBANCE_PCT:g} %. "
+              "random_3sigma is a Pelgrom estimate from the kit's coefficients and gm/I at typical against "
               f"{RANDOM_TARGET_PCT:g} % (the 2 % aim less a systematic mean of about 0.5 %), and area an estimate "
               "against the 30,000 um2 row.", "",
               "| row | corner | value | margin |", "|---|---|---|---|"]

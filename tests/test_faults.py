@@ -36,8 +36,8 @@ def test_dn_finger_dropped_takes_exactly_one_mn1_finger_from_the_schematic(tmp_p
     bad = (copy / "build/views/charge_pump.spice").read_text()
     assert fingers(good, "MN1") == 16
     assert fingers(bad, "MN1") == 15
-    assert fingers(bad, "MN2") == fingers(good, "MN2")
-    assert bad.count("XMNR0 ") == 1 and re.search(r"XMNR0 .* ng=8\b", bad)
+    others = [[line for line in text.splitlines()[1:] if not re.match(r"XMN1H? ", line)] for text in (good, bad)]
+    assert others[0] == others[1]
 
 
 def test_startup_disabled_fails_the_startup_measure(tmp_path):

@@ -256,7 +256,8 @@ def test_missing_ngspice_fails(monkeypatch):
 
 # Without its declaration a bench's gate readings are not judged, so every deck of a block declares
 # the sources that drive only the block's gates.
-GATE_ONLY = {"charge_pump": {"vup", "vdn"}, "current_reference": {"vt0", "vt1", "vt2", "vt3"}}
+GATE_ONLY = {"charge_pump": {"vup", "vdn"}, "charge_pump_open": {"vup", "vdn"},
+             "current_reference": {"vt0", "vt1", "vt2", "vt3"}}
 
 
 def declared(text):
@@ -280,3 +281,29 @@ def test_every_bench_declares_its_gate_only_sources(bench):
 def test_a_bench_without_its_declaration_is_found():
     text = (sim.BENCHES / "supply.sp").read_text().replace('echo "gate-only sources: vup vdn"', "")
     assert declared(text) == set()
+
+
+# PROBES OF INTERNAL NETS
+
+def test_a_probe_of_a_schematic_net_is_kept(tmp_path):
+    netlist = tmp_path / "pump.spice"
+    netlist.write_text(".subckt pump A B\nXM1 PARK A B B sg13_lv_nmos w=1u l=1u\n.ends pump\n")
+    body = ["let error = v(xdut.park) - v(vctrl)"]
+    assert sim.probed(body, [netlist]) == body
+
+
+@pytest.mark.parametrize("order", [("park__a_9t2", "park__a_1t5"), ("park__a_1t5", "park__a_9t2")])
+def test_a_probe_of_an_extracted_net_reads_its_first_node(tmp_path, order):
+    netlist = tmp_path / "pump.spice"
+    lines = [f"X{index} {node} A B B sg13_lv_nmos w=1u l=1u" for index, node in enumerate(order)]
+    netlist.write_text(".subckt pump A B\n" + "\n".join(lines) + "\nR1 parkx A 1\n.ends pump\n")
+    body = ["let error = v(xdut.park) - v(vctrl)", "meas tran top max v(xdut.PARK)"]
+    assert sim.probed(body, [netlist]) == ["let error = v(xdut.park__a_1t5) - v(vctrl)",
+                                           "meas tran top max v(xdut.park__a_1t5)"]
+
+
+def test_a_probe_of_a_net_the_netlist_lacks_fails(tmp_path):
+    netlist = tmp_path / "pump.spice"
+    netlist.write_text(".subckt pump A B\nXM1 VPARK A B B sg13_lv_nmos w=1u l=1u\n.ends pump\n")
+    with pytest.raises(sim.SimError, match=r"reads v\(xdut.park\), and no netlist has a node park"):
+        sim.probed(["let error = v(xdut.park)"], [netlist])

@@ -58,3 +58,21 @@ def test_count_limits(tmp_path, value, good):
     else:
         with pytest.raises(sizes.SizesError, match="outside"):
             table.count("nmos.MN1")
+
+
+def test_design_choice(tmp_path):
+    table = write(tmp_path, '[design]\nsources = "steered"\n')
+    assert table.choice("design.sources", ("switched", "steered")) == "steered"
+    with pytest.raises(sizes.SizesError, match="design.sources must be one of switched, steered, got 'steerd'"):
+        write(tmp_path, '[design]\nsources = "steerd"\n').choice("design.sources", ("switched", "steered"))
+    with pytest.raises(sizes.SizesError, match="key design.sources is missing"):
+        write(tmp_path, "[design]\n").choice("design.sources", ("switched", "steered"))
+
+
+def test_design_names_round_trip_and_only_there(tmp_path):
+    path = tmp_path / "pump.sizes.toml"
+    data = {"design": {"sources": "switched"}, "steer": {"MNS": 4}}
+    sizes.dump(data, path, ["test"])
+    assert sizes.load(path).data == data
+    with pytest.raises(sizes.SizesError, match="only numbers"):
+        sizes.dump({"steer": {"sources": "switched"}}, path, ["test"])
