@@ -41,14 +41,15 @@ pytest: extracted
 # The charge bench runs on the extracted pump once in the job, in tests/test_pump_pulses.py,
 # so it is left out here.
 benches: extracted
-	$(PYTHON) blocks/pump_extracted.py --corners typical --samples 0 --extracted-benches updn,ripple,supply \
-		--out build/extracted_benches
+	$(PYTHON) blocks/pump_extracted.py --corners typical --samples 0 \
+		--extracted-benches updn,ripple,supply,pulse,acquisition --out build/extracted_benches
 	$(PYTHON) blocks/reference_benches.py --netlist build/extracted/current_reference.spice \
 		--corners typical --out build/reference_extracted
 
 # The rest of the characterisation, out of CI, whose figures are kept in runs/: the pump on the
 # schematic with its operating points and 20 ns pulses, both blocks on the schematic and the
-# extracted netlists at every corner, the Monte Carlo runs and the pump's power-up.
+# extracted netlists at every corner, the Monte Carlo runs, the pump's power-up and the margins
+# of its PARK buffer's loop.
 flow: extracted
 	$(PYTHON) blocks/pump_benches.py --corners $(FLOW_CORNERS) --out build/flow/pump_benches
 	$(PYTHON) blocks/pump_extracted.py --corners all --samples 40 --out build/flow/pump_extracted
@@ -56,6 +57,7 @@ flow: extracted
 	$(PYTHON) blocks/reference_benches.py --netlist build/extracted/current_reference.spice \
 		--samples 40 --out build/flow/reference_extracted
 	$(PYTHON) blocks/pump_powerup.py --states 00,10,01,11 --out build/flow/powerup
+	$(PYTHON) blocks/pump_loop.py --out build/flow/loop
 
 # The kit's antenna deck on every cell of the library; signoff's drc leaves antennas out.
 antenna: layouts

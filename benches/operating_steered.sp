@@ -28,7 +28,13 @@ let v_pbias = v(xdut.pbias)
 let v_ncas = v(xdut.ncas)
 let v_pcas = v(xdut.pcas)
 let park_mv = (v(xdut.park) - v(vctrl)) * 1e3
+* The buffer's quiescent current is what its PMOS devices on VDD carry.
+let buffer_ua = abs(@n.xdut.xmba.nsg13_lv_pmos[ids]) + abs(@n.xdut.xmbb.nsg13_lv_pmos[ids])
+let buffer_ua = buffer_ua + abs(@n.xdut.xmbxa.nsg13_lv_pmos[ids]) + abs(@n.xdut.xmbxb.nsg13_lv_pmos[ids])
+let buffer_ua = buffer_ua + abs(@n.xdut.xmbpo.nsg13_lv_pmos[ids]) + abs(@n.xdut.xmbpd1.nsg13_lv_pmos[ids])
+let buffer_ua = (buffer_ua + abs(@n.xdut.xmbsn.nsg13_lv_pmos[ids])) * 1e6
 echo "leak_na = $&leak_na"
+echo "buffer_ua = $&buffer_ua"
 echo "v_ibias = $&v_ibias"
 echo "v_pbias = $&v_pbias"
 echo "v_ncas = $&v_ncas"

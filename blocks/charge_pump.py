@@ -406,14 +406,13 @@ def cells(layout, table):
     # gates. Edges that cross the pump on long tracks are slow enough to eat a 100 ps pulse.
     for name, (kind, rail, *names) in groups.items():
         block_rows = [_singles(layout, kind, [parts[n] for n in row], rail) for row in names]
-        text, gate, last = [], 0.0, ()
+        text, gate, first, last = [], 0.0, (), ()
         if name.endswith("_drivers") and kind in steering:
             switch_row, text, gate = steering[kind]
             block_rows.append(switch_row)
             # The steered drain node's spine stands between PARK and VCTRL, away from the edges.
             last = ("PARK", "DNC" if kind == "nmos" else "UPC", "VCTRL")
-        first = ()
-        if name.endswith("_buffer"):
+        elif name.endswith("_buffer"):
             # The bias line stands at the near end, away from the output gates and PARK, which swing
             # while the buffer takes up a held side's current.
             first, last = ("IBIAS",), ("BX", "BY", "PARK")

@@ -21,7 +21,7 @@ FIGURES = [("updn", "trim_code"), ("updn", "pump_current_ua"), ("updn", "mismatc
 OPERATING = ["leak_na", "v_ibias", "v_pbias", "v_park", "v_ncas", "v_pcas", "nmos_park_v", "pmos_park_v",
              "mn0_vds", "mnc0_vds", "mnc0_vdsat", "mn1_vds", "mn1_vdsat", "mp1_vsd", "mp1_vdsat", "gm_i_mn1", "gm_i_mp1",
              "switch_n_mv", "switch_p_mv"]
-STEERED_OPERATING = ["leak_na", "v_ibias", "v_pbias", "v_ncas", "v_pcas", "park_mv", "mn1_vds", "mn1_vdsat", "mnc1_vds",
+STEERED_OPERATING = ["leak_na", "buffer_ua", "v_ibias", "v_pbias", "v_ncas", "v_pcas", "park_mv", "mn1_vds", "mn1_vdsat", "mnc1_vds",
                      "mnc1_vdsat", "steer_n_mv", "park_dn_on_mv", "mn0_vds", "mnc0_vds", "mnc0_vdsat", "mp1_vsd",
                      "mp1_vdsat", "mpc1_vsd", "mpc1_vdsat", "steer_p_mv", "park_up_on_mv", "gm_i_mn1", "gm_i_mp1"]
 

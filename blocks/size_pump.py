@@ -54,7 +54,8 @@ def main():
         result = sizing.evaluate(table, out / f"trial_{trial.number:03d}", corners, args.workers,
                                   write=charge_pump.write)
         least = result.least
-        score = sizing.score(result.margins) + TIE_BREAK * sum(m.margin for m in result.margins) / len(result.margins)
+        ranked = [margin.margin for margin in result.margins if margin.row not in sizing.UNRANKED]
+        score = sizing.score(result.margins) + TIE_BREAK * sum(ranked) / len(ranked)
         records.append((trial.number, values, result, "; ".join(result.errors)))
         print(f"trial {trial.number}: least {least.row} at {least.corner} {least.margin:.3f}", file=sys.stderr)
         return score

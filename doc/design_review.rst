@@ -1,7 +1,7 @@
 Design review
 =============
 
-Findings R1 to R7 come from the first review of the plan, which recomputed its budgets against the kit's model files and ran a short transient on the kit's tt models for R3. T1 comes from a second review, made by reading the plan and the specification. Nothing was simulated for T1, and this project has not simulated it yet because the trim flow is not built. S1 to S5 were found while the pump schematic was built and simulated on the kit's models, each by the bench named in its row. V1 to V6 come from a review of the first sizing of the pump schematic by a reviewer who had no part in it, who worked concrete cases through it with the project's runner. The figures of their failing cases are from the reviewer's own decks, which the project does not keep, except where a run is named. L1 to L9 come from a review of the pump's first layout (commit cad2498) by a reviewer who had no part in it. The reviewer read the code and the placement report, and ran short cases on copies of the extracted netlist with elements removed or lumped resistances added; those decks are not kept, and their figures are marked as the reviewer's. W1 to W7 come from a review of the current reference's schematic, before MCP, MCG and the longer MSI were added, by a reviewer who had no part in it. The reviewer read the block description and the benches and ran cases of their own on the kit's models (supply dips, a 1 ms ramp, a current step on VG, the gate line forced); those decks are not kept, and their figures are marked as the reviewer's. P1 to P4 come from a review of the reference's first layout by a reviewer who had no part in it, who read the code and the placement report and ran the project's benches on copies of the extracted netlist with coupling moved to ground or resistors shorted; those copies are not kept. P5 was found by a CI run on a clean clone (run 2026-12-20-ci-two-cores). A1, D1 and the rewritten P5 come from a review of main at c83a119 by a reviewer who had no part in it, who ran the kit's antenna deck on every cell, drew four buildable faults at random (seed 20261220) and built each with its views, and studied the pump's operating points; the review's own decks are not kept, and its figures are marked as the review's. A2 was found by a two-core CI trial of this work. The fix and covered-by columns name the project's runs and tests on the kept sizes. The table gives the fix taken for each and what covers it. Where the covering part is not built yet, the entry names that part and its row in ``signoff/pending``.
+Findings R1 to R7 come from the first review of the plan, which recomputed its budgets against the kit's model files and ran a short transient on the kit's tt models for R3. T1 comes from a second review, made by reading the plan and the specification. Nothing was simulated for T1, and this project has not simulated it yet because the trim flow is not built. S1 to S5 were found while the pump schematic was built and simulated on the kit's models, each by the bench named in its row. V1 to V6 come from a review of the first sizing of the pump schematic by a reviewer who had no part in it, who worked concrete cases through it with the project's runner. The figures of their failing cases are from the reviewer's own decks, which the project does not keep, except where a run is named. L1 to L9 come from a review of the pump's first layout (commit cad2498) by a reviewer who had no part in it. The reviewer read the code and the placement report, and ran short cases on copies of the extracted netlist with elements removed or lumped resistances added; those decks are not kept, and their figures are marked as the reviewer's. W1 to W7 come from a review of the current reference's schematic, before MCP, MCG and the longer MSI were added, by a reviewer who had no part in it. The reviewer read the block description and the benches and ran cases of their own on the kit's models (supply dips, a 1 ms ramp, a current step on VG, the gate line forced); those decks are not kept, and their figures are marked as the reviewer's. P1 to P4 come from a review of the reference's first layout by a reviewer who had no part in it, who read the code and the placement report and ran the project's benches on copies of the extracted netlist with coupling moved to ground or resistors shorted; those copies are not kept. P5 was found by a CI run on a clean clone (run 2026-12-20-ci-two-cores). A1, D1 and the rewritten P5 come from a review of main at c83a119 by a reviewer who had no part in it, who ran the kit's antenna deck on every cell, drew four buildable faults at random (seed 20261220) and built each with its views, and studied the pump's operating points; the review's own decks are not kept, and its figures are marked as the review's. A2 was found by a two-core CI trial of this work. F1 to F4 come from the review of the steered pump that changed the plan, whose reviewer worked a schematic prototype of their own. G1 to G12 come from a review of the steered pump's schematic before its layout, by a reviewer who had no part in it, who read the block description and the benches and ran them and decks of their own on the schematic at the seven corners; those decks are not kept, and their figures are marked as the review's. The fix and covered-by columns name the project's runs and tests on the kept sizes. The table gives the fix taken for each and what covers it. Where the covering part is not built yet, the entry names that part and its row in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -227,3 +227,83 @@ Findings R1 to R7 come from the first review of the plan, which recomputed its b
      - medium
      - The tempco row is met at every corner (run 2026-12-20-signoff-reference), so a project test now holds it on the schematic at typical to the specification's 50 ppm/C. The fault is kept as ``tests/faults/r2_short.patch``. The line row is not met at every corner and is not held yet.
      - ``tests/test_reference.py::test_tempco_meets_its_row`` and ``test_r2_short_fails_the_tempco``, which applies the patch to a copy and rebuilds its schematic; run 2026-12-20-r2-short gives the figures.
+   * - F1
+     - With UP on and DN parked, DN's 10 uA leaves through PARK, so the buffer must supply it from VDD. The plan's budget counted IBIAS twice and this current not at all. A class-A buffer able to source 10 uA fails the 40 uA row.
+     - high
+     - The PARK buffer has a class-AB output and 1.20 to 1.99 uA of quiescent current (run 2026-12-20-park-buffer). The VPARK branch is gone. The supply bench reads all four states at VCTRL 0.4, 0.6 and 0.8 V, and the state with UP on and DN parked is the worst, as planned. The reference's start-up branch keeps its current, because the budget closes without it (doc/charge_pump.md, Supply).
+     - The supply bench at every corner in runs 2026-12-20-steered-schematic and 2026-12-20-steered-extracted, and the pin check below.
+   * - F2
+     - A buffer that cannot hold PARK passes every row: with a 1.25 uA tail PARK fell to 8 mV with UP on, yet updn, pulse gain, ripple and supply passed, because DN simply stopped.
+     - high
+     - ``iseo_trim/supplypins.py`` checks the supply bench's four states at the pins at VCTRL 0.4, 0.6 and 0.8 V: UP on and DN parked must draw the DN current more than both on, and DN on and UP parked what both on draws, each within 10 % of the DN current. The acquisition bench holds one side on for 900 ns of each 1 us and prints the PARK error, the IBIAS-line disturbance and the held side's swing.
+     - ``tests/test_supplypins.py``, whose simulation case with the five-transistor buffer of 1.25 uA tail fails the check (-86 to -99 %) while the pump's own buffer passes; ``tests/test_pulse_bench.py`` on the acquisition bench. The sizing flow holds the pin check at every corner (run 2026-12-20-steered-sizing).
+   * - F3
+     - On the first design's extracted netlist the charge bench took 9.5 core-minutes, so the pulse, ripple and updn rows at seven corners and the Monte Carlo runs would not fit CI's 100 core-minutes.
+     - high
+     - The pulse bench runs both width cases and the lone pulses in one 2.8 us transient. Every bench was timed on the extracted steered pump on one core (run 2026-12-20-steered-extracted). CI runs the extracted pump at typical only, and the seven corners and Monte Carlo runs are flow runs.
+     - The two-core CI record in runs/2026-12-20-ci-two-cores.md, renewed for this change.
+   * - F4
+     - gain_pct is Q(250, 200) - Q(200, 250), so a charge per pulse that does not depend on width cancels and the pulse row cannot see it.
+     - medium
+     - The pulse bench prints equal_width_fc, the mean of its two cases, and the lone pulses of each side at 100, 200, 500 ps and 2 ns.
+     - ``tests/test_pulse_bench.py``: equal_width_fc held to 9 fC, compared with the charge bench at 225 ps within 0.3 fC, the lone 200 ps pulses with the charge bench within 0.1 fC and with I x 200 ps within 10 %.
+   * - G1
+     - The buffer's loop had 3.1 dB of gain margin at slow_cold with UP on and DN parked, and 30 deg of phase margin with both parked; PARK rang at about 20 MHz for 400 ns after UP turned on (review's decks).
+     - high
+     - The buffer was resized (second sizing), and a second Miller capacitor CXB from BX to PARK was added next to CMB, 3 and 2 units of 6 um. On the schematic the loop has 59.8 to 67.7 deg and 13.9 to 16.1 dB at the seven corners, and after extraction 53.1 and 49.7 deg, 11.7 and 10.9 dB at typical and slow_cold (run 2026-12-20-park-buffer).
+     - benches/loop.sp with ``blocks/pump_loop.py`` (three load states, three VCTRL levels); ``tests/test_pump_loop.py`` holds 45 deg and 10 dB at typical on the schematic; the seven corners in ``make flow``.
+   * - G2
+     - PARK was 72 mV off VCTRL at slow_hot 100 ns after a held side (the acquisition bench's park_edge_mv), against the project's own 20 mV.
+     - medium
+     - Not met. The resized buffer recovers faster, but the Miller capacitance that G1 needs slows it again: 33 mV at typical on the schematic and 52 mV after extraction (run 2026-12-20-park-buffer). The edge moves a steered drain node of about 20 fF by that much, about 1 fC against the 9,000 fC of the held period.
+     - ``tests/test_pulse_bench.py::test_park_recovers_before_the_next_edge_at_typical``, a listed miss, and the row ``todo:miss:park_recovery`` in ``signoff/pending``.
+   * - G3
+     - The IBIAS line moved 0.55 % at slow_cold, VCTRL 0.4 V, for about 20 ns after UP turned on, while PARK was at its low.
+     - medium
+     - The resized buffer rings less. On the extracted netlist every edge kicks the line by about 5 mV for about 1 ns while the held current stays put, so the bench reads the line outside the 20 ns after each edge and prints the kick on its own (ibias_spike_mv).
+     - The acquisition bench, held to 0.5 % in ``tests/test_pulse_bench.py`` at typical on the schematic, and at every corner in runs 2026-12-20-steered-schematic and 2026-12-20-steered-extracted.
+   * - G4
+     - The acquisition bench did not read the held current, which drifted 0.38 to 0.63 % over the period, the very symptom of F2.
+     - medium
+     - The bench prints held_swing_pct, the held side's current from 20 ns after its edge to 50 ns before its end, against its DC current.
+     - ``tests/test_pulse_bench.py`` holds it to 0.5 % at typical on the schematic. After extraction it is 0.87 % at typical, a listed miss (``todo:miss:held_swing``).
+   * - G5
+     - With 100 mV inserted at MB1's gate every check still passed, while the lone 200 ps pulses moved to 2.92 and 1.44 fC.
+     - medium
+     - The acquisition bench prints park_dc_mv, the PARK error at its three operating points, and the sizing flow and the tests hold it to 20 mV.
+     - ``tests/test_pulse_bench.py::test_a_park_offset_of_100_mv_is_past_the_hold``, with PARK held 100 mV above VCTRL by a case file.
+   * - G6
+     - The pin check's 10 % window is partly taken by the buffer's own idle output current, which falls when UP is parked; a buffer idling at 1.1 uA or more would fail although the plan allows 2 uA.
+     - low
+     - None. The kept buffer's worst reading is within the window at every corner (runs 2026-12-20-steered-schematic and 2026-12-20-steered-extracted), and the weak buffer reads -86 % or worse.
+     - ``tests/test_supplypins.py``.
+   * - G7
+     - benches/powerup.sp read VPARK, which the steered pump does not have.
+     - low
+     - It reads PARK now. The first design's power-up figures stay in run 2026-12-20-pump-powerup.
+     - ``make flow`` (``blocks/pump_powerup.py``).
+   * - G8
+     - The buffer's tail MBT had 126 mV across it against a vdsat of 122 mV at slow_cold, VCTRL 0.4 V.
+     - low
+     - None checked yet. The second sizing's tail is 1.4/11 um and carries 0.24 to 0.30 uA, less than before; its headroom was not read again.
+     - Not covered by a check.
+   * - G9
+     - MPC1 and MNC1 run below vdsat at the ends of the range (MPC1 45 against 177 mV at slow_hot, 0.8 V), and the UP switch drops 30 mV at 0.8 V, slow_cold.
+     - low
+     - None. updn stays within 0.61 % on the schematic; the margins are printed by operating_steered.sp.
+     - updn at every corner and the Monte Carlo at 0.4 and 0.8 V.
+   * - G10
+     - operating_steered.sp reads the switch drops only at the headroom ends, while at the other ends the switches sit in weak inversion (MPS drops 307 mV at 0.4 V).
+     - low
+     - None yet; the pulse bench's lone 100 ps pulses show what those drops cost.
+     - Not covered by a check.
+   * - G11
+     - The equal-width test allows 9 fC against 0.51 fC measured, and the lone pulses were compared only with the charge bench.
+     - low
+     - The lone 200 ps pulses are also held to I x 200 ps within 10 % on the schematic.
+     - ``tests/test_pulse_bench.py::test_lone_pulses_against_current_times_width``.
+   * - G12
+     - The sizes file's header named sizing run 2026-12-19-sizing-3, although the design, steering and buffer tables were added later.
+     - low
+     - The sizing flow ran on the steered pump and wrote the file (run 2026-12-20-steered-sizing).
+     - The header of ``blocks/charge_pump.sizes.toml``.

@@ -64,17 +64,21 @@ def parameters(table):
 
 # Rows that rank trials after every other row passes: the pump's gain against the trim range.
 SECOND_ROWS = ("gain_error",)
+# Rows that are reported but rank nothing: the PARK buffer's recovery before an edge, a listed miss
+# that the searched sizes move by under 5 %, would otherwise pick the winner by noise.
+UNRANKED = ("park_error",)
 FIRST_FAILS = 10.0              # added below zero when a first row fails, so such a trial ranks last
 
 
 def score(margins):
-    """Least margin of the first rows; once they all pass, the least over every row.
+    """Least margin of the first rows; once they all pass, the least over every ranked row.
 
     A trial that misses a first row always ranks below one that meets them all."""
-    first = worst([margin for margin in margins if margin.row not in SECOND_ROWS])
+    ranked = [margin for margin in margins if margin.row not in UNRANKED]
+    first = worst([margin for margin in ranked if margin.row not in SECOND_ROWS])
     if first.margin < 0:
         return first.margin - FIRST_FAILS
-    return worst(margins).margin
+    return worst(ranked).margin
 
 
 class SizingError(RuntimeError):
@@ -239,8 +243,10 @@ def evaluate(table, folder, corners, workers, benches_folder=sim.BENCHES, netlis
         if run.error:
             result.errors.append(run.error)
             continue
-        result.values[Path(run.bench).stem, run.corner.name] = run.values
-        if steered and Path(run.bench).stem == "supply":
+        # Both designs' operating benches file their figures under one name.
+        bench = "operating" if run.name.startswith("operating_") else Path(run.bench).stem
+        result.values[bench, run.corner.name] = run.values
+        if steered and bench == "supply":
             try:
                 worst = supplypins.Result(supplypins.deviations(supplypins.readings(run.log.read_text()))).worst
             except sim.SimError as error:
@@ -337,7 +343,8 @@ def report(args, records, best, result, spread):
               f"{', '.join(sorted({bench for bench, _ in result.values if bench not in ('operating', 'pins')}))} "
               f"at the seven corners of the specification and operating at "
               f"typical, on the schematic netlist with the bench's IBIAS source. Trials rank by their least margin "
-              f"over every row but gain_error; once all of those pass, by the least over every row. Trial {best} "
+              f"over every row but {', '.join(SECOND_ROWS + UNRANKED)}; once all of those pass, by the least over every row but "
+              f"{', '.join(UNRANKED)}, which is reported and ranks nothing. Trial {best} "
               f"ranked first and was written to the sizes file.", ""]
     lines += ["| trial | least margin | row | corner | " + " | ".join(key for key, *_ in searched) + " |",
               "|---" * (4 + len(searched)) + "|"]

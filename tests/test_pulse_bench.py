@@ -3,7 +3,7 @@ from pathlib import Path
 import pytest
 
 from blocks import charge_pump
-from iseo_trim import sim, sizes
+from iseo_trim import sim, sizes, sizing
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases"
@@ -11,6 +11,7 @@ SIZES = ROOT / "blocks/charge_pump.sizes.toml"
 
 PULSE = ("gain_pct", "equal_width_fc", "q_up_200_fc", "q_dn_200_fc")
 PARK_ERRORS = ("park_peak_mv", "park_edge_mv")
+ACQUISITION = ("park_edge_mv", "park_dc_mv", "ibias_disturbance_pct", "held_swing_pct")
 
 
 def pump_netlist(folder, buffer=None):
@@ -85,6 +86,32 @@ def test_lone_pulses_match_charge_bench(pump):
     assert pulse["q_dn_200_fc"] == pytest.approx(charge["q_dn_fc"], abs=0.1)
 
 
+def test_lone_pulses_against_current_times_width(pump):
+    path, values = pump
+    require_buffer(path)
+    pulse = values("pulse", {}, PULSE + ("pump_current_ua",))
+    ideal = pulse["pump_current_ua"] * 0.2
+    assert pulse["q_up_200_fc"] == pytest.approx(ideal, rel=0.1)
+    assert pulse["q_dn_200_fc"] == pytest.approx(ideal, rel=0.1)
+
+
+def test_acquisition_holds_park_and_the_bias_at_typical(pump):
+    path, values = pump
+    require_buffer(path)
+    found = values("acquisition", {}, ACQUISITION)
+    assert found["park_dc_mv"] <= sizing.PARK_ERROR_MV
+    assert found["ibias_disturbance_pct"] <= sizing.IBIAS_DISTURBANCE_PCT
+    assert found["held_swing_pct"] <= sizing.IBIAS_DISTURBANCE_PCT
+
+
+@pytest.mark.xfail(strict=True, raises=AssertionError,
+                   reason="design review G2: PARK is 33 mV off VCTRL at an edge after a held side, at typical")
+def test_park_recovers_before_the_next_edge_at_typical(pump):
+    path, values = pump
+    require_buffer(path)
+    assert values("acquisition", {}, ACQUISITION)["park_edge_mv"] <= sizing.PARK_ERROR_MV
+
+
 # ACQUISITION BENCH WITH PARK DRIVEN
 
 def test_park_error_of_an_offset_park(tmp_path):
@@ -92,6 +119,13 @@ def test_park_error_of_an_offset_park(tmp_path):
     found = simulate(tmp_path / "runs", path, "acquisition", {}, PARK_ERRORS)
     assert found["park_peak_mv"] == pytest.approx(15.0, abs=1.0)
     assert found["park_edge_mv"] == pytest.approx(15.0, abs=1.0)
+
+
+def test_a_park_offset_of_100_mv_is_past_the_hold(tmp_path):
+    path = pump_netlist(tmp_path / "views", "park_offset_100mv.spice")
+    found = simulate(tmp_path / "runs", path, "acquisition", {}, ("park_dc_mv",))
+    assert found["park_dc_mv"] == pytest.approx(100.0, abs=1.0)
+    assert found["park_dc_mv"] > sizing.PARK_ERROR_MV
 
 
 def test_ibias_disturbance_of_a_pulsed_line(tmp_path):

@@ -36,8 +36,6 @@ def test_an_open_loop_needs_mb2_on_park(tmp_path, monkeypatch):
         pump_loop.open_loop(sizes.load(SIZES), tmp_path)
 
 
-@pytest.mark.xfail(strict=True, raises=AssertionError,
-                   reason="design review G1: the PARK buffer's loop has 43.9 deg and 4.0 dB of margin at typical")
 def test_the_park_buffer_loop_has_margin_at_typical(tmp_path):
     path = pump_loop.open_loop(sizes.load(SIZES), tmp_path / "views")
     run = sim.Run("loop", sim.BENCHES / "loop.sp", sim.corner("typical"), wanted=pump_loop.FIGURES)

@@ -1,15 +1,14 @@
 from pathlib import Path
 
-import pytest
-
 from blocks import charge_pump
 from iseo_trim import netlist, sim, sizes
 
 ROOT = Path(__file__).resolve().parents[1]
 SIZES = ROOT / "blocks/charge_pump.sizes.toml"
 
-# These hold the pump to what the FLL needs of short and long pulses. The last two are not met
-# by the source-switched pump as sized, and each stays a listed miss (design review V2 and V3).
+# These hold the pump to what the FLL needs of short and long pulses. The source-switched first
+# design missed the long and the segmented cases (design review V2 and V3); the steered pump
+# meets them on the schematic.
 
 
 def run_bench(tmp_path, bench, corner, params, wanted, elements=None):
@@ -33,21 +32,18 @@ def test_ripple_in_lock_at_the_top_of_the_range(tmp_path):
     assert values["ripple_lock_mv"] <= 2.0
 
 
-@pytest.mark.xfail(strict=True, raises=AssertionError, reason="design review V2: 20 ns UP and DN pulses pass charges 5 % apart at typical")
 def test_long_pulses_pass_matched_charge(tmp_path):
     values = run_bench(tmp_path, "charge", "typical", {"width": "20n"}, ("q_up_fc", "q_dn_fc"))
     mean = (values["q_up_fc"] + values["q_dn_fc"]) / 2
     assert abs(values["q_up_fc"] - values["q_dn_fc"]) / mean <= 0.03
 
 
-@pytest.mark.xfail(strict=True, raises=AssertionError, reason="design review V3: with the long sources in four segments a 200 ps pulse passes nothing")
 def test_short_pulse_passes_charge_with_segmented_sources(tmp_path):
     elements = netlist.segmented(charge_pump.elements(sizes.load(SIZES)), ("MN0", "MN1", "MN2", "MP0", "MP1"), 4)
     values = run_bench(tmp_path, "charge", "typical", {"width": "200p"}, ("q_up_fc", "q_dn_fc"), elements)
     assert min(values["q_up_fc"], values["q_dn_fc"]) >= 1.0
 
 
-@pytest.mark.xfail(strict=True, raises=AssertionError, reason="design review L1: on the extracted layout a 200 ps DN pulse passes under 0.1 fC")
 def test_short_pulse_passes_charge_after_extraction(tmp_path):
     # The job extracts each cell once (make extracted), and this is the one run of the charge
     # bench on the extracted pump in CI.

@@ -195,3 +195,29 @@ def test_the_library_imports_no_block():
             else:
                 continue
             assert not any(name.split(".")[0] == "blocks" for name in names), path.name
+
+
+def test_evaluate_files_the_steered_operating_bench_as_operating(tmp_path, monkeypatch):
+    table = sizes.load(ROOT / "blocks/charge_pump.sizes.toml")
+    assert table.choice("design.sources", sizing.DESIGNS) == "steered"
+
+    def fake_batch(runs, netlists, folder, workers):
+        for run in runs:
+            run.values = {"gm_i_mn1": 14.0, "gm_i_mp1": 8.6} if run.name == "operating_typical" else {}
+        return runs
+
+    monkeypatch.setattr(sizing.sim, "batch", fake_batch)
+    typical = sizing.sim.corner("typical")
+    result = sizing.evaluate(table, tmp_path, [typical], 1, write=lambda table, folder: folder / "pump.spice",
+                             benches=["updn"])
+    assert result.values["operating", "typical"] == {"gm_i_mn1": 14.0, "gm_i_mp1": 8.6}
+    margin = next(m for m in result.margins if m.row == "random_3sigma")
+    assert margin.value is not None and margin.margin != -1.0
+
+
+def test_an_unranked_row_picks_no_winner():
+    passing = [Margin("ripple", "typical", 1.0, 0.4), Margin("park_error", "slow_hot", 50.0, -1.6)]
+    worse = [Margin("ripple", "typical", 1.0, 0.3), Margin("park_error", "slow_hot", 40.0, -1.0)]
+    assert sizing.score(passing) == pytest.approx(0.4)
+    assert sizing.score(worse) == pytest.approx(0.3)
+    assert sizing.score(passing) > sizing.score(worse)
