@@ -417,7 +417,7 @@ def cells(layout, table):
             # while the buffer takes up a held side's current.
             first, last = ("IBIAS",), ("BX", "BY", "PARK")
         cell, block = rows.build(layout, rows.Block(name, kind, rail, block_rows, last=last, first=first))
-        group = "PARK buffer" if name.endswith("_buffer") else "drivers and bias" if steered else "drivers and park bias"
+        group = "PARK buffer" if name.endswith("_buffer") else "cascode bias" if steered else "drivers and park bias"
         if gate:
             group = "drivers and steering pairs"
         out[name] = Part(cell, block.outer, block.spines, rail, text, group, gate)
@@ -440,7 +440,7 @@ def cells(layout, table):
         side = {"cp_filter": "left", "cp_miller": "bottom"}.get(name, "right")
         cell, report = caparray.build(layout, described, side=side)
         plates = sum(cap.area for cap in described.capacitors())
-        group = {"cp_filter": "loop filter", "cp_miller": "PARK buffer"}.get(name, "decoupling")
+        group = {"cp_filter": "loop filter", "cp_miller": "Miller capacitors"}.get(name, "decoupling")
         out[name] = Part(cell, report.outline, report.terminals, None, report.text(GENERATOR).splitlines(), group,
                          plates)
     return out
