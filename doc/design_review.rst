@@ -230,8 +230,8 @@ Findings R1 to R7 come from the first review of the plan, which recomputed its b
    * - F1
      - With UP on and DN parked, DN's 10 uA leaves through PARK, so the buffer must supply it from VDD. The plan's budget counted IBIAS twice and this current not at all. A class-A buffer able to source 10 uA fails the 40 uA row.
      - high
-     - The PARK buffer has a class-AB output and 1.20 to 1.99 uA of quiescent current (run 2026-12-20-park-buffer). The VPARK branch is gone. The supply bench reads all four states at VCTRL 0.4, 0.6 and 0.8 V, and the state with UP on and DN parked is the worst, as planned. The reference's start-up branch keeps its current, because the budget closes without it (doc/charge_pump.md, Supply).
-     - The supply bench at every corner in runs 2026-12-20-steered-schematic and 2026-12-20-steered-extracted, and the pin check below.
+     - The PARK buffer has a class-AB output and 1.37 to 1.88 uA of quiescent current in the pump at VCTRL 0.6 V (run 2026-12-20-steered-schematic), 1.20 to 1.99 uA standalone over 0.4 to 0.8 V (run 2026-12-20-park-buffer). The VPARK branch is gone. The supply bench reads all four states at VCTRL 0.4, 0.6 and 0.8 V, and the state with UP on and DN parked is the worst, as planned. The reference's start-up branch keeps its current, because the budget closes without it (doc/charge_pump.md, Supply).
+     - The supply bench at every corner in runs 2026-12-20-steered-schematic and 2026-12-20-steered-extracted: UP on and DN parked draws 30.4 to 31.8 uA with the bench's IBIAS, about 37.6 uA with the reference at most, against 40 uA. The pin check below.
    * - F2
      - A buffer that cannot hold PARK passes every row: with a 1.25 uA tail PARK fell to 8 mV with UP on, yet updn, pulse gain, ripple and supply passed, because DN simply stopped.
      - high
@@ -241,7 +241,7 @@ Findings R1 to R7 come from the first review of the plan, which recomputed its b
      - On the first design's extracted netlist the charge bench took 9.5 core-minutes, so the pulse, ripple and updn rows at seven corners and the Monte Carlo runs would not fit CI's 100 core-minutes.
      - high
      - The pulse bench runs both width cases and the lone pulses in one 2.8 us transient. Every bench was timed on the extracted steered pump on one core (run 2026-12-20-steered-extracted). CI runs the extracted pump at typical only, and the seven corners and Monte Carlo runs are flow runs.
-     - The two-core CI record in runs/2026-12-20-ci-two-cores.md, renewed for this change.
+     - The two-core CI record in runs/2026-12-20-ci-two-cores.md, renewed for this change: 21 minutes and 31 core-minutes.
    * - F4
      - gain_pct is Q(250, 200) - Q(200, 250), so a charge per pulse that does not depend on width cancels and the pulse row cannot see it.
      - medium
@@ -250,23 +250,23 @@ Findings R1 to R7 come from the first review of the plan, which recomputed its b
    * - G1
      - The buffer's loop had 3.1 dB of gain margin at slow_cold with UP on and DN parked, and 30 deg of phase margin with both parked; PARK rang at about 20 MHz for 400 ns after UP turned on (review's decks).
      - high
-     - The buffer was resized (second sizing), and a second Miller capacitor CXB from BX to PARK was added next to CMB, 3 and 2 units of 6 um. On the schematic the loop has 59.8 to 67.7 deg and 13.9 to 16.1 dB at the seven corners, and after extraction 53.1 and 49.7 deg, 11.7 and 10.9 dB at typical and slow_cold (run 2026-12-20-park-buffer).
+     - The buffer was resized (second sizing), and a second Miller capacitor CXB from BX to PARK was added next to CMB, 3 and 2 units of 6 um. On the schematic the loop has 59.2 to 67.7 deg and 13.8 to 16.0 dB at the seven corners (run 2026-12-20-steered-schematic), and after extraction 48.7 to 56.0 deg and 10.7 to 12.6 dB (run 2026-12-20-steered-extracted).
      - benches/loop.sp with ``blocks/pump_loop.py`` (three load states, three VCTRL levels); ``tests/test_pump_loop.py`` holds 45 deg and 10 dB at typical on the schematic; the seven corners in ``make flow``.
    * - G2
      - PARK was 72 mV off VCTRL at slow_hot 100 ns after a held side (the acquisition bench's park_edge_mv), against the project's own 20 mV.
      - medium
-     - Not met. The resized buffer recovers faster, but the Miller capacitance that G1 needs slows it again: 33 mV at typical on the schematic and 52 mV after extraction (run 2026-12-20-park-buffer). The edge moves a steered drain node of about 20 fF by that much, about 1 fC against the 9,000 fC of the held period.
+     - Not met. The resized buffer recovers faster, but the Miller capacitance that G1 needs slows it again: 12.5 to 52.5 mV on the schematic (run 2026-12-20-steered-schematic) and 28 to 71 mV after extraction (run 2026-12-20-steered-extracted). The edge moves a steered drain node of about 20 fF by that much, about 1 fC against the 9,000 fC of the held period.
      - ``tests/test_pulse_bench.py::test_park_recovers_before_the_next_edge_at_typical``, a listed miss, and the row ``todo:miss:park_recovery`` in ``signoff/pending``.
    * - G3
      - The IBIAS line moved 0.55 % at slow_cold, VCTRL 0.4 V, for about 20 ns after UP turned on, while PARK was at its low.
      - medium
-     - The resized buffer rings less. On the extracted netlist every edge kicks the line by about 5 mV for about 1 ns while the held current stays put, so the bench reads the line outside the 20 ns after each edge and prints the kick on its own (ibias_spike_mv).
+     - The resized buffer rings less. On the extracted netlist every edge kicks the line by 4 to 7 mV for about 1 ns while the held current stays put, so the bench reads the line outside the 20 ns after each edge and prints the kick on its own (ibias_spike_mv). The move is 0.04 to 0.11 % on the schematic and 0.28 to 0.45 % after extraction.
      - The acquisition bench, held to 0.5 % in ``tests/test_pulse_bench.py`` at typical on the schematic, and at every corner in runs 2026-12-20-steered-schematic and 2026-12-20-steered-extracted.
    * - G4
      - The acquisition bench did not read the held current, which drifted 0.38 to 0.63 % over the period, the very symptom of F2.
      - medium
      - The bench prints held_swing_pct, the held side's current from 20 ns after its edge to 50 ns before its end, against its DC current.
-     - ``tests/test_pulse_bench.py`` holds it to 0.5 % at typical on the schematic. After extraction it is 0.87 % at typical, a listed miss (``todo:miss:held_swing``).
+     - ``tests/test_pulse_bench.py`` holds it to 0.5 % at typical on the schematic, where it is 0.08 to 0.14 % at the seven corners. After extraction it is 0.47 to 1.09 %, a listed miss (``todo:miss:held_swing``).
    * - G5
      - With 100 mV inserted at MB1's gate every check still passed, while the lone 200 ps pulses moved to 2.92 and 1.44 fC.
      - medium

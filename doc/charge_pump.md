@@ -1,8 +1,10 @@
 # Charge pump
 
-The pump delivers 10 uA into VCTRL, the node of its 10 pF cap_cmim loop filter. IBIAS enters a low-voltage cascode mirror on the NMOS side (MN0 under MNC0), which sets the DN source MN1 and the PMOS bias leg MN2. MN2 feeds the PMOS diode MP0, which sets the UP source MP1. Both sides are cascoded, so neither current source's channel charge reaches VCTRL directly. Each current source is switched at its source, between the source and its rail, and a park switch on the opposite phase holds the source at VPARK while the side is off. MN0, MN2 and MP0 carry always-on replica switches scaled to their current.
+The pump delivers 10 uA into VCTRL, the node of its 10 pF cap_cmim loop filter. IBIAS enters a low-voltage cascode mirror on the NMOS side (MN0 under MNC0), which sets the DN source MN1 and the PMOS bias leg MN2. MN2 feeds the PMOS diode MP0, which sets the UP source MP1. Both sides are cascoded.
 
-The bias branches hang on MN3, a copy of IBIAS without a cascode. It feeds the NMOS cascode bias (NCAS), the PMOS cascode bias (PCAS) and the park level (VPARK), each with its own cmim decoupling. The mirror gate lines IBIAS and PBIAS carry cmim decoupling too, against the kick of their switched sources through Cgs.
+The matched sources conduct all the time. Each side's current is steered at the drain of its cascode by a pair of switches, into VCTRL while its pulse is high and into PARK otherwise. A class-AB buffer holds PARK at VCTRL. While both sides are parked, UP's current flows through PARK into DN's, so the buffer carries only their difference. When one side is held on for most of a period, as while the loop pulls in, the buffer sources or sinks the other side's 10 uA.
+
+This is the pump's second design. The first one switched each matched source at its own source and could not pass a 200 ps pulse after extraction (section First design). Both designs are written from the same block description, `blocks/charge_pump.py`, and the key `design.sources` of the sizes file chooses between them ("steered" or "switched"), so both run on the same benches. The layout and the views in `views/` are the steered pump's.
 
 ## Ports
 
@@ -15,27 +17,41 @@ The bias branches hang on MN3, a copy of IBIAS without a cascode. It feeds the N
 
 ## Devices
 
-Sizes are those of `blocks/charge_pump.sizes.toml`, written by sizing run 2026-12-19-sizing-3. Every element is a kit device.
+Sizes are those of `blocks/charge_pump.sizes.toml`. The mirrors are the first design's, sized by run 2026-12-19-sizing-3. The steering pairs and the cascodes were sized by run 2026-12-20-steered-sizing, and the PARK buffer was sized by hand against its own benches (run 2026-12-20-park-buffer). Every element is a kit device.
 
 | devices | role | size |
 |---|---|---|
-| MN0, MN1, MN2 | NMOS mirror, 2, 8 and 4 units | units of W/L 6/11 um (66 um2), 2 fingers |
-| MNC0, MNC1, MNC2 | NMOS cascodes | 1.5 um fingers of L 0.4 um, 2, 8 and 4 fingers |
-| MP0, MP1 | PMOS mirror, 4 and 8 units | units of W/L 5/8 um (40 um2), 2 fingers |
-| MPC0, MPC1 | PMOS cascodes | 2 um fingers of L 0.5 um, 4 and 8 fingers |
-| MNS, MNK | DN source switch and its park switch | 64/0.13 and 16/0.13 um |
-| MPS, MPK | UP source switch and its park switch | 64/0.13 and 16/0.13 um |
-| MNR0, MNR2, MPR0 | replica switches, gates tied on | 16, 32 and 32 um at L 0.13 um |
-| MN3, MP3 | copy of IBIAS into PB3 | 1.5/4 and 3/4 um |
-| MPC, MNB | NCAS | 3/4 and 0.5/15 um |
-| MNQ, MPQ | PCAS | 1/4 and 1/20 um |
-| MPB, MNP | VPARK | 3/4 and 0.5/20 um |
-| MD* | drivers, three inverters on each of UP and DN | NMOS 4/0.13, PMOS 8/0.13 um |
-| MDC | gate capacitor between the drivers' rails | 6 fingers of 6/1 um |
+| MN0, MN1, MN2 | NMOS mirror, 2, 8 and 4 units, sources on VSS | units of W/L 6/11 um (66 um2), 2 fingers |
+| MNC0, MNC1, MNC2 | NMOS cascodes; MNC1's drain is the steered node DNC | 0.5 um fingers of L 0.4 um, 2, 8 and 4 fingers |
+| MP0, MP1 | PMOS mirror, 4 and 8 units, sources on VDD | units of W/L 5/8 um (40 um2), 2 fingers |
+| MPC0, MPC1 | PMOS cascodes; MPC1's drain is the steered node UPC | 2.5 um fingers of L 0.5 um, 4 and 8 fingers |
+| MNS, MNK | DN steering pair on DNC: MNS to VCTRL while DN is high, MNK to PARK otherwise | 2 fingers of 0.75/0.13 um each |
+| MPS, MPK | UP steering pair on UPC: MPS to VCTRL while UP is high, MPK to PARK otherwise | 2 fingers of 2/0.13 um each |
+| MN3, MP3, MPC, MNB, MNQ, MPQ | cascode bias NCAS and PCAS from a copy of IBIAS | as in the first design |
+| MB* | PARK buffer, 20 transistors (section PARK buffer) | |
+| MD*, MDC | drivers, three inverters on each of UP and DN, and the gate capacitor between their rails | NMOS 4/0.13, PMOS 8/0.13 um; 6 fingers of 6/1 um |
 | CF | loop filter | 64 cap_cmim units of 10.2 um square, 10.1 pF at typical |
-| CVPARK, CNCAS, CPCAS, CIBIAS, CPBIAS | decoupling | 6, 2, 2, 4 and 12 units of the same cap_cmim |
+| CIBIAS, CNCAS, CPARK, CPCAS, CPBIAS | decoupling | 6, 2, 4, 2 and 12 units of the same cap_cmim |
+| CMB, CXB | Miller capacitors of the buffer, from BY and from BX to PARK | 3 and 2 cap_cmim units of 6 um square |
 
-The UP chain drives MPK from its second stage and MPS from its third, and the DN chain drives MNS from its second and MNK from its third. Each main switch therefore sees its edge one inverter after or before the other side's, as the plan allows. Each source switch overlaps its park switch on one edge, which kicks VPARK (design review V6).
+The UP chain drives MPK from its second stage and MPS from its third, and the DN chain drives MNS from its second and MNK from its third, so each pair sees one gate edge an inverter after the other. On one edge of each pulse both switches conduct for that time, and on the other both are off and the cascode's current discharges its drain node for that time, which the pulse gain's two cases cancel.
+
+The first design's source switches, their replicas and its VPARK branch are gone. Tied on, the source switches would have dropped 0.1 to 0.4 mV (run 2026-12-19-pump-benches), so headroom did not decide it: with the sources always on they would only add devices, and the replicas only matched those drops.
+
+## PARK buffer
+
+The buffer holds PARK at VCTRL, whose only load in it is MB1's gate. It is two stages with a class-AB output. The NMOS pair MB1/MB2 has a tail MBT copied from IBIAS. Its diode loads MBA and MBB are copied into one branch, where MBXB sources MB2's current into BX and MBXA, MBND and MBNY sink MB1's current from BY. The floating pair MBPF/MBNF carries that branch's current from BX to BY, and BX and BY drive the output devices MBPO (sources into PARK) and MBNO (sinks). The replica stacks MBSP, MBSP2, MBPD1, MBPD2, MBSN, MBND1 and MBND2 set the output's quiescent current through the floating pair. CMB (BY to PARK) and CXB (BX to PARK) compensate the loop, and CPARK holds PARK against each edge.
+
+| figure | value | run |
+|---|---|---|
+| quiescent current, bias branches included | 1.37 to 1.88 uA in the pump at VCTRL 0.6 V; 1.20 to 1.99 uA standalone over 0.4 to 0.8 V | 2026-12-20-steered-schematic (operating.buffer_ua); 2026-12-20-park-buffer |
+| loop margins on the schematic, three load states and VCTRL 0.4 to 0.8 V | 59.2 to 67.7 deg, 13.8 to 16.0 dB | 2026-12-20-steered-schematic |
+| loop margins after extraction | 48.7 to 56.0 deg, 10.7 to 12.6 dB | 2026-12-20-steered-extracted |
+| PARK error at the edges of the acquisition bench | 12.5 to 52.6 mV on the schematic, 28.2 to 70.7 mV extracted | 2026-12-20-steered-schematic, 2026-12-20-steered-extracted |
+| PARK error at the operating points | 3.5 to 7.9 mV on the schematic, 3.1 to 7.6 mV extracted | 2026-12-20-steered-schematic, 2026-12-20-steered-extracted |
+| offset, 40 samples at typical, standalone | 6.9 mV sigma | 2026-12-20-park-buffer |
+
+The margins came first. A second Miller capacitor on BX lifted the gain margin with a held side from about 2 dB to 11 dB and more, at the cost of the first stage's recovery after a held side (run 2026-12-20-park-buffer). PARK is then still 70.7 mV (slow_hot, extracted) off VCTRL when the parked side is steered again, against the 20 mV we hold it to. That moves a steered drain node of about 20 fF by that much, about 1 fC of the 9,000 fC that the held side gives in the period. It is a listed miss.
 
 ## Benches
 
@@ -44,164 +60,184 @@ The benches are plain ngspice decks under `benches/`. IBIAS comes from a bench c
 | bench | what it measures |
 |---|---|
 | updn | UP and DN currents from VCTRL = 0.4 to 0.8 V in 10 mV steps at the chosen code, mismatch_pct (largest abs(Iup - Idn) / mean), pump_current_ua at 0.6 V, mismatch_signed_pct at the parameter vctrl, gain_error_pct (the current at the nominal 2.5 uA of IBIAS against 10 uA) |
-| ripple | ten 1 us periods of 200 ps UP and DN pulses with 50 ps edges on the loop filter from 0.6 V, peak-to-peak VCTRL of the last period (ripple_mv). It prints failed unless the last two periods agree within 10 %. It then widens the weaker side's pulse by two secant steps until VCTRL stops drifting and reads the ripple in lock (ripple_lock_mv, lock_width_ps). |
-| supply | largest VDD current of the four UP/DN states, with the bench's IBIAS drawn from VDD |
-| charge | charge that one pulse of one side (200 ps unless the parameter width says otherwise) gives a held VCTRL in the ninth period (q), and q less the side's DC current times the pulse width (charge). It prints failed unless the last two periods agree. A last run lets VCTRL float on the loop filter, and its step checks q. |
-| operating | bias levels, park margins, headroom and gm/I at VCTRL = 0.6 V, on the schematic only |
+| ripple | ten 1 us periods of 200 ps UP and DN pulses with 50 ps edges on the loop filter from 0.6 V, peak-to-peak VCTRL of the last period (ripple_mv), which must agree with the period before within 10 %; then the same in lock, with the weaker side's pulse widened until VCTRL stops drifting (ripple_lock_mv) |
+| supply | VDD current of the four UP/DN states at VCTRL 0.4, 0.6 and 0.8 V, the largest as supply_ua, with the bench's IBIAS drawn from VDD; each state is printed for the pin check |
+| pulse | periods of 200 ns with VCTRL held, every pulse ending at the same time as a common reset ends them: UP 250 ps with DN 200 ps and UP 200 ps with DN 250 ps, alternating three times, then one pulse of each side alone at 100, 200 and 500 ps and 2 ns. gain_pct is the difference of the two cases' net charges against the DC pump current times 100 ps, equal_width_fc their mean. A case whose last two repeats differ by more than 0.05 fC fails. |
+| charge | charge of one pulse of one side in the ninth 1 us period with VCTRL held, and its excess over the DC current times the width |
+| acquisition | each side on for 900 ns of each 1 us in turn, four periods, VCTRL held: the PARK error at the edges (park_edge_mv) and at its worst (park_peak_mv), the PARK error at the operating points (park_dc_mv), the IBIAS line's move outside the 20 ns after each edge in percent of the mirror current (ibias_disturbance_pct), the held side's swing (held_swing_pct) and its charge against I x 900 ns (charge_error_pct) |
+| loop | loop gain of the PARK buffer broken at MB2's gate, on the open netlist of `blocks/pump_loop.py`, in the three states that load PARK differently at VCTRL 0.4, 0.6 and 0.8 V: the least phase and gain margin |
+| operating_steered | bias levels, the buffer's quiescent current, the DN stack at 0.4 V and the UP stack at 0.8 V, steering drops and gm/I, on the schematic only |
+| powerup | VDD ramped in 1 or 100 us with IBIAS 10 us late, against the operating point of the same state |
 
-`blocks/pump_segments.py` splits each long matched device into segments in series and runs the charge bench on the result, to see where the kit's quasi-static models stop holding.
+`iseo_trim/supplypins.py` holds the supply bench's states at the pins: with UP on and DN parked the pump must draw the DN current more than with both on, and with DN on and UP parked what both on draws, each within 10 % of the DN current, at every VCTRL level. A buffer that cannot carry a parked side fails it, because the parked side then simply stops; `tests/test_supplypins.py` runs it on a five-transistor follower with a 1.25 uA tail, which reads -86 to -99 %.
 
-`tests/test_charge.py` holds q at a 2 ns pulse to the loop filter's capacitance, computed from the kit's cmim coefficients, times the VCTRL step. They agreed within 0.6 % in a `pytest -s` run on the sizes of run 2026-12-19-sizing-3 (22.17 fC held against 22.05 fC from the step). `tests/test_pump_figures.py` holds gain_error_pct to the trimmed current and its code, and the lock widths to a VCTRL that no longer drifts.
+The tests hold the pulse bench's equal-width charge to 9 fC, compare it with the charge bench at 225 ps within 0.3 fC and the lone 200 ps pulses with the charge bench within 0.1 fC and with I x 200 ps within 10 %. They check the acquisition bench against a PARK held 15 mV and 100 mV above VCTRL and against 25 nA pulsed into IBIAS (1 % of the line), and hold its figures at typical. `tests/test_pump_loop.py` holds the loop's margins to 45 deg and 10 dB at typical.
 
 ## Figures on the schematic
 
-From run 2026-12-19-pump-benches, on the sized schematic with no layout parasitics.
+From run 2026-12-20-steered-schematic for the steered pump and, for the first design, runs 2026-12-19-pump-benches (the DC rows and the charge bench) and 2026-12-20-first-design-pulse (the pulse bench). Each cell gives the first design, then the steered one.
 
 | figure | limit | typical | slow_cold | slow_hot | fast_cold | fast_hot | slow_n_fast_p | fast_n_slow_p |
 |---|---|---|---|---|---|---|---|---|
-| trim code | | 7 | 7 | 7 | 7 | 6 | 7 | 7 |
-| pump current (uA) | 9.8 to 10.2 | 9.95 | 9.96 | 9.95 | 9.95 | 9.91 | 9.95 | 9.94 |
-| UP/DN mismatch, 0.4 to 0.8 V (%) | 3 | 0.42 | 0.70 | 0.74 | 0.54 | 0.61 | 0.45 | 0.40 |
-| gain error (%) | 1.1 (sizing budget) | 0.61 | 0.70 | 0.63 | 0.62 | 2.53 | 0.57 | 0.48 |
-| ripple, 200 ps pulses (mV) | 2 | 0.025 | 0.083 | 0.118 | 0.045 | 0.442 | 0.076 | 0.081 |
-| ripple in lock (mV) | | 0.025 | 0.024 | 0.116 | 0.021 | 0.097 | 0.026 | 0.026 |
-| weaker side's pulse in lock (ps) | | 213 | 332 | 224 | 237 | 690 | 290 | 311 |
-| supply, pump and IBIAS (uA) | 40 with the reference | 19.9 | 19.4 | 19.7 | 20.2 | 20.4 | 19.6 | 19.8 |
-| UP charge, 200 ps (fC) | | 1.47 | 0.71 | 9.65 | 1.05 | 5.38 | 0.82 | 0.80 |
-| DN charge, 200 ps (fC) | | 1.70 | 1.66 | 1.59 | 1.60 | 1.50 | 1.68 | 1.63 |
-| UP excess (fC) | 9 (plan's budget) | -0.52 | -1.28 | 7.66 | -0.94 | 3.39 | -1.17 | -1.18 |
-| DN excess (fC) | 9 (plan's budget) | -0.29 | -0.33 | -0.40 | -0.39 | -0.48 | -0.31 | -0.36 |
-| UP charge, 20 ns (fC) | | 121 | 110 | 145 | 106 | 135 | 109 | 108 |
-| DN charge, 20 ns (fC) | | 114 | 110 | 120 | 108 | 117 | 109 | 109 |
-| current of the parked sources (nA) | | 0.00 | 0.00 | 0.25 | 0.00 | 0.28 | 0.00 | 0.00 |
-| VPARK over the NMOS gate line (V) | | 0.30 | 0.22 | 0.35 | 0.25 | 0.39 | 0.23 | 0.23 |
-| PBIAS over VPARK (V) | | 0.05 | -0.04 | -0.10 | 0.21 | 0.15 | 0.04 | 0.01 |
-| MNC0 drain-source over saturation (V) | | 0.09 / 0.12 | 0.24 / 0.10 | 0.08 / 0.14 | 0.12 / 0.10 | 0.02 / 0.17 | 0.21 / 0.10 | 0.16 / 0.10 |
-| MN1 drain-source over saturation (V) | | 0.22 / 0.15 | 0.13 / 0.12 | 0.25 / 0.18 | 0.18 / 0.12 | 0.30 / 0.18 | 0.14 / 0.12 | 0.16 / 0.12 |
-| MP1 source-drain over saturation (V) | | 0.29 / 0.21 | 0.21 / 0.18 | 0.31 / 0.24 | 0.27 / 0.18 | 0.36 / 0.23 | 0.22 / 0.18 | 0.25 / 0.18 |
-| gm/I of MN1 and MP1 (1/V) | | 14.1, 8.6 | 17.0, 9.7 | 11.6, 7.6 | 17.8, 9.9 | 12.0, 7.8 | 17.3, 9.8 | 17.6, 9.9 |
+| pump current (uA) | 9.8 to 10.2 | 9.95 / 9.96 | 9.96 / 10.1 | 9.95 / 9.97 | 9.95 / 9.96 | 9.91 / 10.1 | 9.95 / 10.1 | 9.94 / 9.97 |
+| UP/DN mismatch, 0.4 to 0.8 V (%) | 3 | 0.425 / 0.526 | 0.7 / 2.14 | 0.743 / 0.508 | 0.539 / 0.572 | 0.614 / 0.539 | 0.447 / 1.91 | 0.399 / 0.564 |
+| gain error (%) | 1.1 (sizing budget) | 0.609 / 0.698 | 0.698 / 1.72 | 0.634 / 0.775 | 0.622 / 0.657 | 2.52 / 1.99 | 0.568 / 1.71 | 0.48 / 0.815 |
+| ripple, 200 ps pulses (mV) | 2 | 0.0253 / 0.281 | 0.0829 / 0.218 | 0.118 / 0.214 | 0.0448 / 0.356 | 0.442 / 0.339 | 0.0763 / 0.266 | 0.081 / 0.28 |
+| ripple in lock (mV) |  | 0.025 / 0.292 | 0.0236 / 0.241 | 0.116 / 0.212 | 0.0212 / 0.353 | 0.097 / 0.329 | 0.0265 / 0.257 | 0.0258 / 0.286 |
+| supply, pump and IBIAS (uA) | 40 with the reference | 19.9 / 30.6 | 19.4 / 30.4 | 19.7 / 30.4 | 20.2 / 30.9 | 20.4 / 31.8 | 19.6 / 30.6 | 19.8 / 30.5 |
+| pulse gain (%) | 75 to 125 | failed / 103 | failed / 103 | failed / 103 | failed / 103 | failed / 102 | failed / 102 | failed / 103 |
+| net charge at equal widths (fC) | 9 (plan) | failed / -0.227 | failed / 0.0264 | failed / -0.0511 | failed / -0.416 | failed / -0.476 | failed / -0.15 | failed / -0.126 |
+| UP charge, 200 ps, charge bench (fC) |  | 1.47 / 1.87 | 0.71 / 1.99 | 9.65 / 1.89 | 1.05 / 1.84 | 5.38 / 1.82 | 0.821 / 1.83 | 0.803 / 1.93 |
+| DN charge, 200 ps, charge bench (fC) |  | 1.7 / 2.11 | 1.66 / 1.98 | 1.59 / 1.94 | 1.59 / 2.26 | 1.5 / 2.26 | 1.68 / 1.99 | 1.63 / 2.07 |
+| UP charge, 200 ps, pulse bench (fC) |  | failed / 1.89 | failed / 2.01 | failed / 1.9 | failed / 1.85 | failed / 1.82 | failed / 1.85 | failed / 1.95 |
+| DN charge, 200 ps, pulse bench (fC) |  | failed / 2.13 | failed / 2 | failed / 1.97 | failed / 2.28 | failed / 2.3 | failed / 2 | failed / 2.08 |
 
-The ripple rows are at VCTRL = 0.6 V, where the specification measures. At the ends of the range the ripple in lock reaches 1.66 mV at slow_hot and 0.8 V and 1.01 mV at fast_hot and 0.4 V (run 2026-12-19-lock-ripple). At slow_cold and 0.4 V the 200 ps ripple fails the bench's own check, because VCTRL still drifts after ten periods of equal pulses.
+- The steered pump passes a 200 ps pulse of either side with 1.8 to 2.3 fC and has 102 to 103 % of pulse gain at every corner. The first design's parked sources had not settled after three 200 ns repeats, so its pulse bench fails.
+- 20 ns pulses pass 196.6 to 200.7 fC of 200 fC on both sides at every corner. The first design passed 106 to 145 fC, up to 19 % apart (design review V2).
+- The supply rises by 10 uA, because UP's current now always flows.
+- The mismatch reaches 2.14 % at slow_cold and 1.91 % at slow_n_fast_p, against at most 0.74 % before. At VCTRL 0.4 V MN1 keeps only 81 mV against its 128 mV of saturation voltage there, because the sizing run's winning trial narrowed the NMOS cascode fingers to 0.5 um. Once every row passed, that run ranked the trials by their least margin over the other rows, which was the gain error at fast_hot, and the narrow cascode brought it from 2.5 to 1.99 %. The row's 3 % is met.
 
-The trim code is the pump's own, with an ideal IBIAS. Its gain error, the current at the nominal IBIAS against 10 uA, stays under 0.7 % except at fast_hot. There V(IBIAS) is only 0.24 V, and MN0 and its cascode MNC0 cannot both saturate, so the pump reads 2.5 % high and takes about one code of the trim range (design review V5).
+The PARK buffer on the same runs, at VCTRL 0.6 V for the acquisition bench:
 
-The supply figure holds the pump and its 2.5 uA input. The reference adds its own current, budgeted at 6.5 uA, so fll_pump should draw about 27 uA of its 40 uA.
-
-## Random mismatch
-
-The 40-sample Monte Carlo at typical of run 2026-12-19-sizing-3 used the kit's local mismatch sections with seeds 1 to 40. Each sample was trimmed by the bench's own search.
-
-| VCTRL (V) | mean (%) | sigma (%) | larger of abs(mean - 3 sigma) and abs(mean + 3 sigma) (%) |
-|---|---|---|---|
-| 0.4 | 0.47 | 0.49 | 1.93 |
-| 0.6 | 0.11 | 0.49 | 1.57 |
-| 0.8 | -0.21 | 0.49 | 1.66 |
-
-The row allows 4 %, and we size for 2 % on the schematic, because a 40-sample sigma is known only to about 25 % and extraction adds its own offset. The sizing run's Pelgrom estimate from the kit's coefficients and gm/I at typical was 1.36 % against the Monte Carlo's 3 sigma of 1.46 % about the mean. The systematic mean of about 0.5 % at 0.4 V is why the estimate is held to 1.5 %.
+| figure | limit | typical | slow_cold | slow_hot | fast_cold | fast_hot | slow_n_fast_p | fast_n_slow_p |
+|---|---|---|---|---|---|---|---|---|
+| PARK error at the edges (mV) | 20 (own) | 32.6 | 25.7 | 52.5 | 12.5 | 35.6 | 21.9 | 19.4 |
+| PARK error, worst (mV) |  | 95.9 | 89.4 | 95.8 | 90.5 | 102 | 92 | 90.7 |
+| PARK error at the operating points (mV) | 20 (own) | 5.39 | 3.5 | 6.91 | 4.09 | 7.95 | 3.78 | 3.74 |
+| IBIAS line's move (%) | 0.5 (own) | 0.0568 | 0.11 | 0.0541 | 0.0369 | 0.0351 | 0.105 | 0.0651 |
+| held side's swing (%) | 0.5 (own) | 0.0775 | 0.0762 | 0.142 | 0.0823 | 0.106 | 0.0791 | 0.0824 |
+| charge per period against I x 900 ns (%) |  | 0.00626 | 0.00333 | 0.0112 | 0.0052 | 0.00796 | 0.00329 | 0.00382 |
+| buffer's quiescent current (uA) | 2 (plan) | 1.55 | 1.37 | 1.5 | 1.61 | 1.88 | 1.4 | 1.46 |
+| loop phase margin (deg) | 45 (own) | 64.4 | 59.2 | 65.8 | 61.9 | 67.7 | 59.8 | 60.3 |
+| loop gain margin (dB) | 10 (own) | 15 | 13.8 | 15.7 | 14 | 16 | 13.8 | 13.8 |
 
 ## Figures after extraction
 
-From run 2026-12-19-pump-extracted-rc, on signoff's netlist of the layout of commit 4107e91, extracted with wire resistance, with the bench's IBIAS source and code search. Each cell gives the schematic figure, then the extracted one. The hand value of a side is its DC current times the 200 ps pulse, about 2 fC.
+From run 2026-12-20-steered-extracted, on signoff's extracted netlist of the steered layout at commit b357a63 with wire resistance, and for the first design runs 2026-12-19-pump-extracted-rc and 2026-12-20-first-design-pulse. Each cell gives the first design, then the steered one, both with the bench's IBIAS source and code search.
 
 | figure | limit | typical | slow_cold | slow_hot | fast_cold | fast_hot | slow_n_fast_p | fast_n_slow_p |
 |---|---|---|---|---|---|---|---|---|
-| trim code |  | 7 / 8 | 7 / 8 | 7 / 8 | 7 / 8 | 6 / 7 | 7 / 8 | 7 / 8 |
-| pump current (uA) | 9.8 to 10.2 | 9.95 / 10.08 | 9.96 / 10.07 | 9.95 / 10.10 | 9.95 / 10.06 | 9.91 / 10.06 | 9.95 / 10.06 | 9.94 / 10.05 |
-| UP/DN mismatch, 0.4 to 0.8 V (%) | 3 | 0.42 / 0.69 | 0.70 / 0.79 | 0.74 / 0.57 | 0.54 / 0.90 | 0.61 / 0.81 | 0.45 / 0.79 | 0.40 / 0.65 |
-| ripple, 200 ps pulses (mV) | 2 | 0.025 / 0.549 | 0.083 / 0.517 | 0.118 / 0.629 | 0.045 / 0.797 | 0.442 / 0.743 | 0.076 / 0.515 | 0.081 / 0.529 |
-| UP charge, 200 ps (fC) |  | 1.47 / 0.15 | 0.71 / 6.54 | 9.65 / 0.30 | 1.05 / 0.00 | 5.38 / 0.83 | 0.82 / 0.00 | 0.80 / 0.01 |
-| DN charge, 200 ps (fC) |  | 1.70 / 0.02 | 1.67 / -6.53 | 1.59 / -0.20 | 1.59 / 0.01 | 1.50 / 0.35 | 1.68 / 0.00 | 1.63 / 0.00 |
-| UP charge less its 2 fC hand value (fC) | 9 (plan's budget) | -0.52 / -1.87 | -1.28 / 4.52 | 7.66 / -1.72 | -0.94 / -2.01 | 3.39 / -1.19 | -1.17 / -2.01 | -1.18 / -2.00 |
-| DN charge less its 2 fC hand value (fC) | 9 (plan's budget) | -0.29 / -2.00 | -0.33 / -6.53 | -0.40 / -2.22 | -0.39 / -2.00 | -0.48 / -1.66 | -0.31 / -2.00 | -0.36 / 0.00 |
-| supply, pump and IBIAS (uA) | 40 with the reference | 19.9 / 20.3 | 19.4 / 19.7 | 19.7 / 20.1 | 20.3 / 20.6 | 20.5 / 20.9 | 19.6 / 19.9 | 19.8 / 20.2 |
+| pump current (uA) | 9.8 to 10.2 | 10.08 / 9.96 | 10.07 / 10.06 | 10.1 / 9.968 | 10.06 / 9.955 | 10.06 / 10.09 | 10.06 / 10.06 | 10.05 / 9.972 |
+| UP/DN mismatch, 0.4 to 0.8 V (%) | 3 | 0.685 / 0.5484 | 0.7943 / 2.232 | 0.5687 / 0.5316 | 0.9017 / 0.5961 | 0.8145 / 0.5577 | 0.7858 / 1.977 | 0.648 / 0.5988 |
+| ripple, 200 ps pulses (mV) | 2 | 0.5487 / 2.567 | 0.5173 / 1.645 | 0.629 / 1.6 | 0.7975 / 3.011 | 0.7433 / 3.332 | 0.5146 / 2.236 | 0.5292 / 2.134 |
+| supply, pump and IBIAS (uA) | 40 with the reference | 20.29 / 30.59 | 19.7 / 30.43 | 20.06 / 30.37 | 20.6 / 30.89 | 20.9 / 31.83 | 19.9 / 30.56 | 20.18 / 30.49 |
+| pulse gain (%) | 75 to 125 | 5.785 / 79 | 10.13 / 117.9 | 33.05 / 114 | 2.901 / 83.04 | 7.638 / 92.21 | 7.658 / 73.96 | 8.346 / 80.97 |
+| net charge at equal widths (fC) | 9 (plan) | 0.007654 / 1.37 | -0.02036 / 1.953 | 0.07228 / 1.623 | -0.02526 / 1 | 0.07592 / 0.8618 | -0.02241 / 1.623 | -0.01963 / 1.584 |
+| UP charge, 200 ps, charge bench (fC) |  | 0.1489 / 1.563 | 6.535 / 1.51 | 0.305 / 1.354 | 0.00465 / failed | 0.8305 / 1.704 | 0.002306 / 1.62 | 0.0121 / 1.552 |
+| DN charge, 200 ps, charge bench (fC) |  | 0.01529 / 1.146 | -6.533 / 0.9165 | -0.2028 / 0.6981 | 0.007373 / failed | 0.3486 / 1.379 | 0.003271 / 1.249 | 0.00263 / 1.176 |
+| UP charge, 200 ps, pulse bench (fC) |  | 0.08138 / 1.647 | -0.007551 / 1.591 | 0.08282 / 1.426 | 0.05806 / 1.737 | 0.1603 / 1.776 | 0.02353 / 1.704 | 0.02522 / 1.634 |
+| DN charge, 200 ps, pulse bench (fC) |  | 0.09433 / 1.105 | 0.04759 / 0.8691 | 0.08309 / 0.6561 | 0.1303 / 1.337 | 0.1656 / 1.352 | 0.1003 / 1.207 | 0.09594 / 1.131 |
+| ripple in lock (mV) |  | not run / 2.077 | not run / 1.818 | not run / 1.837 | not run / 2.446 | not run / 2.537 | not run / 1.827 | not run / 1.864 |
+
+- The pulse gain is 79 to 118 % at six corners and 73.96 % at slow_n_fast_p, where the row asks for 75 %. After extraction the steering switches' gates rise in about 100 ps, against 30 ps on the schematic, and an NMOS switch steering to VCTRL at 0.6 V conducts only over the top 150 mV of its gate's swing. The switches therefore conduct for less than the pulse, by an amount that still depends a little on the width at 200 and 250 ps. A lone 100 ps pulse passes under 0.2 fC.
+- The ripple fails the 2 mV row at five corners, up to 3.33 mV at fast_hot, and reads 1.8 to 2.5 mV in lock. On an extraction of the same layout before the final sizing, VCTRL at typical stayed within 0.07 mV over the period outside two spikes of under 0.5 ns at the pulse edges, of +0.8 and -1.1 mV. The first design read 0.51 to 0.80 mV. We have not found where the edges reach VCTRL.
+- The PARK error at the edges of the acquisition bench is 28 to 71 mV, the held side's swing 0.47 to 1.09 % (0.08 to 0.14 % on the schematic) and the IBIAS line's move 0.28 to 0.45 %. Each edge also kicks the IBIAS line by 4.1 to 6.8 mV for about 1 ns, while the held current stays within its swing.
+- The charge bench failed at fast_cold: one of its operating points needed ngspice's transient fallback, which the runner refuses.
+- The loop of the PARK buffer keeps 48.7 to 56.0 deg and 10.7 to 12.6 dB at the seven corners, with MB2's gate broken in a copy of the extracted netlist.
+
+## Supply
+
+The state with UP on and DN parked draws the most, about 9.7 uA more than both on, as the buffer supplies the parked DN current from VDD. The other three states are within 0.7 uA of each other. Figures in uA at VCTRL 0.4 to 0.8 V, the largest of the three levels, on the extracted pump (the schematic is within 0.02 uA), with the bench's 2.5 uA IBIAS drawn from VDD:
+
+| corner | both parked | UP on, DN parked | DN on, UP parked | both on | pin check, worst (%) |
+|---|---|---|---|---|---|
+| typical | 20.90 | 30.59 | 20.46 | 20.91 | -4.51 |
+| slow_cold | 20.65 | 30.43 | 20.41 | 20.69 | -3.28 |
+| slow_hot | 20.69 | 30.37 | 20.27 | 20.67 | -4.39 |
+| fast_cold | 21.20 | 30.89 | 20.74 | 21.21 | -4.70 |
+| fast_hot | 21.98 | 31.83 | 21.27 | 22.01 | -7.41 |
+| slow_n_fast_p | 20.77 | 30.56 | 20.49 | 20.82 | -3.29 |
+| fast_n_slow_p | 20.78 | 30.49 | 20.43 | 20.78 | -3.55 |
+
+In fll_pump the reference's output is the pump's IBIAS, so the two are added once: 31.83 uA at fast_hot less the bench's 2.5 uA, plus the extracted current_reference's 8.3 uA at most (run 2026-12-20-reference-extracted-rc, which includes its output), is about 37.6 uA of the 40 uA row. The reference's start-up branch (design review W5) keeps its current.
+
+## Random mismatch
+
+The 40-sample Monte Carlo at typical of run 2026-12-20-steered-sizing used the kit's local mismatch sections with seeds 1 to 40, each sample trimmed by the bench's own search, on the schematic.
+
+| VCTRL (V) | mean (%) | sigma (%) | larger of abs(mean - 3 sigma) and abs(mean + 3 sigma) (%) |
+|---|---|---|---|
+| 0.4 | 0.572 | 0.555 | 2.24 |
+| 0.6 | 0.220 | 0.552 | 1.88 |
+| 0.8 | 0.099 | 0.551 | 1.75 |
+
+The row allows 4 %, and we size for 2 % on the schematic. The first design's mirrors read 1.93 % at 0.4 V on the same seeds (run 2026-12-19-sizing-3). The steered pump's systematic mean at 0.4 V is larger: MN1 keeps 160 mV against its 153 mV of saturation voltage there at typical, and less at the slow corners.
+
+On both views of run 2026-12-20-steered-extracted, 40 samples each (the extracted netlist lists every finger as its own device, with its own draws, so the two views do not draw the same numbers):
 
 | VCTRL (V) | schematic mean / sigma / 3 sigma (%) | extracted mean / sigma / 3 sigma (%) |
 |---|---|---|
-| 0.4 | 0.47 / 0.49 / 1.93 | 0.71 / 0.47 / 2.11 |
-| 0.6 | 0.11 / 0.49 / 1.57 | 0.35 / 0.47 / 1.75 |
-| 0.8 | -0.21 / 0.49 / 1.66 | 0.04 / 0.47 / 1.44 |
+| 0.4 | 0.572 / 0.555 / 2.24 | 0.393 / 0.463 / 1.78 |
+| 0.6 | 0.220 / 0.552 / 1.88 | 0.027 / 0.453 / 1.39 |
+| 0.8 | 0.099 / 0.551 / 1.75 | -0.101 / 0.452 / 1.46 |
 
-The Monte Carlo ran 40 samples at typical on each view, with seeds 1 to 40 and each sample trimmed. The extracted netlist lists every finger as its own device, with its own draws, so the two views do not draw the same numbers.
+## Bench times
 
-These figures moved by more than a quarter of their margin:
-- Pump current, at every corner (9.91 to 9.96 uA to 10.05 to 10.10 uA), and with it the code, one higher at every corner. The wiring of the source nodes is the same for SN1, SN2 and SN0 although the switches are scaled to their currents (design review L4), so the pump reads about 1 % low at a given code and the trim lands on the next one. The current stays inside 9.8 to 10.2 uA.
-- Ripple, at typical, slow_hot and fast_cold (up to 0.80 mV at fast_cold, against 2 mV). The rails' resistance carries most of it (design review L2, run 2026-12-19-pump-rails).
-- UP charge less its hand value at slow_cold, slow_hot and fast_hot, and DN at slow_cold. A 200 ps pulse passes almost nothing at five corners, because the wiring loads the nodes between the sources and their cascodes and the source nodes with 107 to 166 fF, which a pulse of 2 fC cannot move (design review L1). At slow_cold the bench reads 6.5 fC on UP and -6.5 fC on DN.
+Each bench ran once at typical on the extracted steered pump, alone on one core, in run 2026-12-20-steered-extracted:
 
-The mismatch rose by up to 0.36 %, to at most 0.90 % at fast_cold, and the 3 sigma at 0.4 V to 2.11 %, over the 2 % we size for on the schematic and inside the 4 % row. Both follow from the same wiring as the pump current, which shifts the mean. The supply rises by 0.35 uA, the gate current of MDC.
-
-An earlier run with capacitance only, on the layout of commit cad2498, is kept as run 2026-12-19-pump-extracted. It found the loaded nodes and the coupling of the first layout (run 2026-12-19-pump-coupling), and saw none of the resistance.
-
-The fault dn_finger_dropped (MN1 loses one of its 16 fingers in both views) passes DRC and LVS and gives a mismatch of 6.95 % at typical on its extracted netlist, against the 3 % row (run 2026-12-19-dn-finger-dropped).
-
-## Sizing runs
-
-| run | ranking | outcome |
+| bench | wall (s) | CPU (s) |
 |---|---|---|
-| 2026-12-19-sizing | least margin over every row | 3 sigma 2.13 %; gain error 4.8 % at fast_hot (trial 0 of the third run, which started from these sizes); superseded |
-| 2026-12-19-sizing-2 | least margin, with gain_error added | gain error 1.36 % bought with 4 um2 PMOS units, 3 sigma 3.49 %; not kept |
-| 2026-12-19-sizing-3 | least margin over every row but gain_error first, PMOS units of 16 um2 or more | 3 sigma 1.93 %, gain error 2.5 % at fast_hot; kept |
-
-## Pulses
-
-The charge that a pulse passes does not follow its width (design review S4, V2 and V3). A short pulse passes less or more than its current times its width, depending on the corner, because each long current source forms its channel from its own cascode node when its source switch closes. Long pulses pass too little, because the switched source kicks the mirror gate line through Cgs and the diode brings it back only slowly (about 200 ns in the review's runs, design review V2): a 20 ns pulse passes 106 to 145 fC of 200 fC, and UP and DN differ by up to 19 %. The updn row measures at DC and cannot see either.
-
-The kit's MOS models are quasi-static. With the long devices split into four segments, which lets their channel charge travel along them, a 200 ps pulse passes almost nothing:
-
-| segments | 200 ps UP / DN (fC) | 2 ns UP / DN (fC) | 20 ns UP / DN (fC) |
-|---|---|---|---|
-| 1 (as drawn) | 1.47 / 1.70 | 22.2 / 15.1 | 121 / 114 |
-| 2 | 1.05 / 1.45 | 13.7 / 13.6 | 119 / 104 |
-| 4 | 0.08 / 0.00 | 15.2 / 12.1 | 120 / 99 |
-| 8 | 0.01 / -0.01 | 16.1 / 11.5 | 125 / 96 |
-
-From run 2026-12-19-segments, at typical. The ripple row, the plan's 9 fC budget and the lock ripple all hold on the quasi-static models, but a source-switched pump built from these long devices has a dead zone longer than its 200 ps pulses. Keeping the sources always on and steering their current would change the pump's architecture, so it needs its own review before the layout is drawn. The cases stand as listed misses in `tests/test_pump_pulses.py` and `signoff/pending`.
+| updn | 30.6 | 19.7 |
+| supply | 61.9 | 56.0 |
+| ripple | 105.1 | 103.9 |
+| pulse | 181.8 | 179.4 |
+| acquisition | 186.9 | 185.4 |
+| charge (200 ps, no filter step) | 313.8 | 310.9 |
 
 ## Layout
 
-`blocks/charge_pump.py` draws the pump from the library's primitives, from the same description that writes its schematic. The device cells stand in three rows, and the three capacitor arrays are drawn over them.
-
-The device sizes drawn are those of sizing run 2026-12-19-sizing-3, unchanged. Its 40-sample schematic 3 sigma was 1.93 % at VCTRL = 0.4 V, inside the 2 % we size for. At slow_cold MN1 keeps 0.12 V across it at VCTRL = 0.4 V, 5 mV under the model's saturation voltage, and MP1 keeps 0.21 V against 0.18 V at 0.8 V (run 2026-12-19-headroom). The mismatch there stays at 0.70 % over the range. Only the arrays' shapes were chosen for the layout: the loop filter as 4 x 16 units, so that it spans the NMOS mirror's 229 um, and the decoupling arrays as two columns, so that every group reaches the array's side with its terminal.
+`blocks/charge_pump.py` draws the pump from the library's primitives, from the same description that writes its schematic. The device cells stand in three rows with two routing channels between them, and the capacitor arrays are drawn over them.
 
 | cell | contents | ring |
 |---|---|---|
-| cp_nmos_mirror | MN0, MN1, MN2 in the 2 x 7 common-centroid array, cascodes MNC0 to MNC2 | ptap |
+| cp_nmos_mirror | MN0, MN1, MN2 in the 2 x 7 common-centroid array, cascodes MNC0 to MNC2; drawn mirrored | ptap |
 | cp_pmos_mirror | MP0, MP1 in the 3 x 4 array, cascodes MPC0, MPC1 | ntap |
-| cp_nmos_switches | MNS and MNK as one interdigitated pair, replicas MNR0 and MNR2 | ptap |
-| cp_pmos_switches | MPS and MPK as one interdigitated pair, replica MPR0 | ntap |
-| cp_nmos_bias, cp_pmos_bias | MN3, MNB, MNQ, MNP, and MP3, MPC, MPQ, MPB | ptap, ntap |
-| cp_nmos_drivers, cp_pmos_drivers | the NMOS and the PMOS of the six driver inverters, and MDC | ptap, ntap, and a ptap guard ring around both |
-| cp_filter | CF, 64 units in 4 x 16 with a ring of 44 dummy units whose plates are tied to VSS | none |
-| cp_decap_vss, cp_decap_vdd | CVPARK, CNCAS and CIBIAS on VSS, CPCAS and CPBIAS on VDD, two columns each | none |
+| cp_nmos_drivers | the NMOS of the six driver inverters, MDC, and the pair MNS/MNK | ptap |
+| cp_pmos_drivers | the PMOS of the six driver inverters and the pair MPS/MPK | ntap; a ptap guard ring around both driver cells |
+| cp_nmos_buffer, cp_pmos_buffer | the buffer's NMOS and PMOS, two rows each; the PMOS cell drawn mirrored | ptap, ntap |
+| cp_nmos_bias, cp_pmos_bias | MN3, MNB, MNQ and MP3, MPC, MPQ | ptap, ntap |
+| cp_filter | CF, 64 units in 4 x 16 with a ring of dummy units tied to VSS | none |
+| cp_decap_vss, cp_decap_vdd | CIBIAS, CNCAS, CPARK on VSS, CPCAS, CPBIAS on VDD | none |
+| cp_miller | CMB and CXB, bottom plates on PARK | none |
 
-- A pair is built from units of two fingers. A unit's outer strips are the node that both switches hang on (SN1 or SP1) and its centre strip is the switch's own source (VSS or VPARK). Neighbouring units therefore abut on that node only. MNS and MNK take 16 and 4 units in a point-symmetric row, and a dummy unit stands at each end behind a diffusion break.
-- Every device cell has its own tap ring, so each matched group has a guard ring. A ptap guard ring of its own surrounds the two driver cells and separates them from the analog cells.
-- Each cell ends its nets on Metal3 spines. The top level gives every net one Metal4 track in one of two channels and drops Metal3 from the spines to it. IBIAS and NCAS cross between the channels on Metal3 bridges at the left edge. Each port's track runs out to the nearer side of the outline, where its pin is.
-- VCTRL takes the top track of the lower channel, beside VSS and the rings of the cells above. The pulses, the driver outputs and the switched source nodes take the bottom tracks. In the mirrors' rows the sources' tracks lie below the drains', and the cascode rows stand at the spine end of each array, so the drain and output tracks stay short.
-- The rails are 1.5 um Metal4 tracks, and every ring is tapped along its side that faces a channel, at points no more than 30 um apart. The drivers run on rails of their own, joined to the pump's rails only at the pins, with the gate capacitor MDC between them beside the inverters. Their edge currents then stay out of the rails that the mirrors and the loop filter are referred to.
-- The capacitor arrays stand over the device cells. Their bottom plates are one Metal5 sheet per array (VSS under the loop filter), which shields the devices from VCTRL's top plate, and the device routing stays on Metal1 to Metal4. Side by side, the device plane (22,368 um2) and the arrays (18,711 um2) would need about 41,000 um2 against the 30,000 um2 row.
-
-The first extractions showed how much the wiring next to VCTRL matters (run 2026-12-19-pump-coupling). With the channel's tracks in name order, UPT ran beside VCTRL (6.5 fF), and in the mirrors' cascode rows DN1 and UP1 ran beside it for the length of the row (34 and 21 fF). The ripple read 0.62 to 0.78 mV at the seven corners against 0.03 to 0.44 mV on the schematic, and with the DN1 and UP1 couplings taken out of the netlist it fell to 0.05 mV at typical. With the present track order they are 1.6 and 1.4 fF. The resistance of the rails mattered as much once it was extracted (run 2026-12-19-pump-rails). On one shared 0.3 um rail the ripple at typical was 1.11 mV, and 0.07 mV with the rails' resistance set to zero. The drivers' own rails, MDC and the 1.5 um rails brought it to 0.55 mV. A separate return of the loop filter's plate to the pin made it 3.6 mV and was dropped.
+- The matched sources now sit on their rails. In the mirrors each row's source track runs across to the ring's Metal1 on both sides.
+- Each steering pair stands in its driver cell, on top of the inverters that drive its gates, and the steered drain nodes run across the pump instead. Their own capacitance matters little, because the node moves only by the difference between PARK and VCTRL, but coupling into them does: with the pairs first put in the driver cells, 6 fF from DNB to DNC added about 8 fC to each DN pulse and the pulse gain read 145 % after extraction. The spine of each drain node now stands between PARK's and VCTRL's, away from the gate spines. On the first steered layout, with the pairs beside the mirrors' cascode spines and the first buffer, the extracted pump read 134 % of pulse gain and passed 1.42 and 1.02 fC for 200 ps UP and DN pulses at typical. After extraction the switches' gates still rise in about 100 ps, against 30 ps on the schematic, and an NMOS switch steering to VCTRL at 0.6 V conducts only over the top 150 mV of its gate's swing, so a 100 ps pulse passes almost nothing. The frequency detector's pulses are 200 ps or longer.
+- The buffer's IBIAS spine stands at the near end of its cells and BX, BY and PARK at the far end. In the channels the bias lines run between the VDD and VSS tracks, and PARK, DNC and UPC just below them.
+- In the channels, nets other than ports, rails, bias lines and the steered nodes share a Metal4 track where their spans do not overlap (`route.channel`), which keeps the lower channel within its 20 um.
+- The rails, the drivers' own rails and the rings' taps are as in the first design (section First design).
 
 ## Area
 
-signoff measures 26,118 um2 for charge_pump, against the 30,000 um2 row (`runs/2026-12-19-signoff-pump-layout.md`). The split is taken from the placement report (`views/charge_pump.placement.txt`). The two planes overlap, so they add up to more than the outline.
+signoff measures 27,739 um2 for charge_pump, against the 30,000 um2 row (run 2026-12-20-steered-extracted). The split is taken from the placement report (`views/charge_pump.placement.txt`). The two planes overlap, so they add up to more than the outline.
 
 | part | plane | area (um2) | active area (um2) | active fraction |
 |---|---|---|---|---|
 | loop filter, with its dummy ring | capacitor | 14,976 | 6,659 of MIM | 0.445 |
 | decoupling arrays | capacitor | 3,735 | 2,705 of MIM | 0.724 |
-| NMOS mirror | device | 5,796 | 924 of matched gate | 0.159 |
-| PMOS mirror | device | 3,217 | 480 of matched gate | 0.149 |
-| switch pairs and replicas | device | 1,060 | 21 of pair gate | 0.020 |
-| drivers and park bias | device | 1,991 | | |
-| wiring and space between device cells | device | 10,304 | | |
-| device plane | device | 22,368 | | |
+| Miller capacitors | capacitor | 311 | 180 of MIM | 0.579 |
+| mirrors | device | 7,941 | 1,404 of matched gate | 0.177 |
+| drivers and steering pairs | device | 1,144 | 1 of pair gate | |
+| PARK buffer | device | 1,836 | | |
+| cascode bias | device | 770 | | |
+| wiring and space between device cells | device | 11,828 | | |
+| device plane | device | 23,519 | | |
 
-The mirrors' areas here are their rings' outlines. signoff measures the stand-alone cells, with their implants and wells, at 5846.9 and 3334.0 um2.
+The steered pump is 1,621 um2 larger than the first design's 26,118 um2. The buffer cells took the middle row's free space, and the upper channel had to grow by 6 um for the buffer's nets and the Miller array's landings. We aimed at 12,000 um2, 1.8 times the cmim area of 10 pF. The loop filter's ring of dummy units and the TopMetal1 spacing to their tied plates set a unit pitch of 11.72 um, so the filter alone takes 14,976 um2, and the device plane's width is the 225 um of the NMOS mirror's 2 x 7 array. The miss is listed in `signoff/pending`.
 
-We aimed at 12,000 um2, 1.8 times the cmim area of 10 pF, and the layout misses it by a factor of 2.2. Two things set the outline. The loop filter's ring of dummy units adds 44 units to its 64, and the TopMetal1 spacing between VCTRL's plates and the dummies' tied plates sets a unit pitch of 11.72 um, so the filter alone takes 14,976 um2. The device plane's width is the 229 um of the NMOS mirror's 2 x 7 array of 23 um units, and its height the three rows and two channels, which the drivers' own rails, MDC and the 1.5 um rails made 11 um taller than the first layout. Without the dummy ring the 64 units would take about 8,800 um2, but the devices would then no longer fit under them. The miss is listed in `signoff/pending`.
+## First design
+
+The first pump switched each matched source at its own source, between the source and its rail, and a park switch on the opposite phase held the source at VPARK while the side was off. MN0, MN2 and MP0 carried always-on replica switches scaled to their current. It is still built by `design.sources = "switched"`, with the same mirrors, drivers and filter, switch pairs of 64/0.13 and 16/0.13 um, the VPARK branch (MPB, MNP, CVPARK), and a layout whose placement report is that of commit 52db6c1, line for line.
+
+It was laid out and passed drc, lvs and pex, and its DC rows held after extraction, but it cannot pass short pulses. Each long source forms its channel from its own cascode node when its switch closes, which the kit's quasi-static models show only when the device is split into segments (run 2026-12-19-segments):
+
+| segments | 200 ps UP / DN (fC) | 2 ns UP / DN (fC) | 20 ns UP / DN (fC) |
+|---|---|---|---|
+| 1 (as drawn) | 1.47 / 1.70 | 22.2 / 15.1 | 121 / 114 |
+| 4 | 0.08 / 0.00 | 15.2 / 12.1 | 120 / 99 |
+| 8 | 0.01 / -0.01 | 16.1 / 11.5 | 125 / 96 |
+
+On its extracted netlist a 200 ps pulse passed under 0.17 fC at every corner, and the pulse gain read 3 to 33 % (run 2026-12-20-first-design-pulse). On the schematic its pulse bench failed at every corner, because its parked source nodes took longer than the bench's 200 ns periods to reach their periodic level. Its other figures, schematic and extracted, are in the tables above.
 
 ## Open rows
 
-Every pump row of the specification but the area is about fll_pump, which is not built, so signoff does not judge these figures yet. The rows and the parts they wait for are listed in `signoff/pending`. `make benches` runs the short form of the benches at typical in CI with the project's runner, on the schematic and on signoff's extracted netlist, and fails only when a run fails. The charge bench on the extracted pump runs once a job, in the test of the listed miss dead_zone. The other corners, the schematic benches with their operating points and the Monte Carlo on both views run in `make flow`, out of CI, for CI time; their figures are in the run records named below.
+Every pump row of the specification but the area is about fll_pump, which is not built, so signoff does not judge these figures yet. The rows, the parts they wait for and the listed misses are in `signoff/pending`. `make benches` runs the short form of the benches at typical in CI with the project's runner, on the schematic and on signoff's extracted netlist (updn, ripple, supply, pulse and acquisition), and fails only when a run fails. The charge bench on the extracted pump runs once a job, in `tests/test_pump_pulses.py`. The other corners, the schematic benches with their operating points, the loop margins, the power-up runs and the Monte Carlo on both views run in `make flow`, out of CI for CI time. Their figures are in the run records named above.

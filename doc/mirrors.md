@@ -6,14 +6,14 @@ In each row the source tracks lie below the drain tracks, the cascode row stands
 
 ## pump_nmos_mirror
 
-IBIAS enters MNC0's drain, which is also the gate of MN0, MN1 and MN2, so MN0 is the diode of a low-voltage cascode mirror. The sources are separate ports because each is switched, or replica-switched, in the pump.
+IBIAS enters MNC0's drain, which is also the gate of MN0, MN1 and MN2, so MN0 is the diode of a low-voltage cascode mirror. The sources are separate ports, because the first design switched or replica-switched each of them in the pump; the steered pump ties them to VSS.
 
 | device | units or fingers | W/L (um) | role |
 |---|---|---|---|
 | MN0 | 2 units | 6/11 each | bias input, 2.5 uA |
 | MN1 | 8 units | 6/11 each | DN current source, 10 uA |
 | MN2 | 4 units | 6/11 each | PMOS bias leg, 5 uA |
-| MNC0, MNC1, MNC2 | 2, 8, 4 fingers | 1.5/0.4 a finger | cascodes, in the ratio of their sources |
+| MNC0, MNC1, MNC2 | 2, 8, 4 fingers | 0.5/0.4 a finger | cascodes, in the ratio of their sources |
 
 | port | direction | notes |
 |---|---|---|
@@ -32,7 +32,7 @@ MP0 is the bias leg's diode and MP1 the UP current source. Both are cascoded, MP
 |---|---|---|---|
 | MP0 | 4 units | 5/8 each | diode of the bias leg, 5 uA |
 | MP1 | 8 units | 5/8 each | UP current source, 10 uA |
-| MPC0, MPC1 | 4, 8 fingers | 2/0.5 a finger | cascodes, in the ratio of their sources |
+| MPC0, MPC1 | 4, 8 fingers | 2.5/0.5 a finger | cascodes, in the ratio of their sources |
 
 | port | direction | notes |
 |---|---|---|
@@ -44,7 +44,7 @@ MP0 is the bias leg's diode and MP1 the UP current source. Both are cascoded, MP
 
 ## Figures
 
-The unit sizes are those of sizing run 2026-12-19-sizing-3 (`doc/charge_pump.md`). These figures are from the sign-off run recorded in `runs/2026-12-19-signoff-pump-layout.md`. Both cells pass DRC, LVS and extraction.
+The unit sizes are those of sizing run 2026-12-19-sizing-3 and the cascodes' fingers those of run 2026-12-20-steered-sizing (`doc/charge_pump.md`). The table is from the sign-off run recorded in `runs/2026-12-19-signoff-pump-layout.md`, on the earlier cascodes (1.5 and 2 um fingers). With the present cascodes signoff measures 5618 and 3393.5 um2 (run 2026-12-20-steered-extracted), and both cells pass DRC and LVS in every CI run.
 
 | cell | outline (um) | area (um2) | wiring capacitance (fF) |
 |---|---|---|---|

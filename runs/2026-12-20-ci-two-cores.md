@@ -1,5 +1,29 @@
 # CI on two cores
 
+## Commit b2843c8, the steered pump
+
+Command: `HOME=$(mktemp -d) taskset -c 0,1 /usr/bin/time -v bash .ci/run` on a clean clone of commit b2843c8 beside the shared folder, while other runs used the machine's other cores.
+
+| figure | value |
+|---|---|
+| wall time | 20 min 58 s (1258 s) |
+| user and system time | 1850 s (30.8 core-minutes) |
+| exit | 0 |
+
+pytest passed 487 tests with 3 listed misses as expected failures, in 512 s. The antenna deck was clean on all four cells. `make benches` passed, and the sign-off ended SIGNOFF OPEN with lock, rebuilt, lvs, pex, drc and faults passing. From the time stamps of make's trace lines:
+
+| stage | time (s) |
+|---|---|
+| venv | 65 |
+| layouts | 5 |
+| one extraction of each cell | 12 |
+| pytest on two workers | 513 |
+| antenna | 23 |
+| benches at typical | 428 |
+| signoff | 212 |
+
+The steered pump adds the pulse, acquisition and loop tests on the schematic, the pin check's weak-buffer run, and the pulse and acquisition benches on the extracted pump at typical to `make benches`. The charge run of the extracted pump in pytest now takes about 5 minutes, against 11 on the first design.
+
 ## Commit 1913c9b, within the budget
 
 The same command on a clean clone of commit 1913c9b, which differs from 3113b3f below only in documents, ended with exit 0 and the same results (414 passed, 5 listed misses, the antenna deck clean on the four cells, `make benches` passed, SIGNOFF OPEN with lock, rebuilt, lvs, pex, drc and faults passing).
