@@ -50,6 +50,7 @@ The buffer holds PARK at VCTRL, whose only load in it is MB1's gate. It is two s
 | PARK error at the edges of the acquisition bench | 12.5 to 52.6 mV on the schematic, 28.2 to 70.7 mV extracted | 2026-12-20-steered-schematic, 2026-12-20-steered-extracted |
 | PARK error at the operating points | 3.5 to 7.9 mV on the schematic, 3.1 to 7.6 mV extracted | 2026-12-20-steered-schematic, 2026-12-20-steered-extracted |
 | offset, 40 samples at typical, standalone | 6.9 mV sigma | 2026-12-20-park-buffer |
+| start-up with the pump, VDD ramped in 1 and 100 us, four states, slow_cold, typical and fast_hot, both views | every run ends within 0.001 uA and 0.05 uV of its operating point | 2026-12-20-steered-powerup |
 
 The margins came first. A second Miller capacitor on BX lifted the gain margin with a held side from about 2 dB to 11 dB and more, at the cost of the first stage's recovery after a held side (run 2026-12-20-park-buffer). PARK is then still 70.7 mV (slow_hot, extracted) off VCTRL when the parked side is steered again, against the 20 mV we hold it to. That moves a steered drain node of about 20 fF by that much, about 1 fC of the 9,000 fC that the held side gives in the period. It is a listed miss.
 
