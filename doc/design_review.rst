@@ -241,7 +241,7 @@ Findings R1 to R7 come from the first review of the plan, which recomputed its b
      - On the first design's extracted netlist the charge bench took 9.5 core-minutes, so the pulse, ripple and updn rows at seven corners and the Monte Carlo runs would not fit CI's 100 core-minutes.
      - high
      - The pulse bench runs both width cases and the lone pulses in one 2.8 us transient. Every bench was timed on the extracted steered pump on one core (run 2026-12-20-steered-extracted). CI runs the extracted pump at typical only, and the seven corners and Monte Carlo runs are flow runs.
-     - The two-core CI record in runs/2026-12-20-ci-two-cores.md, renewed for this change: 21 minutes and 31 core-minutes.
+     - The two-core CI record in runs/2026-12-20-ci-two-cores.md, renewed for this change: 19.6 to 21 minutes and 29 to 31 core-minutes.
    * - F4
      - gain_pct is Q(250, 200) - Q(200, 250), so a charge per pulse that does not depend on width cancels and the pulse row cannot see it.
      - medium

@@ -1,5 +1,9 @@
 # CI on two cores
 
+## Commit 5c7012f, the steered pump
+
+Command: `HOME=$(mktemp -d) taskset -c 0,1 /usr/bin/time -v bash .ci/run` on a clean clone of commit 5c7012f beside the shared folder, while other runs used the machine's other cores: exit 0 in 19 min 34 s (1174 s) and 1740 s of user and system time (29.0 core-minutes). pytest passed 487 tests with 3 listed misses as expected failures in 450 s, the antenna deck was clean on all four cells, `make benches` passed, and the sign-off ended SIGNOFF OPEN with lock, rebuilt, lvs, pex, drc and faults passing. The stages started at 0, 52, 57, 68, 518, 537 and 982 s (venv, layouts, extraction, pytest, antenna, benches, signoff). The commit after b2843c8 changed the placement report's group names and the pending list.
+
 ## Commit b2843c8, the steered pump
 
 Command: `HOME=$(mktemp -d) taskset -c 0,1 /usr/bin/time -v bash .ci/run` on a clean clone of commit b2843c8 beside the shared folder, while other runs used the machine's other cores.
