@@ -79,14 +79,9 @@ def _switched(table, units):
     out = []
 
     # SOURCE SWITCH PAIRS
+    out += _pairs(table, "switch", (("SN1", "VSS"), ("SN1", "VPARK"), ("SP1", "VDD"), ("SP1", "VPARK")))
     nw, nl = table.length("switch.nmos_finger_w"), table.length("switch.nmos_l")
     pw, pl = table.length("switch.pmos_finger_w"), table.length("switch.pmos_l")
-    mns, mnk = table.count("switch.MNS", high=64), table.count("switch.MNK", high=64)
-    mps, mpk = table.count("switch.MPS", high=64), table.count("switch.MPK", high=64)
-    out += [Device("MNS", "nmos", "SN1", "DNT", "VSS", "VSS", nw * mns, nl, mns),
-            Device("MNK", "nmos", "SN1", "DNB", "VPARK", "VSS", nw * mnk, nl, mnk),
-            Device("MPS", "pmos", "SP1", "UPB", "VDD", "VDD", pw * mps, pl, mps),
-            Device("MPK", "pmos", "SP1", "UPT", "VPARK", "VDD", pw * mpk, pl, mpk)]
 
     # ALWAYS-ON REPLICA SWITCHES
     for name, source, ratio in (("MNR0", "SN0", Fraction(units["MN0"], units["MN1"])),
@@ -112,14 +107,7 @@ def _steered(table):
 
     # STEERING PAIRS
     # Each source's current goes to VCTRL while its pulse is high and to PARK otherwise.
-    nw, nl = table.length("steer.nmos_finger_w"), table.length("steer.nmos_l")
-    pw, pl = table.length("steer.pmos_finger_w"), table.length("steer.pmos_l")
-    mns, mnk = table.count("steer.MNS", high=64), table.count("steer.MNK", high=64)
-    mps, mpk = table.count("steer.MPS", high=64), table.count("steer.MPK", high=64)
-    out += [Device("MNS", "nmos", "VCTRL", "DNT", "DNC", "VSS", nw * mns, nl, mns),
-            Device("MNK", "nmos", "PARK", "DNB", "DNC", "VSS", nw * mnk, nl, mnk),
-            Device("MPS", "pmos", "VCTRL", "UPB", "UPC", "VDD", pw * mps, pl, mps),
-            Device("MPK", "pmos", "PARK", "UPT", "UPC", "VDD", pw * mpk, pl, mpk)]
+    out += _pairs(table, "steer", (("VCTRL", "DNC"), ("PARK", "DNC"), ("VCTRL", "UPC"), ("PARK", "UPC")))
 
     # CASCODE BIAS AND PARK BUFFER
     out += _cascode_bias(table)
@@ -129,6 +117,18 @@ def _steered(table):
     # IBIAS comes first, so that the VSS array's landings clear the lower channel.
     out += _decoupling(table, (("IBIAS", "VSS"), ("NCAS", "VSS"), ("PARK", "VSS"), ("PCAS", "VDD"), ("PBIAS", "VDD")),
                        "decap.steered")
+    return out
+
+
+def _pairs(table, section, nets):
+    """MNS, MNK, MPS and MPK from a sizes section, each on its (drain, source) of nets in that order."""
+    out = []
+    gates = {"MNS": "DNT", "MNK": "DNB", "MPS": "UPB", "MPK": "UPT"}
+    for (name, gate), (drain, source) in zip(gates.items(), nets):
+        kind, body = ("nmos", "VSS") if name.startswith("MN") else ("pmos", "VDD")
+        width, length = table.length(f"{section}.{kind}_finger_w"), table.length(f"{section}.{kind}_l")
+        fingers = table.count(f"{section}.{name}", high=64)
+        out.append(Device(name, kind, drain, gate, source, body, width * fingers, length, fingers))
     return out
 
 

@@ -1,37 +1,12 @@
-from pathlib import Path
-
 import pytest
 
 from blocks import charge_pump
 from iseo_trim import sim, sizes, sizing
-
-ROOT = Path(__file__).resolve().parents[1]
-CASES = Path(__file__).parent / "cases"
-SIZES = ROOT / "blocks/charge_pump.sizes.toml"
+from pump_cases import SIZES, pump_netlist, require_buffer
 
 PULSE = ("gain_pct", "equal_width_fc", "q_up_200_fc", "q_dn_200_fc")
 PARK_ERRORS = ("park_peak_mv", "park_edge_mv")
 ACQUISITION = ("park_edge_mv", "park_dc_mv", "ibias_disturbance_pct", "held_swing_pct")
-
-
-def pump_netlist(folder, buffer=None):
-    """The pump as charge_pump.write makes it, its PARK buffer swapped for a case file's lines if given."""
-    path = charge_pump.write(sizes.load(SIZES), folder)
-    if buffer is not None:
-        lines = [line for line in path.read_text().split("\n") if not line.upper().startswith("XMB")]
-        end = lines.index(".ends charge_pump")
-        lines[end:end] = (CASES / buffer).read_text().strip().split("\n")
-        path.write_text("\n".join(lines) + "\n")
-    return path
-
-
-class NoBuffer(Exception):
-    pass
-
-
-def require_buffer(path):
-    if not any(line.startswith("XMB") for line in path.read_text().split("\n")):
-        raise NoBuffer(f"{path}: no XMB devices")
 
 
 def simulate(folder, path, bench, params, wanted):

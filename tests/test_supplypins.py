@@ -1,13 +1,7 @@
-from pathlib import Path
-
 import pytest
 
-from blocks import charge_pump
-from iseo_trim import sim, sizes, supplypins
-
-ROOT = Path(__file__).resolve().parents[1]
-CASES = Path(__file__).parent / "cases"
-SIZES = ROOT / "blocks/charge_pump.sizes.toml"
+from iseo_trim import sim, supplypins
+from pump_cases import pump_netlist, require_buffer
 
 BOTH_ON = 20e-6     # A
 DN = 10e-6          # A
@@ -203,17 +197,6 @@ def test_command_fails_without_a_log(tmp_path, capsys):
 
 # ON THE PUMP
 
-def pump_netlist(folder, buffer=None):
-    """The pump as charge_pump.write makes it, its PARK buffer swapped for a case file's lines if given."""
-    path = charge_pump.write(sizes.load(SIZES), folder)
-    if buffer is not None:
-        lines = [line for line in path.read_text().split("\n") if not line.upper().startswith("XMB")]
-        end = lines.index(".ends charge_pump")
-        lines[end:end] = (CASES / buffer).read_text().strip().split("\n")
-        path.write_text("\n".join(lines) + "\n")
-    return path
-
-
 def supply_log(tmp_path, path):
     run = sim.Run("supply", sim.BENCHES / "supply.sp", sim.corner("typical"))
     sim.batch([run], [path], tmp_path / "runs", workers=1)
@@ -229,13 +212,8 @@ def test_weak_buffer_fails(tmp_path):
         supplypins.check(text)
 
 
-class NoBuffer(Exception):
-    pass
-
-
 def test_pump_buffer_passes(tmp_path):
     path = pump_netlist(tmp_path / "views")
-    if not any(line.startswith("XMB") for line in path.read_text().split("\n")):
-        raise NoBuffer(f"{path}: no XMB devices")
+    require_buffer(path)
     result = supplypins.check(supply_log(tmp_path, path))
     assert abs(result.worst.pct) <= supplypins.LIMIT_PCT

@@ -17,7 +17,7 @@ This is the pump's second design. The first one switched each matched source at 
 
 ## Devices
 
-Sizes are those of `blocks/charge_pump.sizes.toml`. The mirrors are the first design's, sized by run 2026-12-19-sizing-3. The steering pairs and the cascodes were sized by run 2026-12-20-steered-sizing, and the PARK buffer was sized by hand against its own benches (run 2026-12-20-park-buffer). Every element is a kit device.
+Sizes are those of `blocks/charge_pump.sizes.toml`. The mirrors are the first design's, sized by run 2026-12-19-sizing-3. The steering pairs and the cascodes were sized by run 2026-12-20-steered-sizing, and the PARK buffer's sizes were set outside the sizing flow against its own benches (run 2026-12-20-park-buffer). Every element is a kit device.
 
 | devices | role | size |
 |---|---|---|
@@ -131,7 +131,7 @@ From run 2026-12-20-steered-extracted, on signoff's extracted netlist of the ste
 | ripple in lock (mV) |  | not run / 2.077 | not run / 1.818 | not run / 1.837 | not run / 2.446 | not run / 2.537 | not run / 1.827 | not run / 1.864 |
 
 - The pulse gain is 79 to 118 % at six corners and 73.96 % at slow_n_fast_p, where the row asks for 75 %. After extraction the steering switches' gates rise in about 100 ps, against 30 ps on the schematic, and an NMOS switch steering to VCTRL at 0.6 V conducts only over the top 150 mV of its gate's swing. The switches therefore conduct for less than the pulse, by an amount that still depends a little on the width at 200 and 250 ps. A lone 100 ps pulse passes under 0.2 fC.
-- The ripple fails the 2 mV row at five corners, up to 3.33 mV at fast_hot, and reads 1.8 to 2.5 mV in lock. On an extraction of the same layout before the final sizing, VCTRL at typical stayed within 0.07 mV over the period outside two spikes of under 0.5 ns at the pulse edges, of +0.8 and -1.1 mV. The first design read 0.51 to 0.80 mV. We have not found where the edges reach VCTRL.
+- The ripple fails the 2 mV row at five corners, up to 3.33 mV at fast_hot, and reads 1.8 to 2.5 mV in lock. On an extraction of the same layout before the final sizing, VCTRL at typical stayed within 0.07 mV over the period outside two spikes of under 0.5 ns at the pulse edges, of +0.8 and -1.1 mV (run 2026-12-20-steered-layout-trials). The first design read 0.51 to 0.80 mV. We have not found where the edges reach VCTRL.
 - The PARK error at the edges of the acquisition bench is 28 to 71 mV, the held side's swing 0.47 to 1.09 % (0.08 to 0.14 % on the schematic) and the IBIAS line's move 0.28 to 0.45 %. Each edge also kicks the IBIAS line by 4.1 to 6.8 mV for about 1 ns, while the held current stays within its swing.
 - The charge bench failed at fast_cold: one of its operating points needed ngspice's transient fallback, which the runner refuses.
 - The loop of the PARK buffer keeps 48.7 to 56.0 deg and 10.7 to 12.6 dB at the seven corners, with MB2's gate broken in a copy of the extracted netlist.
@@ -202,7 +202,7 @@ Each bench ran once at typical on the extracted steered pump, alone on one core,
 | cp_miller | CMB and CXB, bottom plates on PARK | none |
 
 - The matched sources now sit on their rails. In the mirrors each row's source track runs across to the ring's Metal1 on both sides.
-- Each steering pair stands in its driver cell, on top of the inverters that drive its gates, and the steered drain nodes run across the pump instead. Their own capacitance matters little, because the node moves only by the difference between PARK and VCTRL, but coupling into them does: with the pairs first put in the driver cells, 6 fF from DNB to DNC added about 8 fC to each DN pulse and the pulse gain read 145 % after extraction. The spine of each drain node now stands between PARK's and VCTRL's, away from the gate spines. On the first steered layout, with the pairs beside the mirrors' cascode spines and the first buffer, the extracted pump read 134 % of pulse gain and passed 1.42 and 1.02 fC for 200 ps UP and DN pulses at typical. After extraction the switches' gates still rise in about 100 ps, against 30 ps on the schematic, and an NMOS switch steering to VCTRL at 0.6 V conducts only over the top 150 mV of its gate's swing, so a 100 ps pulse passes almost nothing. The frequency detector's pulses are 200 ps or longer.
+- Each steering pair stands in its driver cell, on top of the inverters that drive its gates, and the steered drain nodes run across the pump instead. Their own capacitance matters little, because the node moves only by the difference between PARK and VCTRL, but coupling into them does: with the pairs first put in the driver cells, 6 fF from DNB to DNC added about 8 fC to each DN pulse and the pulse gain read 145 % after extraction (run 2026-12-20-steered-layout-trials). The spine of each drain node now stands between PARK's and VCTRL's, away from the gate spines. On the first steered layout, with the pairs beside the mirrors' cascode spines and the first buffer, the extracted pump read 134 % of pulse gain and passed 1.42 and 1.02 fC for 200 ps UP and DN pulses at typical (same run). After extraction the switches' gates still rise in about 100 ps, against 30 ps on the schematic (same run), and an NMOS switch steering to VCTRL at 0.6 V conducts only over the top 150 mV of its gate's swing, so a 100 ps pulse passes almost nothing. The frequency detector's pulses are 200 ps or longer.
 - The buffer's IBIAS spine stands at the near end of its cells and BX, BY and PARK at the far end. In the channels the bias lines run between the VDD and VSS tracks, and PARK, DNC and UPC just below them.
 - In the channels, nets other than ports, rails, bias lines and the steered nodes share a Metal4 track where their spans do not overlap (`route.channel`), which keeps the lower channel within its 20 um.
 - The rails, the drivers' own rails and the rings' taps are as in the first design (section First design).

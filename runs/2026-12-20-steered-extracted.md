@@ -191,3 +191,14 @@ The script's table follows. It exited with status 1 because of the failed charge
 | 0.4 | 0.572 | 0.555 | 2.236 | 0.393 | 0.463 | 1.783 |
 | 0.6 | 0.220 | 0.552 | 1.877 | 0.027 | 0.453 | 1.385 |
 | 0.8 | 0.099 | 0.551 | 1.752 | -0.101 | 0.452 | 1.458 |
+
+The pulse bench's lone pulses at the other widths, read from the same run's extracted logs:
+
+| figure | typical | slow_cold | slow_hot | fast_cold | fast_hot | slow_n_fast_p | fast_n_slow_p |
+|---|---|---|---|---|---|---|---|
+| pulse.q_up_100_fc | -0.02234 | -0.02301 | -0.02026 | 0.191 | 0.1139 | -0.02308 | -0.02266 |
+| pulse.q_dn_100_fc | 0.01808 | 0.01818 | 0.01582 | 0.1455 | 0.1456 | 0.018 | 0.01819 |
+| pulse.q_up_500_fc | 5.274 | 5.275 | 5.254 | 5.267 | 5.308 | 5.386 | 5.234 |
+| pulse.q_dn_500_fc | 4.441 | 4.593 | 4.315 | 4.513 | 4.539 | 4.536 | 4.487 |
+| pulse.q_up_2000_fc | 20.06 | 20.36 | 20.25 | 19.86 | 20.14 | 20.36 | 20.07 |
+| pulse.q_dn_2000_fc | 19.39 | 19.78 | 19.45 | 19.28 | 19.46 | 19.68 | 19.55 |
