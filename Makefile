@@ -16,6 +16,7 @@ layouts: $(VENV)/installed
 	$(PYTHON) blocks/pump_mirrors.py --out build
 	$(PYTHON) blocks/charge_pump.py --out build
 	$(PYTHON) blocks/current_reference.py --out build
+	$(PYTHON) blocks/fll_pump.py --out build
 
 # The package is not installed into the venv. Scripts and tests import it from the
 # work tree, so a patched copy of the project runs its own code.

@@ -1,13 +1,13 @@
 * Trim search of the pump benches. Included after the bench's sources (VDD, VUP, VDN, VC and
 * IBIAS), it leaves IBIAS at the code whose mean of UP alone and DN alone at VCTRL = 0.6 V is
 * nearest 10 uA, and that code in the variable trim_code. IBIAS stands in for the reference's
-* trim DAC, 2.5 uA x (B + code) / (B + 7.5) with B = 38. VC is put back to its own level.
+* trim DAC, 2.5 uA x (B + code) / (B + 7.5) with B = 26. VC is put back to its own level.
 * A target more than half a code beyond code 0 or code 15 is out of range: trim_ok is then 0
 * and the bench prints every figure as failed.
 .control
 let supply = @vdd[dc]
 let held = @vc[dc]
-let base = 38
+let base = 26
 let unit = 2.5e-6 / (base + 7.5)
 let first = unit * (base - 1)
 let last = unit * (base + 15.5)
@@ -54,6 +54,10 @@ if missed > step / 2
   set trim_ok = 0
   echo "trim search: code $&best misses 10 uA by $&missed A, more than half a code"
 end
+let chosen_up = iu[best]
+let chosen_dn = id[best]
+set trim_up = $&chosen_up
+set trim_dn = $&chosen_dn
 let chosen = unit * (base + best)
 alter ibias dc = $&chosen
 set trim_current = $&chosen

@@ -1,71 +1,7 @@
 updn: charge pump UP and DN currents after the trim search
-.param vctrl=0.6
-
-VDD vdd 0 {vdd}
-VSS vss 0 0
-VUP up 0 0
-VDN dn 0 0
-VC vctrl 0 {vctrl}
+* The bench's IBIAS source stands in for the reference's trim DAC.
 IBIAS vdd ibias 2.5u
 XDUT vdd vss up dn vctrl ibias charge_pump
-* Every node has 1 Tohm to ground. On one extraction of the pump with resistance, the supply
-* bench's operating point at slow_cold reached a state drawing 45 uA, and the ripple bench's failed.
-.option rshunt=1e12
-
 .include trim_search.inc
-
-.control
-echo "gate-only sources: vup vdn"
-let supply = @vdd[dc]
-let held = @vc[dc]
-set at = $&held
-
-* SWEEP AT THE CHOSEN CODE
-* The first point of each sweep is dropped, as in the search.
-alter vup dc = $&supply
-alter vdn dc = 0
-dc vc 0.39 0.8 0.01
-* Largest gate currents of the sweep, in the form of print's readings
-let gate_up = vecmax(abs(vup#branch))
-let gate_dn = vecmax(abs(vdn#branch))
-echo "i(vup) = $&gate_up"
-echo "i(vdn) = $&gate_dn"
-set upplot = $curplot
-alter vup dc = 0
-alter vdn dc = $&supply
-dc vc 0.39 0.8 0.01
-let gate_up = vecmax(abs(vup#branch))
-let gate_dn = vecmax(abs(vdn#branch))
-echo "i(vup) = $&gate_up"
-echo "i(vdn) = $&gate_dn"
-let iu = {$upplot}.vc#branch[1,41]
-let id = -vc#branch[1,41]
-let mismatch = abs(iu - id) / ((iu + id) / 2) * 100
-let mismatch_pct = vecmax(mismatch)
-let point = 20
-let up_ua = iu[point] * 1e6
-let dn_ua = id[point] * 1e6
-let pump_current_ua = (up_ua + dn_ua) / 2
-let point = floor(($at - 0.4) / 0.01 + 0.5)
-let mismatch_signed_pct = (iu[point] - id[point]) / ((iu[point] + id[point]) / 2) * 100
-let gain_error_pct = ($nominal_current / 10e-6 - 1) * 100
-
-if $trim_ok
-  echo "trim_code = $trim_code"
-  echo "pump_current_ua = $&pump_current_ua"
-  echo "up_ua = $&up_ua"
-  echo "dn_ua = $&dn_ua"
-  echo "mismatch_pct = $&mismatch_pct"
-  echo "mismatch_signed_pct = $&mismatch_signed_pct"
-  echo "gain_error_pct = $&gain_error_pct"
-else
-  echo "trim_code = failed"
-  echo "pump_current_ua = failed"
-  echo "up_ua = failed"
-  echo "dn_ua = failed"
-  echo "mismatch_pct = failed"
-  echo "mismatch_signed_pct = failed"
-  echo "gain_error_pct = failed"
-end
-.endc
+.include updn.inc
 .end

@@ -197,16 +197,16 @@ def write(table, folder):
 # their own under the logic rows, away from the core. The resistor array is turned a quarter, so
 # that it lies flat and its terminals face the bipolar arrays.
 FLOORPLAN = {
-    "channels": [(0.0, 3.6, 0.0, 129.5), (25.8, 36.6), (116.5, 124.3)],    # bottom, top[, left, right]
+    "channels": [(0.0, 3.6, 0.0, 129.5), (25.8, 36.6), (118.5, 126.3)],    # bottom, top[, left, right]
     "ref_nmos_logic": (0.4, 9.43),
     "ref_pmos_logic": (93.9, 6.78),
     "ref_nmos_array": (130.78, 0.0),
     "ref_nmos_inject": (0.4, 36.6),
-    "ref_pmos_array": (0.4, 45.05),
-    "ref_resistors": (0.4, 124.4),
-    "ref_hbt_array": (134.4, 124.4),
-    "ref_hbt_startup": (159.9, 124.4),
-    "ref_pmos_comp": (141.9, 149.45),
+    "ref_pmos_array": (19.72, 45.05),
+    "ref_resistors": (31.6, 126.4),
+    "ref_hbt_array": (134.4, 126.4),
+    "ref_hbt_startup": (159.9, 126.4),
+    "ref_pmos_comp": (141.9, 151.45),
     "bridges": {"SP": 178.4, "VSS": 179.0, "VDD": 179.6},    # x of the Metal3 between the main channels
     "diodes": (96.0, 4.6),    # lower left of DT0's diffusion, under the PMOS logic, in a tab of its well
 }
@@ -214,6 +214,7 @@ DIODE_PITCH = 2.0        # um, antenna diodes side by side
 TURNS = {"ref_resistors": 1}    # quarter turns, anticlockwise
 LOCAL = {0: [f"TRIM{bit}" for bit in range(BITS)] + ["SD"]}     # the only nets of a channel
 UNTAPPED = {("ref_pmos_array", "down")}    # behind MSI; the array's upper side carries its taps
+SHUT = {("ref_nmos_inject", "up")}    # under the PMOS array but for a strip at its left end
 RAILS = (1, 2)           # channels with the VDD and VSS tracks, into which the rings are tapped
 PIN_SIDES = {"VDD": (1, "right"), "VSS": (1, "right"), "IBIAS": (2, "right"),
              **{f"TRIM{bit}": (0, "left") for bit in range(BITS)}}
@@ -361,7 +362,7 @@ def cells(layout, table):
 
 def _sides(name, placed, channels, terminals):
     """Channels a placed cell reaches: the nearest below it and, for spines, the nearest above,
-    unless another cell stands across its whole width in between."""
+    unless another cell stands across its whole width in between or the side is SHUT."""
     outline = placed[name]
     beside = [index for index, channel in enumerate(channels)
               if channel.left < outline.right and channel.right > outline.left]
@@ -374,6 +375,8 @@ def _sides(name, placed, channels, terminals):
         sides.append((min(above, key=lambda index: channels[index].bottom), "up"))
     open_sides = []
     for index, side in sides:
+        if (name, side) in SHUT:
+            continue
         low, high = ((channels[index].top, outline.bottom) if side == "down"
                      else (outline.top, channels[index].bottom))
         if not any(box.left <= outline.left and box.right >= outline.right and box.bottom < high and box.top > low

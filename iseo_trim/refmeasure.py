@@ -1,6 +1,7 @@
 import argparse
 import math
 import os
+import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -152,6 +153,34 @@ def settle_us(times, currents, dc_current, low, high, tolerance=0.01, run_us=40.
     return times[outside[-1] + 1] * 1e6
 
 
+def logged(path, names):
+    """The values printed as 'name = number' in a run's log, each exactly once, in the order asked."""
+    path = Path(path)
+    try:
+        text = path.read_text(errors="replace")
+    except FileNotFoundError:
+        raise MeasureError(f"{path}: no such log") from None
+    found = {}
+    for line in text.split("\n"):
+        match = re.match(r"^\s*(\w+)\s*=\s*(\S+)\s*$", line)
+        if match and match[1] in names:
+            if match[1] in found:
+                raise MeasureError(f"{path}: {match[1]} is printed twice")
+            found[match[1]] = match[2]
+    values = []
+    for name in names:
+        if name not in found:
+            raise MeasureError(f"{path}: no value printed for {name}")
+        try:
+            value = float(found[name])
+        except ValueError:
+            raise MeasureError(f"{path}: {name} = {found[name]} is not a number") from None
+        if not math.isfinite(value):
+            raise MeasureError(f"{path}: {name} is not finite")
+        values.append(value)
+    return values
+
+
 # TRIM DAC
 
 @dataclass(frozen=True)
@@ -222,6 +251,8 @@ def main(argv=None):
     commands.add_parser("line", help="VDD, current table").add_argument("table")
     reference = commands.add_parser("reference", help="line.txt and tempco.txt of one reference bench run")
     reference.add_argument("folder", nargs="?", default=os.environ.get("SIGNOFF_DIR", "."))
+    startup = commands.add_parser("startup", help="startup.txt and the DC figures in run.log of one fll_pump start-up run")
+    startup.add_argument("folder", nargs="?", default=os.environ.get("SIGNOFF_DIR", "."))
     settle = commands.add_parser("settle", help="time, current table")
     settle.add_argument("table")
     for name in ("--dc", "--low", "--high"):
@@ -235,6 +266,12 @@ def main(argv=None):
             print(f"line_pct_per_v = {line_pct_per_v(supplies, currents):.6g}")
             temps, currents = read_wrdata(folder / "tempco.txt", 2)
             print(f"tempco_ppm = {tempco_ppm(temps, currents):.6g}")
+            return
+        if args.measure == "startup":
+            folder = Path(args.folder)
+            dc, low, high = (value * 1e-6 for value in logged(folder / "run.log", ("dc_ua", "low_ua", "high_ua")))
+            times, currents = read_wrdata(folder / "startup.txt", 2)
+            print(f"settle_us = {settle_us(times, currents, dc, low, high):.6g}")
             return
         xs, currents = read_wrdata(args.table, 2)
         if args.measure == "tempco":

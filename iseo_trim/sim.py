@@ -258,7 +258,9 @@ def log_only():
                 exe_log=False):
             netlist = Path(netlist_file)
             command = [*cls.spice_exe, "-b", "-o", netlist.with_suffix(".log").as_posix(), netlist.as_posix()]
-            return subprocess.run(command, timeout=timeout, stdout=stdout, stderr=stderr, cwd=cwd).returncode
+            # A deck that writes tables with wrdata writes them beside itself.
+            return subprocess.run(command, timeout=timeout, stdout=stdout, stderr=stderr,
+                                  cwd=cwd or netlist.parent).returncode
 
     if not LogOnly.is_available():
         raise SimError("ngspice not found")

@@ -109,6 +109,6 @@ def test_ibias_disturbance_of_a_pulsed_line(tmp_path):
     found = simulate(tmp_path / "runs", path, "acquisition", {}, ("trim_code", "ibias_disturbance_pct"))
 
     # IBIAS at the chosen code
-    current = 2.5e-6 * (38 + found["trim_code"]) / 45.5
+    current = 2.5e-6 * (26 + found["trim_code"]) / 33.5
     assert found["ibias_disturbance_pct"] == pytest.approx(25e-9 / current * 100, abs=0.2)
     assert found["ibias_disturbance_pct"] == pytest.approx(1.0, abs=0.2)

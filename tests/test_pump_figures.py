@@ -19,7 +19,7 @@ def run_bench(tmp_path, bench, wanted):
 def test_gain_error_against_the_trimmed_current(tmp_path):
     values = run_bench(tmp_path, "updn", ("gain_error_pct", "pump_current_ua", "trim_code"))
     code = values["trim_code"]
-    ibias_ua = 2.5 * (38 + code) / 45.5
+    ibias_ua = 2.5 * (26 + code) / 33.5
     hand = (values["pump_current_ua"] / (4 * ibias_ua) - 1) * 100
     assert values["gain_error_pct"] == pytest.approx(hand, abs=0.3)
 

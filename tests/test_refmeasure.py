@@ -358,3 +358,55 @@ def test_reference_folder_without_its_tempco_table_fails(tmp_path, capsys):
     with pytest.raises(SystemExit) as stop:
         main(["reference", str(tmp_path)])
     assert "tempco.txt" in stop.value.code
+
+
+# FLL_PUMP START-UP RUN
+
+def run_folder(tmp_path, log, **startup_args):
+    folder = tmp_path / "run"
+    folder.mkdir()
+    table(folder, zip(*startup(**startup_args))).rename(folder / "startup.txt")
+    (folder / "run.log").write_text(log)
+    return folder
+
+
+LOG = f"trim_code = 8\ndc_ua = {DC / UA:.6f}\nlow_ua = {LOW / UA:.6f}\nhigh_ua = {HIGH / UA:.6f}\n"
+
+
+def test_startup_folder(tmp_path, capsys):
+    main(["startup", str(run_folder(tmp_path, "i(vup) = 1e-10\n" + LOG))])
+    assert capsys.readouterr().out == "settle_us = 5\n"
+
+
+def test_startup_reads_the_dc_current_of_the_log(tmp_path):
+    log = LOG.replace(f"dc_ua = {DC / UA:.6f}", f"dc_ua = {DC * 1.02 / UA:.6f}")
+    with pytest.raises(SystemExit) as stop:
+        main(["startup", str(run_folder(tmp_path, log))])
+    assert "from the DC current" in stop.value.code
+
+
+@pytest.mark.parametrize("log, message", [(LOG.replace("dc_ua", "dc"), "no value printed for dc_ua"),
+                                          (LOG.replace(f"{HIGH / UA:.6f}", "failed"), "high_ua = failed is not a number"),
+                                          (LOG + LOG, "dc_ua is printed twice"),
+                                          (LOG.replace(f"{LOW / UA:.6f}", "nan"), "low_ua is not finite"),
+                                          ("", "no value printed for dc_ua")])
+def test_startup_log_refused(tmp_path, log, message):
+    with pytest.raises(SystemExit) as stop:
+        main(["startup", str(run_folder(tmp_path, log))])
+    assert message in stop.value.code
+
+
+def test_startup_without_its_log_fails(tmp_path):
+    folder = run_folder(tmp_path, LOG)
+    (folder / "run.log").unlink()
+    with pytest.raises(SystemExit) as stop:
+        main(["startup", str(folder)])
+    assert "no such log" in stop.value.code
+
+
+def test_startup_without_its_table_fails(tmp_path):
+    folder = run_folder(tmp_path, LOG)
+    (folder / "startup.txt").unlink()
+    with pytest.raises(SystemExit) as stop:
+        main(["startup", str(folder)])
+    assert "startup.txt" in stop.value.code

@@ -257,7 +257,16 @@ def test_missing_ngspice_fails(monkeypatch):
 # Without its declaration a bench's gate readings are not judged, so every deck of a block declares
 # the sources that drive only the block's gates.
 GATE_ONLY = {"charge_pump": {"vup", "vdn"}, "charge_pump_open": {"vup", "vdn"},
-             "current_reference": {"vt0", "vt1", "vt2", "vt3"}}
+             "current_reference": {"vt0", "vt1", "vt2", "vt3"}, "fll_pump": {"vup", "vdn"}}
+
+
+def with_includes(path):
+    """A bench's text with the files it includes from beside it read in."""
+    lines = []
+    for line in path.read_text().split("\n"):
+        match = re.match(r"\s*\.include\s+(\S+)", line, re.I)
+        lines += with_includes(path.parent / match[1]).split("\n") if match else [line]
+    return "\n".join(lines)
 
 
 def declared(text):
@@ -269,9 +278,9 @@ def declared(text):
     return found
 
 
-@pytest.mark.parametrize("bench", sorted(path.name for path in sim.BENCHES.glob("*.sp")))
+@pytest.mark.parametrize("bench", sorted(str(path.relative_to(sim.BENCHES)) for path in sim.BENCHES.glob("**/*.sp")))
 def test_every_bench_declares_its_gate_only_sources(bench):
-    text = (sim.BENCHES / bench).read_text()
+    text = with_includes(sim.BENCHES / bench)
     cells = {cell for cell in GATE_ONLY if re.search(rf"^XDUT\b.*\b{cell}\s*$", text, re.M | re.I)}
     assert cells, f"{bench} instantiates no known cell"
     for cell in cells:
@@ -279,7 +288,7 @@ def test_every_bench_declares_its_gate_only_sources(bench):
 
 
 def test_a_bench_without_its_declaration_is_found():
-    text = (sim.BENCHES / "supply.sp").read_text().replace('echo "gate-only sources: vup vdn"', "")
+    text = with_includes(sim.BENCHES / "supply.sp").replace('echo "gate-only sources: vup vdn"', "")
     assert declared(text) == set()
 
 

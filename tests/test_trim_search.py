@@ -8,7 +8,7 @@ ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases"
 LIMITS = ROOT / "signoff/fll_pump.limits.toml"
 
-BASE = 38
+BASE = 26
 UNIT = 2.5e-6 / (BASE + 7.5)
 TARGET = 10e-6
 
@@ -32,20 +32,20 @@ def trim(tmp_path, gain_up, gain_dn):
 
 
 def test_code_nearest_target(tmp_path):
-    code = nearest(4.2, 4.2)
+    code = nearest(4.3, 4.3)
     assert code == 5
-    run = trim(tmp_path, 4.2, 4.2)
+    run = trim(tmp_path, 4.3, 4.3)
     assert run.error is None
     assert run.values["trim_code"] == code
-    assert run.values["pump_current_ua"] == pytest.approx(4.2 * UNIT * (BASE + code) * 1e6, rel=1e-4)
+    assert run.values["pump_current_ua"] == pytest.approx(4.3 * UNIT * (BASE + code) * 1e6, rel=1e-4)
 
 
 # Either gain alone would put the target past an end of the range; only their mean lands on code 5.
-@pytest.mark.parametrize("gain_up, gain_dn", [(5.0, 3.4), (3.4, 5.0)])
+@pytest.mark.parametrize("gain_up, gain_dn", [(5.4, 3.2), (3.2, 5.4)])
 def test_unequal_sides_trim_on_their_mean(tmp_path, gain_up, gain_dn):
     run = trim(tmp_path, gain_up, gain_dn)
     assert run.error is None
-    assert run.values["trim_code"] == nearest(gain_up, gain_dn) == nearest(4.2, 4.2)
+    assert run.values["trim_code"] == nearest(gain_up, gain_dn) == nearest(4.3, 4.3)
 
 
 # RANGE ENDS
