@@ -1,6 +1,8 @@
 VENV := .venv
 PYTHON := $(VENV)/bin/python
 SIGNOFF := signoff run signoff/fll_pump.toml
+REPORT := build/signoff/fll_pump-ci/report.json
+FLOW_REPORT := build/signoff/fll_pump-flow/report.json
 FLOW_CORNERS := typical,slow_cold,slow_hot,fast_cold,fast_hot,slow_n_fast_p,fast_n_slow_p
 
 .PHONY: all layouts views extracted benches flow test pytest antenna signoff clean
@@ -9,7 +11,7 @@ all: layouts signoff
 
 $(VENV)/installed: pyproject.toml
 	python3 -m venv $(VENV)
-	$(VENV)/bin/pip install -q $$(python3 tools/requirements.py dev sizing)
+	$(VENV)/bin/pip install -q $$(python3 tools/requirements.py dev sizing plots)
 	touch $@
 
 layouts: $(VENV)/installed
@@ -37,10 +39,9 @@ pytest: extracted
 	$(PYTHON) -m pytest -q -n 2 --dist loadfile tests/test_pump_pulses.py \
 		$(filter-out tests/test_pump_pulses.py,$(sort $(wildcard tests/test_*.py)))
 
-# Short form of the benches for CI, at typical, on the schematic and on the extracted netlists.
-# signoff cannot hold the pump rows yet: each of them is about fll_pump, which is not built.
-# The charge bench runs on the extracted pump once in the job, in tests/test_pump_pulses.py,
-# so it is left out here.
+# The pump benches at typical with the project's own runner, on the schematic and on the extracted
+# netlists with the bench's IBIAS source. signoff runs the same decks on fll_pump, so this is no
+# longer part of make test.
 benches: extracted
 	$(PYTHON) blocks/pump_extracted.py --corners typical --samples 0 \
 		--extracted-benches updn,ripple,supply,pulse,acquisition --out build/extracted_benches
@@ -59,15 +60,23 @@ flow: extracted
 		--samples 40 --out build/flow/reference_extracted
 	$(PYTHON) blocks/pump_powerup.py --states 00,10,01,11 --out build/flow/powerup
 	$(PYTHON) blocks/pump_loop.py --out build/flow/loop
+	signoff run signoff/fll_pump.toml -D scope=flow
+	$(PYTHON) -m iseo_trim.trimtable table $(FLOW_REPORT) --doc doc/fll_pump.md
+	$(PYTHON) -m iseo_trim.trimtable check $(FLOW_REPORT) --doc doc/fll_pump.md
+	signoff extract signoff/fll_pump.toml fll_pump
+	$(PYTHON) blocks/fll_plot.py --out build/flow/fll_plot
 
 # The kit's antenna deck on every cell of the library; signoff's drc leaves antennas out.
 antenna: layouts
 	$(PYTHON) -m iseo_trim.antenna signoff/fll_pump.toml --out build/antenna
 
+# The trim codes that the CI benches find at each corner must be those of the datasheet's table,
+# which the flow writes from its own run, and must sit where the trim flow accepts them.
 signoff: layouts
 	$(SIGNOFF)
+	$(PYTHON) -m iseo_trim.trimtable codes $(REPORT) --doc doc/fll_pump.md
 
-test: pytest antenna benches signoff
+test: pytest antenna signoff
 
 clean:
 	rm -rf build

@@ -12,7 +12,7 @@ from . import sim
 from .refmeasure import CODES, MeasureError, centre_check
 
 BENCH = "updn"
-CODED_BENCHES = ("updn", "startup")   # benches that print trim_code
+CODED_BENCHES = ("updn", "supply", "ripple", "pulse", "startup")   # benches that print trim_code
 FIGURES = ("trim_code", "pump_current_ua", "up_ua", "dn_ua", "mismatch_pct")
 SAMPLE_CODES = range(1, 15)
 BEGIN = "<!-- trim table begin -->"
@@ -199,6 +199,33 @@ def read_run(report, limits_path=sim.LIMITS):
     return Run(corners, tuple(samples))
 
 
+def corner_codes(report, limits_path=sim.LIMITS):
+    """{corner: code} that every coded bench of the run found at that corner, and the benches read.
+
+    A bench that did not run at all is left out; one that ran must have a log at every corner, and
+    the benches must agree on each corner's code."""
+    _report(report)
+    folder = Path(report).parent
+    limits = read_limits(limits_path)
+    benches = [bench for bench in CODED_BENCHES if (folder / "spec" / bench).is_dir()]
+    if not benches:
+        raise TableError(f"{folder / 'spec'}: no run of a bench that prints a trim code ({', '.join(CODED_BENCHES)})")
+    codes = {}
+    for corner in limits[1]:
+        found = {bench: _code(_figures(folder, bench, corner)["trim_code"], f"{bench} at {corner}")
+                 for bench in benches}
+        if len(set(found.values())) > 1:
+            raise TableError(f"the benches found different codes at {corner}: "
+                             + ", ".join(f"{bench} {code}" for bench, code in found.items()))
+        codes[corner] = next(iter(found.values()))
+    samples = []
+    for bench, corner, name in sampled_runs(limits):
+        if bench in benches:
+            code = _code(_figures(folder, bench, name)["trim_code"], f"{bench} at {name}")
+            samples.append(Sample(bench, corner, name, code))
+    return codes, benches, tuple(samples)
+
+
 # TABLE
 
 def table_lines(run):
@@ -270,16 +297,62 @@ def compare_table(path, run):
     return None
 
 
+def table_codes(path):
+    """{corner: code} of the datasheet's trim table."""
+    lines, begin, end = _block(path)
+    codes = {}
+    for line in lines[begin + 1:end]:
+        cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
+        if len(cells) != 6 or cells[0] in ("corner", "---") or cells[0].startswith("-"):
+            continue
+        try:
+            codes[cells[0]] = int(cells[1])
+        except ValueError:
+            raise TableError(f"{path}: code {cells[1]!r} of {cells[0]} is not a whole number") from None
+    if not codes:
+        raise TableError(f"{path}: the trim table has no corner rows")
+    return codes
+
+
+def code_findings(codes, held, samples):
+    """What breaks the trim flow's acceptance, and every corner whose code the datasheet gives otherwise."""
+    try:
+        found = centre_check(codes)
+    except MeasureError as error:
+        raise TableError(str(error)) from None
+    for corner in codes.keys() | held.keys():
+        if codes.get(corner) != held.get(corner):
+            found.append(f"{corner}: the run gives code {codes.get(corner)}, the datasheet {held.get(corner)}")
+    for sample in samples:
+        if sample.code not in SAMPLE_CODES:
+            found.append(f"{sample.bench} at {sample.folder}: code {sample.code}, "
+                         f"outside {SAMPLE_CODES[0]} to {SAMPLE_CODES[-1]}")
+    return sorted(found)
+
+
 # COMMAND LINE
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m iseo_trim.trimtable")
-    parser.add_argument("action", choices=("table", "check"))
+    parser.add_argument("action", choices=("table", "check", "codes"),
+                        help="write the table, compare it with a whole run, or compare its codes with any run "
+                             "of the benches that print one")
     parser.add_argument("report", help="build/signoff/fll_pump/report.json of a signoff run")
     parser.add_argument("--doc", required=True, help="datasheet with the two marker lines")
     parser.add_argument("--limits", default=str(sim.LIMITS))
     args = parser.parse_args(argv)
 
+    if args.action == "codes":
+        try:
+            codes, benches, samples = corner_codes(args.report, args.limits)
+            problems = code_findings(codes, table_codes(args.doc), samples)
+        except TableError as error:
+            sys.exit(f"error: trimtable: {error}")
+        if problems:
+            sys.exit("\n".join(f"error: trimtable: {problem}" for problem in problems))
+        print(f"trim codes of {len(codes)} corners from {', '.join(benches)} and {len(samples)} sampled runs "
+              f"agree with {args.doc}")
+        return
     try:
         run = read_run(args.report, args.limits)
         problems = findings(run)

@@ -296,3 +296,85 @@ def test_as_a_module(tmp_path):
                           capture_output=True, text=True)
     assert done.returncode == 1
     assert "typical: code 9, not 7 or 8" in done.stderr
+
+
+# CODES OF THE CI RUN
+
+CORNERS = ["typical", "slow_cold", "slow_hot", "fast_cold", "fast_hot", "slow_n_fast_p", "fast_n_slow_p"]
+GOOD = dict(zip(CORNERS, [7, 10, 10, 4, 4, 7, 7]))
+
+
+def coded_run(tmp_path, benches, doc_codes=GOOD):
+    """A run folder whose benches print the given {bench: {corner: code}}, and a datasheet: (report, doc)."""
+    folder = tmp_path / "run"
+    shutil.copytree(CASES / "run", folder, ignore=shutil.ignore_patterns("updn", "startup"))
+    for bench, codes in benches.items():
+        for corner, code in codes.items():
+            log = folder / "spec" / bench / corner / "run.log"
+            log.parent.mkdir(parents=True)
+            log.write_text(f"i(vup) = 1e-10\ni(vdn) = 1e-10\ntrim_code = {code}\nsupply_ua = 35.0\n")
+    rows = "\n".join(f"| {corner} | {code} | 10.000 | 10.000 | 10.000 | 0.50 |" for corner, code in doc_codes.items())
+    doc = tmp_path / "fll_pump.md"
+    doc.write_text(f"# fll_pump\n\n<!-- trim table begin -->\nnote\n\n| corner | code | a | b | c | d |\n"
+                   f"|---|---|---|---|---|---|\n{rows}\n<!-- trim table end -->\n")
+    return folder / "report.json", doc
+
+
+def test_codes_of_two_benches_agree(tmp_path, capsys):
+    report, doc = coded_run(tmp_path, {"supply": GOOD, "pulse": GOOD})
+    main(args("codes", report, doc, sim.LIMITS))
+    assert capsys.readouterr().out == f"trim codes of 7 corners from supply, pulse and 0 sampled runs agree with {doc}\n"
+
+
+@pytest.mark.parametrize("first, second", [(7, 8), (8, 7)])
+def test_benches_that_disagree_fail(tmp_path, first, second):
+    report, doc = coded_run(tmp_path, {"supply": {**GOOD, "typical": first}, "pulse": {**GOOD, "typical": second}})
+    assert "the benches found different codes at typical" in failure("codes", report, doc, sim.LIMITS)
+
+
+@pytest.mark.parametrize("corner, code, message", [("typical", 6, "typical: code 6, not 7 or 8"),
+                                                   ("typical", 9, "typical: code 9, not 7 or 8"),
+                                                   ("fast_cold", 1, "fast_cold: code 1, below 2"),
+                                                   ("slow_cold", 14, "slow_cold: code 14, above 13")])
+def test_codes_just_past_the_centre_limits_fail(tmp_path, corner, code, message):
+    codes = {**GOOD, corner: code}
+    report, doc = coded_run(tmp_path, {"supply": codes}, codes)
+    assert message in failure("codes", report, doc, sim.LIMITS)
+
+
+@pytest.mark.parametrize("corner, code", [("typical", 8), ("fast_cold", 2), ("slow_cold", 13)])
+def test_codes_at_the_centre_limits_pass(tmp_path, corner, code, capsys):
+    codes = {**GOOD, corner: code}
+    report, doc = coded_run(tmp_path, {"supply": codes}, codes)
+    main(args("codes", report, doc, sim.LIMITS))
+    assert "agree with" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("held, ran", [(10, 11), (11, 10)])
+def test_a_datasheet_code_off_by_one_fails(tmp_path, held, ran):
+    report, doc = coded_run(tmp_path, {"pulse": {**GOOD, "slow_hot": ran}}, {**GOOD, "slow_hot": held})
+    assert f"slow_hot: the run gives code {ran}, the datasheet {held}" in failure("codes", report, doc, sim.LIMITS)
+
+
+def test_a_corner_missing_from_a_bench_fails(tmp_path):
+    report, doc = coded_run(tmp_path, {"supply": {corner: code for corner, code in GOOD.items() if corner != "fast_hot"}})
+    assert "no run of bench supply at fast_hot" in failure("codes", report, doc, sim.LIMITS)
+
+
+def test_a_run_without_a_coded_bench_fails(tmp_path):
+    report, doc = coded_run(tmp_path, {})
+    assert "no run of a bench that prints a trim code" in failure("codes", report, doc, sim.LIMITS)
+
+
+@pytest.mark.parametrize("code, message", [("7.5", "is not a whole number"), ("failed", "trim_code"), ("16", "is not a whole number")])
+def test_a_garbled_code_fails(tmp_path, code, message):
+    report, doc = coded_run(tmp_path, {"supply": GOOD})
+    log = report.parent / "spec/supply/typical/run.log"
+    log.write_text(log.read_text().replace("trim_code = 7", f"trim_code = {code}"))
+    assert message in failure("codes", report, doc, sim.LIMITS)
+
+
+def test_a_datasheet_without_its_table_fails(tmp_path):
+    report, doc = coded_run(tmp_path, {"supply": GOOD})
+    doc.write_text("# fll_pump\n")
+    assert "exactly one is needed" in failure("codes", report, doc, sim.LIMITS)

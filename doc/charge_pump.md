@@ -56,7 +56,7 @@ The margins came first. A second Miller capacitor on BX lifted the gain margin w
 
 ## Benches
 
-The benches are plain ngspice decks under `benches/`. IBIAS comes from a bench current source of 2.5 uA x (B + code) / (B + 7.5) with B = 38, which stands in for the reference's trim DAC. Every bench first searches the 16 codes (`benches/trim_search.inc`), at VCTRL = 0.6 V with UP alone and DN alone, and keeps the code whose mean current is nearest 10 uA. A code that misses by more than half a code step is out of range, and the bench then prints every figure as failed.
+The benches are plain ngspice decks under `benches/`. IBIAS comes from a bench current source of 2.5 uA x (B + code) / (B + 7.5) with B = 26, which stands in for the reference's trim DAC; the figures below were measured with B = 38, the reference's earlier base (runs of 2026-12-20). Every bench first searches the 16 codes (`benches/trim_search.inc`), at VCTRL = 0.6 V with UP alone and DN alone, and keeps the code whose mean current is nearest 10 uA. A code that misses by more than half a code step is out of range, and the bench then prints every figure as failed.
 
 | bench | what it measures |
 |---|---|
