@@ -60,11 +60,11 @@ flow: extracted
 		--samples 40 --out build/flow/reference_extracted
 	$(PYTHON) blocks/pump_powerup.py --states 00,10,01,11 --out build/flow/powerup
 	$(PYTHON) blocks/pump_loop.py --out build/flow/loop
+	signoff extract signoff/fll_pump.toml fll_pump
+	$(PYTHON) blocks/fll_plot.py --out build/flow/fll_plot
 	signoff run signoff/fll_pump.toml -D scope=flow
 	$(PYTHON) -m iseo_trim.trimtable table $(FLOW_REPORT) --doc doc/fll_pump.md
 	$(PYTHON) -m iseo_trim.trimtable check $(FLOW_REPORT) --doc doc/fll_pump.md
-	signoff extract signoff/fll_pump.toml fll_pump
-	$(PYTHON) blocks/fll_plot.py --out build/flow/fll_plot
 
 # The kit's antenna deck on every cell of the library; signoff's drc leaves antennas out.
 antenna: layouts

@@ -5,7 +5,7 @@
 * The bench runs pulse_periods periods; with 8 it ends after the 200 ps pulses.
 * FQ and CQ integrate the current of VC at 1 V a fC, as in the charge bench.
 .param vctrl=0.6 pulse_periods=14
-.option method=gear reltol=1e-4 abstol=1e-14 chgtol=1e-17
+.option method=gear reltol=1e-4
 
 VDD vdd 0 {vdd}
 VSS vss 0 0
@@ -69,6 +69,9 @@ if abs(held - 0.6) > 1e-6
   alter vdn dc = 0
 end
 
+* The charge integrator needs tolerances of a femtocoulomb. They are set for the transient alone:
+* over the whole deck they stopped the trim search's sweep on the extracted fll_pump at slow_hot.
+option abstol=1e-14 chgtol=1e-17
 tran 5p $&const.stop 0 2n
 print i(vup)[0] i(vdn)[0]
 let edges = vector(periods + 1) * 200e-9

@@ -1,5 +1,5 @@
-* Trim search of the fll_pump benches. Included after the bench's sources (VDD, VUP, VDN and VC),
-* it sets TRIM0 to TRIM3 to the code whose mean of UP alone and DN alone at VCTRL = 0.6 V is
+* Trim search of the fll_pump benches, which drive VDD, VUP, VDN and VC. It sets TRIM0 to TRIM3 to
+* the code whose mean of UP alone and DN alone at VCTRL = 0.6 V is
 * nearest 10 uA, and leaves that code in the variable trim_code, and the UP and DN currents at it
 * in trim_up and trim_dn. A target more than half a code beyond code 0 or code 15 is out of range:
 * trim_ok is then 0 and the bench prints every figure as failed. VC is put back to its own level.
@@ -20,8 +20,10 @@ BT2 trim2 0 v = v(vdd) * trim_level(v(code), 4)
 BT3 trim3 0 v = v(vdd) * trim_level(v(code), 8)
 * KLU solves the extracted fll_pump several times faster than ngspice's default sparse solver. Its
 * operating points never converged by Newton from the start, so ngspice goes to gmin stepping at
-* once. gmin is 1e-15 S, as in the reference's own benches.
-.option klu noopiter gmin=1e-15
+* once. gmin is 1e-15 S, as in the reference's own benches. A sweep point may take 200 Newton
+* iterations from the point before: with the default 50 the sweep with DN on at slow_n_fast_p fell
+* through gmin and source stepping at one code and stopped.
+.option klu noopiter gmin=1e-15 itl2=200
 
 .control
 let supply = @vdd[dc]
@@ -39,6 +41,8 @@ let gate_dn = vecmax(abs(vdn#branch))
 echo "i(vup) = $&gate_up"
 echo "i(vdn) = $&gate_dn"
 set upplot = $curplot
+let up_points = length(vc#branch)
+set up_points = $&up_points
 alter vup dc = 0
 alter vdn dc = $&supply
 dc vcode -0.5 15 0.5
@@ -48,11 +52,17 @@ echo "i(vup) = $&gate_up"
 echo "i(vdn) = $&gate_dn"
 let iu = vector(16)
 let id = vector(16)
-let code = 0
-while code < 16
-  let iu[code] = {$upplot}.vc#branch[1 + 2 * code]
-  let id[code] = -vc#branch[1 + 2 * code]
-  let code = code + 1
+set trim_ok = 1
+if $up_points <> 32 | length(vc#branch) <> 32
+  set trim_ok = 0
+  echo "trim search: a sweep stopped short of its 32 points"
+else
+  let code = 0
+  while code < 16
+    let iu[code] = {$upplot}.vc#branch[1 + 2 * code]
+    let id[code] = -vc#branch[1 + 2 * code]
+    let code = code + 1
+  end
 end
 let miss = abs((iu + id) / 2 - 10e-6)
 let best = 0
@@ -66,16 +76,36 @@ end
 set trim_code = $&best
 let nominal = (iu[7] + id[7] + iu[8] + id[8]) / 4
 set nominal_current = $&nominal
-let step = abs(iu[15] + id[15] - iu[0] - id[0]) / 30
-set trim_ok = 1
+* Only an end code can miss by more than half a step, and only when the target lies beyond it.
+* The step is that code's own, since the legs' mismatch makes the steps differ by a tenth of a step.
+let mean = (iu + id) / 2
 let missed = miss[best]
-if missed > step / 2
+let step = 1
+if best = 0
+  let step = mean[1] - mean[0]
+end
+if best = 15
+  let step = mean[15] - mean[14]
+end
+if missed > abs(step) / 2
   set trim_ok = 0
   echo "trim search: code $&best misses 10 uA by $&missed A, more than half a code"
 end
-if length(vc#branch) <> 32
-  set trim_ok = 0
-  echo "trim search: the sweep has not 32 points"
+* Every step must lie within half a mean step of the mean, so a code read on a stalled or parked
+* core fails the search instead of passing as the nearest one. The legs' mismatch moves a step by
+* about a tenth.
+let mean_step = (mean[15] - mean[0]) / 15
+if mean_step = 0
+  let mean_step = 1
+end
+let code = 0
+while code < 15
+  let rise = (mean[code + 1] - mean[code]) / mean_step
+  if rise < 0.5 | rise > 1.5
+    set trim_ok = 0
+    echo "trim search: the step from code $&code is $&rise of the mean step"
+  end
+  let code = code + 1
 end
 let chosen_up = iu[best]
 let chosen_dn = id[best]

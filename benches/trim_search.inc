@@ -47,12 +47,34 @@ set trim_code = $&best
 * Codes 7 and 8 straddle 2.5 uA, so their mean is the pump's current at its nominal input.
 let nominal = (iu[7] + id[7] + iu[8] + id[8]) / 4
 set nominal_current = $&nominal
-let step = abs(iu[15] + id[15] - iu[0] - id[0]) / 30
+* Only an end code can miss by more than half a step, and only when the target lies beyond it.
+* The step is that code's own, since the legs' mismatch makes the steps differ by a tenth of a step.
+let mean = (iu + id) / 2
 set trim_ok = 1
 let missed = miss[best]
-if missed > step / 2
+let step = 1
+if best = 0
+  let step = mean[1] - mean[0]
+end
+if best = 15
+  let step = mean[15] - mean[14]
+end
+if missed > abs(step) / 2
   set trim_ok = 0
   echo "trim search: code $&best misses 10 uA by $&missed A, more than half a code"
+end
+* Every step must lie within half a mean step of the mean, so a code read on a stalled or parked
+* core fails the search instead of passing as the nearest one. The legs' mismatch moves a step by
+* about a tenth.
+let mean_step = (mean[15] - mean[0]) / 15
+let code = 0
+while code < 15
+  let rise = (mean[code + 1] - mean[code]) / mean_step
+  if rise < 0.5 | rise > 1.5
+    set trim_ok = 0
+    echo "trim search: the step from code $&code is $&rise of the mean step"
+  end
+  let code = code + 1
 end
 let chosen_up = iu[best]
 let chosen_dn = id[best]

@@ -1,7 +1,7 @@
 Design review
 =============
 
-Findings R1 to R7 come from the first review of the plan, which recomputed its budgets against the kit's model files and ran a short transient on the kit's tt models for R3. T1 comes from a second review, made by reading the plan and the specification. Nothing was simulated for T1, and this project has not simulated it yet because the trim flow is not built. S1 to S5 were found while the pump schematic was built and simulated on the kit's models, each by the bench named in its row. V1 to V6 come from a review of the first sizing of the pump schematic by a reviewer who had no part in it, who worked concrete cases through it with the project's runner. The figures of their failing cases are from the reviewer's own decks, which the project does not keep, except where a run is named. L1 to L9 come from a review of the pump's first layout (commit cad2498) by a reviewer who had no part in it. The reviewer read the code and the placement report, and ran short cases on copies of the extracted netlist with elements removed or lumped resistances added; those decks are not kept, and their figures are marked as the reviewer's. W1 to W7 come from a review of the current reference's schematic, before MCP, MCG and the longer MSI were added, by a reviewer who had no part in it. The reviewer read the block description and the benches and ran cases of their own on the kit's models (supply dips, a 1 ms ramp, a current step on VG, the gate line forced); those decks are not kept, and their figures are marked as the reviewer's. P1 to P4 come from a review of the reference's first layout by a reviewer who had no part in it, who read the code and the placement report and ran the project's benches on copies of the extracted netlist with coupling moved to ground or resistors shorted; those copies are not kept. P5 was found by a CI run on a clean clone (run 2026-12-20-ci-two-cores). A1, D1 and the rewritten P5 come from a review of main at c83a119 by a reviewer who had no part in it, who ran the kit's antenna deck on every cell, drew four buildable faults at random (seed 20261220) and built each with its views, and studied the pump's operating points; the review's own decks are not kept, and its figures are marked as the review's. A2 was found by a two-core CI trial of this work. F1 to F4 come from the review of the steered pump that changed the plan, whose reviewer worked a schematic prototype of their own. G1 to G12 come from a review of the steered pump's schematic before its layout, by a reviewer who had no part in it, who read the block description and the benches and ran them and decks of their own on the schematic at the seven corners; those decks are not kept, and their figures are marked as the review's. The fix and covered-by columns name the project's runs and tests on the kept sizes. The table gives the fix taken for each and what covers it. Where the covering part is not built yet, the entry names that part and its row in ``signoff/pending``.
+Findings R1 to R7 come from the first review of the plan, which recomputed its budgets against the kit's model files and ran a short transient on the kit's tt models for R3. T1 comes from a second review, made by reading the plan and the specification. Nothing was simulated for T1, and this project has not simulated it yet because the trim flow is not built. S1 to S5 were found while the pump schematic was built and simulated on the kit's models, each by the bench named in its row. V1 to V6 come from a review of the first sizing of the pump schematic by a reviewer who had no part in it, who worked concrete cases through it with the project's runner. The figures of their failing cases are from the reviewer's own decks, which the project does not keep, except where a run is named. L1 to L9 come from a review of the pump's first layout (commit cad2498) by a reviewer who had no part in it. The reviewer read the code and the placement report, and ran short cases on copies of the extracted netlist with elements removed or lumped resistances added; those decks are not kept, and their figures are marked as the reviewer's. W1 to W7 come from a review of the current reference's schematic, before MCP, MCG and the longer MSI were added, by a reviewer who had no part in it. The reviewer read the block description and the benches and ran cases of their own on the kit's models (supply dips, a 1 ms ramp, a current step on VG, the gate line forced); those decks are not kept, and their figures are marked as the reviewer's. P1 to P4 come from a review of the reference's first layout by a reviewer who had no part in it, who read the code and the placement report and ran the project's benches on copies of the extracted netlist with coupling moved to ground or resistors shorted; those copies are not kept. P5 was found by a CI run on a clean clone (run 2026-12-20-ci-two-cores). A1, D1 and the rewritten P5 come from a review of main at c83a119 by a reviewer who had no part in it, who ran the kit's antenna deck on every cell, drew four buildable faults at random (seed 20261220) and built each with its views, and studied the pump's operating points; the review's own decks are not kept, and its figures are marked as the review's. A2 was found by a two-core CI trial of this work. F1 to F4 come from the review of the steered pump that changed the plan, whose reviewer worked a schematic prototype of their own. G1 to G12 come from a review of the steered pump's schematic before its layout, by a reviewer who had no part in it, who read the block description and the benches and ran them and decks of their own on the schematic at the seven corners; those decks are not kept, and their figures are marked as the review's. H1 to H9 come from a review of fll_pump and the widened trim range (commit 218eb6d) by a reviewer who had no part in it, who read the diff, the block and bench code and run 2026-12-21-trim-range, ran signoff's DRC and LVS on the five cells, the fll_pump benches on signoff's extraction of fll_pump at typical, slow_cold and the fast corners, the updn bench at tt with the supply and the temperature moved, the start-up bench and a deck of the search's currents on a copy built with ``tests/faults/startup_disabled.patch``, and solved the extracted VSS and VDD resistor networks; those decks are not kept, and their figures are marked as the review's. The fix and covered-by columns name the project's runs and tests on the kept sizes. The table gives the fix taken for each and what covers it. Where the covering part is not built yet, the entry names that part and its row in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -307,3 +307,48 @@ Findings R1 to R7 come from the first review of the plan, which recomputed its b
      - low
      - The sizing flow ran on the steered pump and wrote the file (run 2026-12-20-steered-sizing).
      - The header of ``blocks/charge_pump.sizes.toml``.
+   * - H1
+     - At slow_cold each of the trim search's two code sweeps falls back to gmin stepping at 31 of its 32 points, against once at typical. One run on the extracted fll_pump takes 372 s for updn, 367 s for startup and 402 s for ripple at slow_cold, and 178 s for supply at fast_cold, against 26 to 40 s for updn, ripple, supply and startup and 144 s for pulse at typical (review's runs). The row reference_startup_mc alone is 40 slow_cold start-up runs and mismatch_3sigma 120 updn runs, against 100 core-minutes for the whole CI job. Neither a shunt of 1 Gohm on every node nor a gmin of 1e-12 S cut the gmin steppings (review's decks).
+     - high
+     - The sign-off has two scopes. The CI scope holds supply and ripple on fll_pump; the flow scope adds pulse, updn, startup and the faults dn_finger_dropped and startup_disabled (run 2026-12-21-fll-flow: updn took 113 core-minutes and startup 227, with their Monte Carlo rows). The rows of the flow scope stand in ``signoff/pending`` for the CI scope with the flow's figures. A faster search was not tried.
+     - The two-core CI record (run 2026-12-21-ci-two-cores) and ``make flow``.
+   * - H2
+     - With B = 26 half a code is 1.52 % of the pump current at code 7 (typical) and 1.72 % at code 3 (fast_hot), against 1.09 % and 1.22 % with B = 38. A chip is trimmed once: at tt with code 7 the pump current is 10.044 uA at 27 C, 10.103 uA at -40 C and 10.063 uA at 85 C (review's runs), so a chip trimmed at 27 C near the upper edge of its half code reaches +2.1 % at -40 C.
+     - medium
+     - None. Four bits cannot give both the range of B = 26 and half a code under 1.4 %. The datasheet states the step and what a chip trimmed at one temperature keeps.
+     - Not covered; the row pump_current holds each corner with its own code.
+   * - H3
+     - The reference's datasheet said that the pump and the reference together stay far inside the 40 uA row. On fll_pump the supply bench gives 37.81 uA at fast_cold with UP on and DN parked.
+     - low
+     - The sentence now gives the fll_pump figure (run 2026-12-21-fll-flow).
+     - The row supply_current at every corner, in the CI scope.
+   * - H4
+     - The start-up bench held VCTRL at 0.6 V from t = 0 while VDD started at 0 V, so 11.0 uA (slow_cold) and 44.6 uA (typical) flowed from VC into the unpowered pump at the first sample. The settle figure was not changed by it, and the dead reference still failed (review's runs).
+     - low
+     - VC ramps with the supply up to 0.6 V (``benches/fll/startup.sp``).
+     - The fault startup_disabled in the flow scope.
+   * - H5
+     - The ptap ring round the reference is tied to VSS at one point, through one cut a level, onto the Metal4 stub that also carries the reference's ground over its last 8.8 um to the VSS pin, about 0.6 ohm. Substrate current that the ring takes from the pump's edges flows in the reference's ground there; the extraction has no substrate resistance, so no bench sees it.
+     - low
+     - None yet.
+     - Not covered.
+   * - H6
+     - The VSS pin is a Metal4 box in the gap between the cells, at the pump's own VSS pin, not on the outline. A chip that ties VSS elsewhere, to the guard ring or the reference's strap, puts the pump's edge currents into the reference's ground, and LVS passes it. With VSS at its pin, the drivers' sources share 0.14 ohm with the reference's devices and 0.11 ohm with the loop filter's plates (review's solve of the extracted network).
+     - low
+     - The datasheet states that the pin is the block's only VSS connection.
+     - Not covered.
+   * - H7
+     - Run 2026-12-21-trim-range places the fast corners on code 4 from IBIAS alone. The fll_pump benches choose the code on the pump's own current, which adds the pump's mirror error (listed miss pump_gain), so fast_hot lands on code 3.
+     - low
+     - None needed: every corner is on codes 3 to 10 and every sample of the flow run on 6 to 12 (run 2026-12-21-fll-flow).
+     - ``make test`` runs ``python -m iseo_trim.trimtable codes`` on the CI run; ``make flow`` writes and checks the trim table.
+   * - H8
+     - The ripple row fails on fll_pump at typical, 2.526 mV against 2.0 mV (1.610 mV at slow_cold). Ten periods give the same figure as the four of the short form within 0.01 % (review's runs).
+     - high
+     - Not fixed. On fll_pump VCTRL moves with the loop filter's ground and with the drop in its own wiring at each pulse edge (doc/fll_pump.md, Rows).
+     - The row ripple, pending as ``fll_pump:spec:ripple``.
+   * - H9
+     - The trim search took half a code as the mean step and never checked that the currents rise evenly. On the copy with the start-up injector cut, at slow_cold the core sat at half current at every even code and ran at every odd one, and the search chose code 9 with trim_ok = 1 (review's deck of the search's currents).
+     - medium
+     - Every step of the mean current must lie within half a mean step of the mean step, or the search fails. Only an end code is held to half of its own step, since the nearest code within the range is within half its own step already; sample 26 of the Monte Carlo run had failed on the mean step.
+     - ``tests/test_trim_search.py::test_uneven_codes_fail_the_search`` and ``test_uneven_steps_within_the_range_pass``.

@@ -11,9 +11,9 @@ A round of sizing, layout and extraction is kept only when its extracted trim co
 - the typical corner lands on code 7 or 8,
 - every corner lies from code 2 to code 13, so two codes of margin remain at either end.
 
-The same condition is checked by a project test on the codes that signoff writes into report.json, so a flow that stops on an off-centre range fails CI. Neither the flow nor the test is built yet. Both stand in ``signoff/pending`` (``todo:table:trim`` and ``todo:check:trim_centre``).
+The same condition is held on the codes that signoff's benches find. ``make flow`` runs the flow scope of the sign-off, writes the per-corner trim table into the datasheet (``python -m iseo_trim.trimtable table``) from the updn bench's runs, which signoff keeps beside its report.json, and then checks it (``check``): the table must equal the run, typical must sit on code 7 or 8, every corner on codes 2 to 13, and every Monte Carlo sample on codes 1 to 14. ``make test`` runs ``python -m iseo_trim.trimtable codes`` after the CI scope's sign-off, which compares the codes that the supply and ripple benches found at each corner with the datasheet's table and applies the same limits, so a flow that leaves the range off centre fails CI.
 
 The pump's own gain
 -------------------
 
-The trim range also carries the pump's own gain spread, the current at the nominal IBIAS against four times IBIAS. An input cascode that runs out of headroom at fast_hot moved it by 4.1 % in the first sizing (design review V5), which is close to two codes. The pump's sizing therefore aims to hold it within half a code (1.1 %) at every corner. Sizing run 2026-12-19-sizing-3 met that at every corner but fast_hot, where it reads 2.5 %, and that case stands in ``signoff/pending`` as ``todo:miss:pump_gain``. The updn bench prints the figure as ``gain_error_pct``, and the pump's datasheet gives it per corner.
+The trim range also carries the pump's own gain spread, the current at the nominal IBIAS against four times IBIAS. An input cascode that runs out of headroom at fast_hot moved it by 4.1 % in the first sizing (design review V5), which is close to two codes. The pump's sizing therefore aims to hold it within half a code (1.1 %) at every corner. Sizing run 2026-12-19-sizing-3 met that at every corner but fast_hot, where it reads 2.5 %, and that case stands in ``signoff/pending`` as ``todo:miss:pump_gain``. With B = 26 half a code is 1.49 % at typical (run 2026-12-21-trim-range), so the aim of 1.1 % is now tighter than the trim's own rounding. The updn bench prints the figure as ``gain_error_pct``, and the pump's datasheet gives it per corner.

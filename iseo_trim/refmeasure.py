@@ -15,6 +15,10 @@ class MeasureError(RuntimeError):
     pass
 
 
+class NotSettled(MeasureError):
+    """The run ended away from the running reference's current, so it never settled within it."""
+
+
 # TABLES
 
 def read_wrdata(path, columns):
@@ -138,10 +142,10 @@ def settle_us(times, currents, dc_current, low, high, tolerance=0.01, run_us=40.
         raise MeasureError(f"run stops at {times[-1] * 1e6:g} us, short of {run_us:g} us")
     final = currents[-1]
     if abs(final - dc_current) > tolerance * dc_current:
-        raise MeasureError(f"current ends at {final:g} A, more than {tolerance:.0%} from "
-                           f"the DC current {dc_current:g} A")
+        raise NotSettled(f"current ends at {final:g} A, more than {tolerance:.0%} from "
+                         f"the DC current {dc_current:g} A")
     if not low <= final <= high:
-        raise MeasureError(f"current ends at {final:g} A, outside the untrimmed range {low:g} to {high:g} A")
+        raise NotSettled(f"current ends at {final:g} A, outside the untrimmed range {low:g} to {high:g} A")
 
     band = tolerance * final
     outside = [index for index, current in enumerate(currents) if abs(current - final) > band]
@@ -271,7 +275,13 @@ def main(argv=None):
             folder = Path(args.folder)
             dc, low, high = (value * 1e-6 for value in logged(folder / "run.log", ("dc_ua", "low_ua", "high_ua")))
             times, currents = read_wrdata(folder / "startup.txt", 2)
-            print(f"settle_us = {settle_us(times, currents, dc, low, high):.6g}")
+            try:
+                value = settle_us(times, currents, dc, low, high)
+            except NotSettled as error:
+                # The run's length stands as the figure, so that the row fails on a value.
+                print(f"startup: {error}; it did not settle within the run")
+                value = times[-1] * 1e6
+            print(f"settle_us = {value:.6g}")
             return
         xs, currents = read_wrdata(args.table, 2)
         if args.measure == "tempco":

@@ -271,7 +271,7 @@ def batch(runs, netlists, folder, workers=2):
     """Runs each deck through spicelib, one ngspice thread a run; fills values or error of each."""
     from spicelib.sim.sim_runner import SimRunner
 
-    folder = Path(folder)
+    folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     os.environ.update(environment(folder / "init"))
     logging.getLogger("spicelib").setLevel(logging.ERROR)

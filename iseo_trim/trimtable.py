@@ -122,16 +122,39 @@ def _report(path):
     return report
 
 
-def _figures(folder, bench, name):
+def _figures(folder, bench, name, wanted=None):
     log = folder / "spec" / bench / name / "run.log"
     try:
         text = log.read_text()
     except FileNotFoundError:
         raise TableError(f"no run of bench {bench} at {name} ({log})") from None
     try:
-        return sim.figures(text, FIGURES if bench == BENCH else ("trim_code",))
+        return sim.figures(text, wanted or (FIGURES if bench == BENCH else ("trim_code",)))
     except sim.SimError as error:
         raise TableError(f"{log}: {error}") from None
+
+
+def _sample_code(folder, bench, name):
+    """A sampled run's code, or None where the run printed its code as failed.
+
+    Only the code is read: a start-up run whose transient needed ngspice's fallback still found
+    its code by the search before it."""
+    log = folder / "spec" / bench / name / "run.log"
+    try:
+        text = log.read_text()
+    except FileNotFoundError:
+        raise TableError(f"no run of bench {bench} at {name} ({log})") from None
+    found = [line.split("=", 1)[1].strip() for line in text.split("\n")
+             if line.split("=", 1)[0].strip() == "trim_code" and "=" in line]
+    if len(found) != 1:
+        raise TableError(f"{log}: {len(found)} lines give trim_code, exactly one is needed")
+    if found[0] == "failed":
+        return None
+    try:
+        value = float(found[0])
+    except ValueError:
+        raise TableError(f"{log}: trim_code = {found[0]} is not a number") from None
+    return _code(value, f"{bench} at {name}")
 
 
 def _code(value, where):
@@ -192,10 +215,8 @@ def read_run(report, limits_path=sim.LIMITS):
         corners[corner] = figures
     _agree(folder, corners, limits)
 
-    samples = []
-    for bench, corner, name in sampled_runs(limits):
-        code = _code(_figures(folder, bench, name)["trim_code"], f"{bench} at {name}")
-        samples.append(Sample(bench, corner, name, code))
+    samples = [Sample(bench, corner, name, _sample_code(folder, bench, name))
+               for bench, corner, name in sampled_runs(limits)]
     return Run(corners, tuple(samples))
 
 
@@ -221,8 +242,7 @@ def corner_codes(report, limits_path=sim.LIMITS):
     samples = []
     for bench, corner, name in sampled_runs(limits):
         if bench in benches:
-            code = _code(_figures(folder, bench, name)["trim_code"], f"{bench} at {name}")
-            samples.append(Sample(bench, corner, name, code))
+            samples.append(Sample(bench, corner, name, _sample_code(folder, bench, name)))
     return codes, benches, tuple(samples)
 
 
@@ -239,10 +259,12 @@ def table_lines(run):
     for sample in run.samples:
         groups.setdefault((sample.bench, sample.corner), []).append(sample.code)
     if groups:
-        lines += ["", "| bench | corner | Monte Carlo runs | lowest code | highest code |",
-                  "|---|---|---|---|---|"]
+        lines += ["", "| bench | corner | Monte Carlo runs | runs without a code | lowest code | highest code |",
+                  "|---|---|---|---|---|---|"]
         for (bench, corner), codes in groups.items():
-            lines.append(f"| {bench} | {corner} | {len(codes)} | {min(codes)} | {max(codes)} |")
+            found = [code for code in codes if code is not None]
+            low, high = (min(found), max(found)) if found else ("-", "-")
+            lines.append(f"| {bench} | {corner} | {len(codes)} | {len(codes) - len(found)} | {low} | {high} |")
     lines.append(END)
     return lines
 
@@ -254,7 +276,9 @@ def findings(run):
     except MeasureError as error:
         raise TableError(str(error)) from None
     for sample in run.samples:
-        if sample.code not in SAMPLE_CODES:
+        if sample.code is None:
+            found.append(f"{sample.bench} at {sample.folder}: the run found no code")
+        elif sample.code not in SAMPLE_CODES:
             found.append(f"{sample.bench} at {sample.folder}: code {sample.code}, "
                          f"outside {SAMPLE_CODES[0]} to {SAMPLE_CODES[-1]}")
     return found
@@ -324,7 +348,9 @@ def code_findings(codes, held, samples):
         if codes.get(corner) != held.get(corner):
             found.append(f"{corner}: the run gives code {codes.get(corner)}, the datasheet {held.get(corner)}")
     for sample in samples:
-        if sample.code not in SAMPLE_CODES:
+        if sample.code is None:
+            found.append(f"{sample.bench} at {sample.folder}: the run found no code")
+        elif sample.code not in SAMPLE_CODES:
             found.append(f"{sample.bench} at {sample.folder}: code {sample.code}, "
                          f"outside {SAMPLE_CODES[0]} to {SAMPLE_CODES[-1]}")
     return sorted(found)

@@ -378,11 +378,29 @@ def test_startup_folder(tmp_path, capsys):
     assert capsys.readouterr().out == "settle_us = 5\n"
 
 
-def test_startup_reads_the_dc_current_of_the_log(tmp_path):
+# A reference that ends away from its DC current never settled in the run, so the run's length
+# stands as the figure and the row fails on it.
+def test_startup_reads_the_dc_current_of_the_log(tmp_path, capsys):
     log = LOG.replace(f"dc_ua = {DC / UA:.6f}", f"dc_ua = {DC * 1.02 / UA:.6f}")
+    main(["startup", str(run_folder(tmp_path, log))])
+    out = capsys.readouterr().out
+    assert "from the DC current" in out and "did not settle within the run" in out
+    assert out.endswith("settle_us = 40\n")
+
+
+@pytest.mark.parametrize("final", [0.0, 0.45 * DC, HIGH * 1.02])
+def test_dead_parked_or_high_reference_gives_the_run_length(tmp_path, capsys, final):
+    log = LOG if final != HIGH * 1.02 else LOG.replace(f"dc_ua = {DC / UA:.6f}", f"dc_ua = {final / UA:.6f}")
+    main(["startup", str(run_folder(tmp_path, log, final=final))])
+    out = capsys.readouterr().out
+    assert "did not settle within the run" in out
+    assert sim.figures(out.replace("startup:", "note:")) == {"settle_us": 40.0}
+
+
+def test_startup_stopped_early_fails(tmp_path):
     with pytest.raises(SystemExit) as stop:
-        main(["startup", str(run_folder(tmp_path, log))])
-    assert "from the DC current" in stop.value.code
+        main(["startup", str(run_folder(tmp_path, LOG, end_us=30.0))])
+    assert "run stops at 30 us" in stop.value.code
 
 
 @pytest.mark.parametrize("log, message", [(LOG.replace("dc_ua", "dc"), "no value printed for dc_ua"),

@@ -134,7 +134,7 @@ def test_sample_range_in_either_order(codes):
     corners = {"typical": {"trim_code": 8, "pump_current_ua": 10.0, "up_ua": 10.0, "dn_ua": 10.0,
                            "mismatch_pct": 0.1}}
     samples = tuple(Sample("updn", "typical", f"typical_sample_{index}", code) for index, code in enumerate(codes))
-    assert table_lines(Run(corners, samples))[-2] == "| updn | typical | 4 | 7 | 9 |"
+    assert table_lines(Run(corners, samples))[-2] == "| updn | typical | 4 | 0 | 7 | 9 |"
 
 
 # DATASHEET
@@ -151,7 +151,7 @@ def test_doc_one_code_off_fails(tmp_path):
 def test_doc_with_a_run_changed_fails(tmp_path):
     report, doc = case(tmp_path)
     set_figure(report, "startup/slow_cold_sample_2", "trim_code", 12)
-    assert "'| startup | slow_cold | 2 | 11 | 13 |' where the run gives '| startup | slow_cold | 2 | 12 | 13 |'" \
+    assert "'| startup | slow_cold | 2 | 0 | 11 | 13 |' where the run gives '| startup | slow_cold | 2 | 0 | 12 | 13 |'" \
         in failure("check", report, doc)
 
 
@@ -378,3 +378,22 @@ def test_a_datasheet_without_its_table_fails(tmp_path):
     report, doc = coded_run(tmp_path, {"supply": GOOD})
     doc.write_text("# fll_pump\n")
     assert "exactly one is needed" in failure("codes", report, doc, sim.LIMITS)
+
+
+def test_a_sample_without_a_code_is_written_and_fails_the_check(tmp_path, capsys):
+    report, doc = case(tmp_path)
+    set_figure(report, "updn/typical_vctrl_0.4_sample_2", "trim_code", "failed")
+    main(args("table", report, doc))
+    assert "note: updn at typical_vctrl_0.4_sample_2: the run found no code" in capsys.readouterr().out
+    assert "| updn | typical | 4 | 1 | 7 | 9 |" in doc.read_text()
+    assert "updn at typical_vctrl_0.4_sample_2: the run found no code" in failure("check", report, doc)
+
+
+def test_a_sample_read_for_its_code_alone(tmp_path, capsys):
+    report, doc = case(tmp_path)
+    log = report.parent / "spec/startup/slow_cold_sample_1/run.log"
+    log.write_text("Note: Transient op started\nNote: Transient op finished successfully\n" + log.read_text())
+    main(args("check", report, doc))
+    assert "agree with" in capsys.readouterr().out
+    log.write_text(log.read_text() + "trim_code = 12\n")
+    assert "2 lines give trim_code, exactly one is needed" in failure("check", report, doc)

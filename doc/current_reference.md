@@ -61,7 +61,7 @@ From run 2026-12-21-trim-range. IBIAS runs into 0.3 V, the pump's input level. T
 
 - The tempco row (50 ppm/C) holds at every corner. The temperature sweep at a corner keeps its process, resistor and HBT models, so slow_cold and slow_hot give the same figure, and so do the fast pair.
 - The line row (0.5 %/V) is missed at five corners, worst at fast_n_slow_p. With B = 38, at VDD 0.95 V and -40 C, VG sat low and M1 kept only 34 to 52 mV across it, so the amplifier's gain dropped (run 2026-12-20-reference-schematic, listed miss reference_line). A schematic trial with the unit at 1 um and the unit current of B = 26 raised the figure at fast_n_slow_p to 10.2 %/V, so the unit is 1.4 um wide (run 2026-12-21-trim-range).
-- The reference draws 7.1 to 9.3 uA against the 6.5 uA of the plan's budget, about 1 uA more than with B = 38, because every PMOS unit carries 37 % more current. With B = 38, Q3 and the sink MSR took 1.1 to 2.3 uA of 6.1 to 8.3 uA while the core ran (design review W5). The pump and the reference together stay far inside the 40 uA row.
+- The reference draws 7.1 to 9.3 uA against the 6.5 uA of the plan's budget, about 1 uA more than with B = 38, because every PMOS unit carries 37 % more current. With B = 38, Q3 and the sink MSR took 1.1 to 2.3 uA of 6.1 to 8.3 uA while the core ran (design review W5). On fll_pump the two draw at most 37.81 uA of the 40 uA row, at fast_cold with UP on and DN parked (run 2026-12-21-fll-flow).
 - In 40 samples at slow_cold every start-up settled within 11.8 us, and the samples trim to codes 8 to 13. The least, seed 38 at 2.153 uA at code 8, lies 2.6 % above 2.099 uA, the code-8 current below which code 15 would be nearest. The sigma of IBIAS there is 3.35 %. With B = 38 a split run put 1.95 % of a sigma of about 3 % on the MOS devices, most of that on MPA against MPB, and 1.69 % on the npn13G2 pair. The kit draws each npn13G2 instance's saturation current with a 10 % sigma whatever its size, so Q1 alone spreads VBE by about 2 mV.
 
 ## Figures after extraction

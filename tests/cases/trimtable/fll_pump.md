@@ -17,10 +17,10 @@ Generated from signoff's run by `python -m iseo_trim.trimtable table`. Do not ed
 | slow_n_fast_p | 8 | 10.021 | 9.991 | 10.052 | 1.88 |
 | fast_n_slow_p | 7 | 10.008 | 10.047 | 9.968 | 1.46 |
 
-| bench | corner | Monte Carlo runs | lowest code | highest code |
-|---|---|---|---|---|
-| updn | typical | 4 | 7 | 9 |
-| startup | slow_cold | 2 | 11 | 13 |
+| bench | corner | Monte Carlo runs | runs without a code | lowest code | highest code |
+|---|---|---|---|---|---|
+| updn | typical | 4 | 0 | 7 | 9 |
+| startup | slow_cold | 2 | 0 | 11 | 13 |
 <!-- trim table end -->
 
 The codes lie from 2 to 13.
