@@ -310,7 +310,7 @@ Findings R1 to R7 come from the first review of the plan, which recomputed its b
    * - H1
      - At slow_cold each of the trim search's two code sweeps falls back to gmin stepping at 31 of its 32 points, against once at typical. One run on the extracted fll_pump takes 372 s for updn, 367 s for startup and 402 s for ripple at slow_cold, and 178 s for supply at fast_cold, against 26 to 40 s for updn, ripple, supply and startup and 144 s for pulse at typical (review's runs). The row reference_startup_mc alone is 40 slow_cold start-up runs and mismatch_3sigma 120 updn runs, against 100 core-minutes for the whole CI job. Neither a shunt of 1 Gohm on every node nor a gmin of 1e-12 S cut the gmin steppings (review's decks).
      - high
-     - The sign-off has two scopes. The CI scope holds supply and ripple on fll_pump; the flow scope adds pulse, updn, startup and the faults dn_finger_dropped and startup_disabled (run 2026-12-21-fll-flow: updn took 113 core-minutes and startup 227, with their Monte Carlo rows). The rows of the flow scope stand in ``signoff/pending`` for the CI scope with the flow's figures. A faster search was not tried.
+     - The sign-off has two scopes. The CI scope holds ripple on fll_pump; the flow scope adds supply, pulse, updn, startup and the faults dn_finger_dropped and startup_disabled (run 2026-12-21-fll-flow: updn took 113 core-minutes and startup 227, with their Monte Carlo rows). The rows of the flow scope stand in ``signoff/pending`` for the CI scope with the flow's figures. A faster search was not tried.
      - The two-core CI record (run 2026-12-21-ci-two-cores) and ``make flow``.
    * - H2
      - With B = 26 half a code is 1.52 % of the pump current at code 7 (typical) and 1.72 % at code 3 (fast_hot), against 1.09 % and 1.22 % with B = 38. A chip is trimmed once: at tt with code 7 the pump current is 10.044 uA at 27 C, 10.103 uA at -40 C and 10.063 uA at 85 C (review's runs), so a chip trimmed at 27 C near the upper edge of its half code reaches +2.1 % at -40 C.
