@@ -325,14 +325,20 @@ def table_codes(path):
     """{corner: code} of the datasheet's trim table."""
     lines, begin, end = _block(path)
     codes = {}
+    inside = False
     for line in lines[begin + 1:end]:
         cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
-        if len(cells) != 6 or cells[0] in ("corner", "---") or cells[0].startswith("-"):
+        if cells[:2] == ["corner", "code"]:
+            inside = True
             continue
+        if not inside or cells[0].startswith("-"):
+            continue
+        if not line.strip():
+            break
         try:
             codes[cells[0]] = int(cells[1])
-        except ValueError:
-            raise TableError(f"{path}: code {cells[1]!r} of {cells[0]} is not a whole number") from None
+        except (ValueError, IndexError):
+            raise TableError(f"{path}: the row {line.strip()!r} has no whole code") from None
     if not codes:
         raise TableError(f"{path}: the trim table has no corner rows")
     return codes

@@ -316,7 +316,8 @@ def coded_run(tmp_path, benches, doc_codes=GOOD):
     rows = "\n".join(f"| {corner} | {code} | 10.000 | 10.000 | 10.000 | 0.50 |" for corner, code in doc_codes.items())
     doc = tmp_path / "fll_pump.md"
     doc.write_text(f"# fll_pump\n\n<!-- trim table begin -->\nnote\n\n| corner | code | a | b | c | d |\n"
-                   f"|---|---|---|---|---|---|\n{rows}\n<!-- trim table end -->\n")
+                   f"|---|---|---|---|---|---|\n{rows}\n\n| bench | corner | runs | without | lowest | highest |\n"
+                   f"|---|---|---|---|---|---|\n| updn | typical | 120 | 0 | 6 | 8 |\n<!-- trim table end -->\n")
     return folder / "report.json", doc
 
 
@@ -397,3 +398,16 @@ def test_a_sample_read_for_its_code_alone(tmp_path, capsys):
     assert "agree with" in capsys.readouterr().out
     log.write_text(log.read_text() + "trim_code = 12\n")
     assert "2 lines give trim_code, exactly one is needed" in failure("check", report, doc)
+
+
+def test_codes_against_the_datasheet_of_the_case_run(tmp_path, capsys):
+    report, doc = coded_run(tmp_path, {"ripple": dict(zip(CORNERS, [8, 12, 12, 3, 3, 8, 7]))})
+    shutil.copy(CASES / "fll_pump.md", doc)
+    main(args("codes", report, doc, sim.LIMITS))
+    assert "agree with" in capsys.readouterr().out
+
+
+def test_a_datasheet_row_without_a_code_fails(tmp_path):
+    report, doc = coded_run(tmp_path, {"supply": GOOD})
+    doc.write_text(doc.read_text().replace("| typical | 7 |", "| typical | x |"))
+    assert "the row '| typical | x |" in failure("codes", report, doc, sim.LIMITS)

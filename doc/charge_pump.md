@@ -150,7 +150,7 @@ The state with UP on and DN parked draws the most, about 9.7 uA more than both o
 | slow_n_fast_p | 20.77 | 30.56 | 20.49 | 20.82 | -3.29 |
 | fast_n_slow_p | 20.78 | 30.49 | 20.43 | 20.78 | -3.55 |
 
-In fll_pump the reference's output is the pump's IBIAS, so the two are added once: 31.83 uA at fast_hot less the bench's 2.5 uA, plus the extracted current_reference's 8.3 uA at most (run 2026-12-20-reference-extracted-rc, which includes its output), is about 37.6 uA of the 40 uA row. The reference's start-up branch (design review W5) keeps its current.
+In fll_pump the reference's output is the pump's IBIAS, so the two are added once: 31.83 uA at fast_hot less the bench's 2.5 uA, plus the extracted current_reference's 8.3 uA at most (run 2026-12-20-reference-extracted-rc, which includes its output), is about 37.6 uA of the 40 uA row. The reference's start-up branch (design review W5) keeps its current. On fll_pump itself, with the widened trim range, the supply bench read 37.81 uA at fast_cold (run 2026-12-21-fll-flow, doc/fll_pump.md).
 
 ## Random mismatch
 
@@ -241,4 +241,4 @@ On its extracted netlist a 200 ps pulse passed under 0.17 fC at every corner, an
 
 ## Open rows
 
-Every pump row of the specification but the area is about fll_pump, which is not built, so signoff does not judge these figures yet. The rows, the parts they wait for and the listed misses are in `signoff/pending`. `make benches` runs the short form of the benches at typical in CI with the project's runner, on the schematic and on signoff's extracted netlist (updn, ripple, supply, pulse and acquisition), and fails only when a run fails. The charge bench on the extracted pump runs once a job, in `tests/test_pump_pulses.py`. The other corners, the schematic benches with their operating points, the loop margins, the power-up runs and the Monte Carlo on both views run in `make flow`, out of CI for CI time. Their figures are in the run records named above.
+Every pump row of the specification but the area is about fll_pump, and signoff holds them on that block (doc/fll_pump.md), the ripple row in CI and the others in the flow scope of `make flow`. The figures here are the pump's own, with the bench's IBIAS source. `make benches` runs the short form of the benches at typical with the project's runner, on the schematic and on signoff's extracted netlist (updn, ripple, supply, pulse and acquisition), out of CI since signoff runs the same decks on fll_pump. The charge bench on the extracted pump runs once a job, in `tests/test_pump_pulses.py`. The other corners, the schematic benches with their operating points, the loop margins, the power-up runs and the Monte Carlo on both views run in `make flow`. Their figures are in the run records named above.
