@@ -129,4 +129,4 @@ At the cold corners the trim search's sweeps fall back to gmin stepping at almos
 
 ## Open rows
 
-`signoff/pending` holds the rows of the flow scope for the CI run with the figures above. Two rows are not met: ripple at five corners, and reference_startup_mc, where 9 of 40 samples at slow_cold gave no value. The reference's stretch row reference_line misses at five corners. The faults dn_finger_dropped and startup_disabled are planted only in the flow scope (listed miss faults_in_ci).
+`signoff/pending` holds the rows of the flow scope for the CI run with the figures above. Two rows are not met: ripple at five corners, and reference_startup_mc, where 9 of 40 samples at slow_cold gave no value. The reference's stretch row reference_line misses at five corners. The faults dn_finger_dropped and startup_disabled are planted only in the flow scope (listed miss faults_in_ci). There dn_finger_dropped fails updn_mismatch at every corner, 6.73 to 7.67 %. startup_disabled was not caught in run 2026-12-21-fll-flow, because its dead runs gave no value; the start-up measure now gives such a run its length, 40 us, which fails the row at four corners, while at the three others the search or ngspice fails first.

@@ -82,6 +82,17 @@ Single runs, six at a time on cores 2 to 7, from each run's deck to its log:
 | dn_finger_dropped | caught by spec:updn_mismatch, 6.73 to 7.67 % at the seven corners, worst at slow_n_fast_p |
 | startup_disabled | not caught. Every start-up run of the copy ended dead (17.7 nA against a DC current of 10.03 uA at typical), but the project's measure exited with an error, so signoff saw no value instead of a failing one. The measure now gives the run's length, 40 us, as the settling time of a run that ends away from its DC current, so the row fails on a value; not yet run as a fault |
 
+## Faults with the committed decks
+
+The flow scope's faults were planted again in a copy of commit cffb2b5, with `taskset -c 2-7 signoff run signoff/fll_pump.toml -D scope=flow --only faults`. The fault copies ran, but signoff's clean run of the same rows went on to every Monte Carlo sample of the updn bench, and the run was stopped after 32 minutes, before signoff judged the faults. The copies' runs gave:
+
+| fault | runs of its row in the fault's copy |
+|---|---|
+| dn_finger_dropped | updn_mismatch 6.81 % at typical and 6.73 to 7.67 % at the other corners, so every corner fails the 3 % row |
+| startup_disabled | settle_us = 40 at typical, fast_hot, slow_n_fast_p and fast_n_slow_p, where the start-up measure now gives the run's length; no value at fast_cold and slow_cold, where the search found currents that jump up and down by seven to ten mean steps from code to code and failed, nor at slow_hot, where one operating point failed every method in ngspice |
+
+Whether signoff counts startup_disabled as caught with three corners giving no value is not known from this run.
+
 ## Not run
 
 The flow scope as committed, with the decks' five changes and the start-up measure's, has not been run whole.
