@@ -1,0 +1,33 @@
+# CI on two cores with fll_pump
+
+Command, on a clean clone of main beside the shared folder, with nothing else simulating on cores 0 and 1:
+
+    git clone /work/main /work/ci-checkN && cd /work/ci-checkN
+    HOME=$(mktemp -d) taskset -c 0,1 /usr/bin/time -v bash .ci/run
+
+The job creates .venv and installs its packages from PyPI. Since this work `make test` no longer runs `make benches`, and the sign-off's CI scope holds the ripple bench on the extracted fll_pump at seven corners with the reference's own bench. Other sign-offs ran on cores 2 to 7 during both jobs.
+
+## Commit 25e4242, green
+
+Exit 0. pytest gave 596 passed and the 3 listed misses failed as expected. The antenna deck found nothing on the five cells. The sign-off ended SIGNOFF OPEN, with lock, rebuilt, lvs, pex, drc and faults passing and every open row on the pending list, and the trim codes of the ripple runs (7, 10, 10, 4, 3, 7, 7) agreed with the datasheet's table.
+
+| figure | value |
+|---|---|
+| wall time | 1745 s (29 min 5 s) |
+| user + system CPU | 2958.9 s, 49.3 core-minutes |
+| budget | 45 minutes on two cores, 100 core-minutes |
+
+| stage | start (s) | wall time (s) |
+|---|---|---|
+| .venv from PyPI | 0 | 59 |
+| `make layouts` | 59 | 4 |
+| `make extracted` | 63 | 9 |
+| `make pytest` (two workers) | 72 | 551 |
+| `make antenna` (five cells) | 623 | 32 |
+| `make signoff` and the trim code check | 655 | 1090 |
+
+The ripple runs took 67 s at typical, 37 to 86 s at the hot corners, 207 s at fast_cold and 412 to 624 s at the three cold corners with the slow or skewed process, 1862 s in all (31 core-minutes). Their figures are 1.55 to 3.30 mV, as in run 2026-12-21-fll-flow within 0.03 mV. The reference's bench took 163 s in all.
+
+## Commit cffb2b5, failed after the sign-off
+
+The same job on commit cffb2b5 passed pytest (594 passed, 3 listed misses), the antenna deck and the sign-off (SIGNOFF OPEN, as above), and then failed in the trim code check: the datasheet's Monte Carlo table has as many columns as its corner table, and the check read its header as a corner. Commit 25e4242 reads the corner table alone and adds the case to `tests/test_trimtable.py`. That job took 1638 s and 47.4 core-minutes.
