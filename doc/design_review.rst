@@ -1,7 +1,7 @@
 Design review
 =============
 
-Findings R1 to R7 come from the first review of the plan, which recomputed its budgets against the kit's model files and ran a short transient on the kit's tt models for R3. T1 comes from a second review, made by reading the plan and the specification. Nothing was simulated for T1, and this project has not simulated it yet because the trim flow is not built. S1 to S5 were found while the pump schematic was built and simulated on the kit's models, each by the bench named in its row. V1 to V6 come from a review of the first sizing of the pump schematic by a reviewer who had no part in it, who worked concrete cases through it with the project's runner. The figures of their failing cases are from the reviewer's own decks, which the project does not keep, except where a run is named. L1 to L9 come from a review of the pump's first layout (commit cad2498) by a reviewer who had no part in it. The reviewer read the code and the placement report, and ran short cases on copies of the extracted netlist with elements removed or lumped resistances added; those decks are not kept, and their figures are marked as the reviewer's. W1 to W7 come from a review of the current reference's schematic, before MCP, MCG and the longer MSI were added, by a reviewer who had no part in it. The reviewer read the block description and the benches and ran cases of their own on the kit's models (supply dips, a 1 ms ramp, a current step on VG, the gate line forced); those decks are not kept, and their figures are marked as the reviewer's. P1 to P4 come from a review of the reference's first layout by a reviewer who had no part in it, who read the code and the placement report and ran the project's benches on copies of the extracted netlist with coupling moved to ground or resistors shorted; those copies are not kept. P5 was found by a CI run on a clean clone (run 2026-12-20-ci-two-cores). A1, D1 and the rewritten P5 come from a review of main at c83a119 by a reviewer who had no part in it, who ran the kit's antenna deck on every cell, drew four buildable faults at random (seed 20261220) and built each with its views, and studied the pump's operating points; the review's own decks are not kept, and its figures are marked as the review's. A2 was found by a two-core CI trial of this work. F1 to F4 come from the review of the steered pump that changed the plan, whose reviewer worked a schematic prototype of their own. G1 to G12 come from a review of the steered pump's schematic before its layout, by a reviewer who had no part in it, who read the block description and the benches and ran them and decks of their own on the schematic at the seven corners; those decks are not kept, and their figures are marked as the review's. H1 to H9 come from a review of fll_pump and the widened trim range (commit 218eb6d) by a reviewer who had no part in it, who read the diff, the block and bench code and run 2026-12-21-trim-range, ran signoff's DRC and LVS on the five cells, the fll_pump benches on signoff's extraction of fll_pump at typical, slow_cold and the fast corners, the updn bench at tt with the supply and the temperature moved, the start-up bench and a deck of the search's currents on a copy built with ``tests/faults/startup_disabled.patch``, and solved the extracted VSS and VDD resistor networks; those decks are not kept, and their figures are marked as the review's. The fix and covered-by columns name the project's runs and tests on the kept sizes. The table gives the fix taken for each and what covers it. Where the covering part is not built yet, the entry names that part and its row in ``signoff/pending``.
+Findings R1 to R7 come from the first review of the plan, which recomputed its budgets against the kit's model files and ran a short transient on the kit's tt models for R3. T1 comes from a second review, made by reading the plan and the specification. Nothing was simulated for T1. S1 to S5 were found while the pump schematic was built and simulated on the kit's models, each by the bench named in its row. V1 to V6 come from a review of the first sizing of the pump schematic by a reviewer who had no part in it, who worked concrete cases through it with the project's runner. The figures of their failing cases are from the reviewer's own decks, which the project does not keep, except where a run is named. L1 to L9 come from a review of the pump's first layout (commit cad2498) by a reviewer who had no part in it. The reviewer read the code and the placement report, and ran short cases on copies of the extracted netlist with elements removed or lumped resistances added; those decks are not kept, and their figures are marked as the reviewer's. W1 to W7 come from a review of the current reference's schematic, before MCP, MCG and the longer MSI were added, by a reviewer who had no part in it. The reviewer read the block description and the benches and ran cases of their own on the kit's models (supply dips, a 1 ms ramp, a current step on VG, the gate line forced); those decks are not kept, and their figures are marked as the reviewer's. P1 to P4 come from a review of the reference's first layout by a reviewer who had no part in it, who read the code and the placement report and ran the project's benches on copies of the extracted netlist with coupling moved to ground or resistors shorted; those copies are not kept. P5 was found by a CI run on a clean clone (run 2026-12-20-ci-two-cores). A1, D1 and the rewritten P5 come from a review of main at c83a119 by a reviewer who had no part in it, who ran the kit's antenna deck on every cell, drew four buildable faults at random (seed 20261220) and built each with its views, and studied the pump's operating points; the review's own decks are not kept, and its figures are marked as the review's. A2 was found by a two-core CI trial of this work. F1 to F4 come from the review of the steered pump that changed the plan, whose reviewer worked a schematic prototype of their own. G1 to G12 come from a review of the steered pump's schematic before its layout, by a reviewer who had no part in it, who read the block description and the benches and ran them and decks of their own on the schematic at the seven corners; those decks are not kept, and their figures are marked as the review's. H1 to H9 come from a review of fll_pump and the widened trim range (commit 218eb6d) by a reviewer who had no part in it, who read the diff, the block and bench code and run 2026-12-21-trim-range, ran signoff's DRC and LVS on the five cells, the fll_pump benches on signoff's extraction of fll_pump at typical, slow_cold and the fast corners, the updn bench at tt with the supply and the temperature moved, the start-up bench and a deck of the search's currents on a copy built with ``tests/faults/startup_disabled.patch``, and solved the extracted VSS and VDD resistor networks; those decks are not kept, and their figures are marked as the review's. The fix and covered-by columns name the project's runs and tests on the kept sizes. The table gives the fix taken for each and what covers it. Where the covering part is not built yet, the entry names that part and its row in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -50,8 +50,8 @@ Findings R1 to R7 come from the first review of the plan, which recomputed its b
    * - T1
      - The trim flow tests only the typical code. Extraction can leave fast_cold at +14 %, which needs code 1, and the loop still ends as successful. A typical code of 5 after the third round is kept too. No row limits trim_code, and the trim table and report.json hold the same wrong codes.
      - high
-     - A project test reads the extracted codes in signoff's report.json and fails unless typical is 7 or 8 and every corner lies from 2 to 13. Step 3 of the flow uses the same condition, and a round that misses it is not kept.
-     - The trim-centre test, pending (``todo:check:trim_centre``). The rule is written into the flow's description in ``doc/trim_flow.rst``.
+     - The project's check reads the codes of signoff's runs, which signoff keeps beside its report.json, and fails unless typical is 7 or 8, every corner lies from 2 to 13 and every Monte Carlo sample from 1 to 14. Step 3 of the flow uses the same condition, and a round that misses it is not kept.
+     - ``python -m iseo_trim.trimtable codes`` after the sign-off in ``make test``, on the ripple runs of the CI scope, and ``table`` and ``check`` in ``make flow``; ``tests/test_trimtable.py``. The rule is written into ``doc/trim_flow.rst``.
    * - S1
      - A cascode bias mirrored from the PMOS bias leg has a state with no current. The leg is MN2 under MNC2, whose gate is that bias, so at slow_cold the updn bench found 0.001 uA at every code, with IBIAS pushed above VDD.
      - high
