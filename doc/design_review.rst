@@ -51,7 +51,7 @@ Findings R1 to R7 come from the first review of the plan, which recomputed its b
      - The trim flow tests only the typical code. Extraction can leave fast_cold at +14 %, which needs code 1, and the loop still ends as successful. A typical code of 5 after the third round is kept too. No row limits trim_code, and the trim table and report.json hold the same wrong codes.
      - high
      - The project's check reads the codes of signoff's runs, which signoff keeps beside its report.json, and fails unless typical is 7 or 8, every corner lies from 2 to 13 and every Monte Carlo sample from 1 to 14. Step 3 of the flow uses the same condition, and a round that misses it is not kept.
-     - ``python -m iseo_trim.trimtable codes`` after the sign-off in ``make test``, on the ripple runs of the CI scope, and ``table`` and ``check`` in ``make flow``; ``tests/test_trimtable.py``. The rule is written into ``doc/trim_flow.rst``.
+     - ``table`` and ``check`` of ``python -m iseo_trim.trimtable`` in ``make flow``, and ``codes`` on the CI scope's run in ``make trimcodes``, which is not part of CI yet (``todo:check:trim_centre``); ``tests/test_trimtable.py``. The rule is written into ``doc/trim_flow.rst``.
    * - S1
      - A cascode bias mirrored from the PMOS bias leg has a state with no current. The leg is MN2 under MNC2, whose gate is that bias, so at slow_cold the updn bench found 0.001 uA at every code, with IBIAS pushed above VDD.
      - high
@@ -341,7 +341,7 @@ Findings R1 to R7 come from the first review of the plan, which recomputed its b
      - Run 2026-12-21-trim-range places the fast corners on code 4 from IBIAS alone. The fll_pump benches choose the code on the pump's own current, which adds the pump's mirror error (listed miss pump_gain), so fast_hot lands on code 3.
      - low
      - None needed: every corner is on codes 3 to 10 and every sample of the flow run on 6 to 12 (run 2026-12-21-fll-flow).
-     - ``make test`` runs ``python -m iseo_trim.trimtable codes`` on the CI run; ``make flow`` writes and checks the trim table.
+     - ``make flow`` writes and checks the trim table; ``make trimcodes`` checks the CI run's codes.
    * - H8
      - The ripple row fails on fll_pump at typical, 2.526 mV against 2.0 mV (1.610 mV at slow_cold). Ten periods give the same figure as the four of the short form within 0.01 % (review's runs).
      - high

@@ -11,7 +11,7 @@ A round of sizing, layout and extraction is kept only when its extracted trim co
 - the typical corner lands on code 7 or 8,
 - every corner lies from code 2 to code 13, so two codes of margin remain at either end.
 
-The same condition is held on the codes that signoff's benches find. ``make flow`` runs the flow scope of the sign-off, writes the per-corner trim table into the datasheet (``python -m iseo_trim.trimtable table``) from the updn bench's runs, which signoff keeps beside its report.json, and then checks it (``check``): the table must equal the run, typical must sit on code 7 or 8, every corner on codes 2 to 13, and every Monte Carlo sample on codes 1 to 14. ``make test`` runs ``python -m iseo_trim.trimtable codes`` after the CI scope's sign-off, which compares the codes that the ripple bench found at each corner with the datasheet's table and applies the same limits, so a flow that leaves the range off centre fails CI.
+The same condition is held on the codes that signoff's benches find. ``make flow`` runs the flow scope of the sign-off, writes the per-corner trim table into the datasheet (``python -m iseo_trim.trimtable table``) from the updn bench's runs, which signoff keeps beside its report.json, and then checks it (``check``): the table must equal the run, typical must sit on code 7 or 8, every corner on codes 2 to 13, and every Monte Carlo sample on codes 1 to 14. ``make trimcodes`` runs ``python -m iseo_trim.trimtable codes`` on the CI scope's sign-off, which compares the codes that the ripple bench found at each corner with the datasheet's table and applies the same limits. It is not part of CI yet: at slow_cold a ripple run's first operating point sometimes lands on the reference's near-dead state, and that corner then has no code, so the check would fail a job at random (``todo:check:trim_centre``).
 
 The pump's own gain
 -------------------

@@ -135,10 +135,10 @@ def _figures(folder, bench, name, wanted=None):
 
 
 def _sample_code(folder, bench, name):
-    """A sampled run's code, or None where the run printed its code as failed.
+    """A run's code, or None where the run printed its code as failed.
 
-    Only the code is read: a start-up run whose transient needed ngspice's fallback still found
-    its code by the search before it."""
+    Only the code is read: a run whose transient needed ngspice's operating-point fallback, as the
+    ripple bench's did once at slow_cold, still found its code by the search before it."""
     log = folder / "spec" / bench / name / "run.log"
     try:
         text = log.read_text()
@@ -233,8 +233,10 @@ def corner_codes(report, limits_path=sim.LIMITS):
         raise TableError(f"{folder / 'spec'}: no run of a bench that prints a trim code ({', '.join(CODED_BENCHES)})")
     codes = {}
     for corner in limits[1]:
-        found = {bench: _code(_figures(folder, bench, corner)["trim_code"], f"{bench} at {corner}")
-                 for bench in benches}
+        found = {bench: _sample_code(folder, bench, corner) for bench in benches}
+        missing = [bench for bench, code in found.items() if code is None]
+        if missing:
+            raise TableError(f"{', '.join(missing)} found no code at {corner}")
         if len(set(found.values())) > 1:
             raise TableError(f"the benches found different codes at {corner}: "
                              + ", ".join(f"{bench} {code}" for bench, code in found.items()))

@@ -367,7 +367,7 @@ def test_a_run_without_a_coded_bench_fails(tmp_path):
     assert "no run of a bench that prints a trim code" in failure("codes", report, doc, sim.LIMITS)
 
 
-@pytest.mark.parametrize("code, message", [("7.5", "is not a whole number"), ("failed", "trim_code"), ("16", "is not a whole number")])
+@pytest.mark.parametrize("code, message", [("7.5", "is not a whole number"), ("failed", "supply found no code at typical"), ("16", "is not a whole number")])
 def test_a_garbled_code_fails(tmp_path, code, message):
     report, doc = coded_run(tmp_path, {"supply": GOOD})
     log = report.parent / "spec/supply/typical/run.log"
@@ -411,3 +411,16 @@ def test_a_datasheet_row_without_a_code_fails(tmp_path):
     report, doc = coded_run(tmp_path, {"supply": GOOD})
     doc.write_text(doc.read_text().replace("| typical | 7 |", "| typical | x |"))
     assert "the row '| typical | x |" in failure("codes", report, doc, sim.LIMITS)
+
+
+def test_a_corner_run_with_the_fallback_still_gives_its_code(tmp_path, capsys):
+    report, doc = coded_run(tmp_path, {"ripple": GOOD})
+    log = report.parent / "spec/ripple/slow_cold/run.log"
+    log.write_text(log.read_text() + "Note: Transient op started\nNote: Transient op finished successfully\n")
+    main(args("codes", report, doc, sim.LIMITS))
+    assert "agree with" in capsys.readouterr().out
+
+
+def test_a_corner_run_without_a_code_fails(tmp_path):
+    report, doc = coded_run(tmp_path, {"ripple": {**GOOD, "fast_hot": "failed"}})
+    assert "ripple found no code at fast_hot" in failure("codes", report, doc, sim.LIMITS)
