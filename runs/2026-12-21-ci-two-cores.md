@@ -37,3 +37,7 @@ The same job on commit cffb2b5 passed pytest (594 passed, 3 listed misses), the 
 The same job on commit 1d97b4b, which differs from 25e4242 only in documents and run records, passed pytest, the antenna deck and the sign-off (SIGNOFF OPEN) in 1514 s and 42.6 core-minutes, and then failed in the trim code check. At slow_cold the ripple run's first operating point fell back to ngspice's transient point and landed on the reference's near-dead state: code 0 missed 10 uA by 9.0 uA, the search failed, and the run printed no code and no ripple. signoff counts that corner against the ripple row, which is pending. On commit 25e4242 the same corner had found code 10 (design review H1, listed miss cold_operating_points).
 
 The check therefore left `make test` for `make trimcodes`, and `todo:check:trim_centre` is back on the pending list.
+
+## Commit 7f8d288, green
+
+The same job on commit 7f8d288, where the trim code check is `make trimcodes` and no longer part of `make test`: exit 0 in 1674 s (27 min 54 s) and 46.1 core-minutes (2764.5 s of user and system CPU). pytest gave 598 passed and the 3 listed misses failed as expected, the antenna deck found nothing on the five cells, and the sign-off ended SIGNOFF OPEN with lock, rebuilt, lvs, pex, drc and faults passing. The ripple runs found code 10 at slow_cold (1.61 mV), code 7 at typical (2.52 mV) and code 3 at fast_hot (3.34 mV).
