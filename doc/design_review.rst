@@ -352,3 +352,8 @@ Findings R1 to R7 come from the first review of the plan, which recomputed its b
      - medium
      - Every step of the mean current must lie within half a mean step of the mean step, or the search fails. Only an end code is held to half of its own step, since the nearest code within the range is within half its own step already; sample 26 of the Monte Carlo run had failed on the mean step.
      - ``tests/test_trim_search.py::test_uneven_codes_fail_the_search`` and ``test_uneven_steps_within_the_range_pass``.
+   * - J1
+     - With sg13g2_buf_8 drive extracted fll_pump's pulse gain exceeds 125 % at slow_cold and slow_hot. With sg13g2_buf_2 slow_cold has a dead zone (cases not kept).
+     - medium
+     - The datasheets state the drive and pulse conditions.
+     - Not covered. Benches use ideal edges.

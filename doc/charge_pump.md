@@ -11,7 +11,7 @@ This is the pump's second design. The first one switched each matched source at 
 | port | direction | notes |
 |---|---|---|
 | VDD, VSS | supply | 1.2 V core supply |
-| UP, DN | input | pulses from the frequency detector, active high, through three inverter stages each |
+| UP, DN | input | pulses of at least 200 ps from the frequency detector, active high, each pin driven by a sg13g2_buf_8 or stronger, through three inverter stages each |
 | VCTRL | output | loop filter node, 0.4 to 0.8 V in use |
 | IBIAS | bias | 2.5 uA sourced into the pump by the reference |
 
@@ -130,7 +130,7 @@ From run 2026-12-20-steered-extracted, on signoff's extracted netlist of the ste
 | DN charge, 200 ps, pulse bench (fC) |  | 0.09433 / 1.105 | 0.04759 / 0.8691 | 0.08309 / 0.6561 | 0.1303 / 1.337 | 0.1656 / 1.352 | 0.1003 / 1.207 | 0.09594 / 1.131 |
 | ripple in lock (mV) |  | not run / 2.077 | not run / 1.818 | not run / 1.837 | not run / 2.446 | not run / 2.537 | not run / 1.827 | not run / 1.864 |
 
-- The pulse gain is 79 to 118 % at six corners and 73.96 % at slow_n_fast_p, where the row asks for 75 %. After extraction the steering switches' gates rise in about 100 ps, against 30 ps on the schematic, and an NMOS switch steering to VCTRL at 0.6 V conducts only over the top 150 mV of its gate's swing. The switches therefore conduct for less than the pulse, by an amount that still depends a little on the width at 200 and 250 ps. A lone 100 ps pulse passes under 0.2 fC.
+- The pulse gain is 79 to 118 % at six corners and 73.96 % at slow_n_fast_p, where the row asks for 75 %. After extraction the steering switches' gates rise in about 100 ps, against 30 ps on the schematic, and an NMOS switch steering to VCTRL at 0.6 V conducts only over the top 150 mV of its gate's swing. The switches therefore conduct for less than the pulse, by an amount that still depends a little on the width at 200 and 250 ps. A lone 100 ps pulse passes under 0.2 fC. The pulse gain and the charges of lone pulses were measured with ideal sources whose edges take 50 ps, with widths taken at half supply and with UP and DN ending together. With slower edges less of each pulse gets through, and the fll_pump datasheet (section Rows) gives the case of a sg13g2_buf_8 at each input.
 - The ripple fails the 2 mV row at five corners, up to 3.33 mV at fast_hot, and reads 1.8 to 2.5 mV in lock. On an extraction of the same layout before the final sizing, VCTRL at typical stayed within 0.07 mV over the period outside two spikes of under 0.5 ns at the pulse edges, of +0.8 and -1.1 mV (run 2026-12-20-steered-layout-trials). The first design read 0.51 to 0.80 mV. We have not found where the edges reach VCTRL.
 - The PARK error at the edges of the acquisition bench is 28 to 71 mV, the held side's swing 0.47 to 1.09 % (0.08 to 0.14 % on the schematic) and the IBIAS line's move 0.28 to 0.45 %. Each edge also kicks the IBIAS line by 4.1 to 6.8 mV for about 1 ns, while the held current stays within its swing.
 - The charge bench failed at fast_cold: one of its operating points needed ngspice's transient fallback, which the runner refuses.

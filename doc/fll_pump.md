@@ -1,6 +1,6 @@
 # fll_pump
 
-fll_pump is the charge pump of the FLL with its bias reference. current_reference sources IBIAS, 2.5 uA x (26 + code) / 33.5 at its typical corner, into charge_pump, whose mirrors multiply it by four into the UP and DN currents. The code comes in on TRIM0 to TRIM3 and is chosen for each chip after it is made. The benches do the same at each corner and in each Monte Carlo sample: they sweep the 16 codes on the extracted fll_pump and keep the one whose mean of UP and DN at VCTRL = 0.6 V is nearest 10 uA.
+fll_pump is the charge pump of the FLL with its bias reference. current_reference sources IBIAS, 2.5 uA x (26 + code) / 33.5 at its typical corner, into charge_pump, whose mirrors multiply it by four into the UP and DN currents. The code comes in on TRIM0 to TRIM3 and is chosen for each chip after it is made. The benches choose it at each corner, at that corner's temperature and supply, and in each Monte Carlo sample. They sweep the 16 codes on the extracted fll_pump and keep the one whose mean of UP and DN at VCTRL = 0.6 V is nearest 10 uA.
 
 The two cells are those of `doc/charge_pump.md` and `doc/current_reference.md`. fll_pump adds only wiring, a guard ring and pins, so its schematic (`views/fll_pump.spice`) is two instances.
 
@@ -9,9 +9,11 @@ The two cells are those of `doc/charge_pump.md` and `doc/current_reference.md`. 
 | port | direction | notes |
 |---|---|---|
 | VDD, VSS | supply | 1.2 V core supply; the pins are the pump's own, and the reference is strapped to them |
-| UP, DN | input | pulses from the frequency detector, active high |
+| UP, DN | input | pulses of at least 200 ps from the frequency detector, active high, each pin driven by a sg13g2_buf_8 or stronger |
 | VCTRL | output | loop filter node, 0.4 to 0.8 V in use |
 | TRIM0 to TRIM3 | input | static trim code, TRIM3 is the MSB, CMOS levels |
+
+After extraction the pump passes little of a pulse shorter than 200 ps, so the edges at UP and DN decide how much of a 200 ps pulse gets through. The pulse figures under Rows hold for the benches' 50 ps edges at the pins, and with slower edges less of each pulse gets through. From a sg13g2_buf_2 at slow_cold a pulse 50 ps longer on one side than on the other leaves little net charge, so the loop has a dead zone in lock.
 
 ## Layout
 
@@ -65,7 +67,7 @@ The figures are signoff's, on its extraction of fll_pump with wire resistance, f
 | row | limit | worst | at | scope |
 |---|---|---|---|---|
 | updn_mismatch | at most 3 % | 2.23 % | slow_cold | flow |
-| pump_current | 9.8 to 10.2 uA | 9.934 and 10.146 uA | fast_hot and slow_n_fast_p | flow |
+| pump_current | 9.8 to 10.2 uA | 9.934 and 10.146 uA, with the code of each corner | fast_hot and slow_n_fast_p | flow |
 | mismatch_3sigma | at most 4 % | 1.92 % at VCTRL 0.4 V | typical, 40 samples | flow |
 | ripple | at most 2 mV | 3.33 mV, **not met** at five corners | fast_hot | CI |
 | pulse_gain | 75 to 125 % | 75.1 and 120.9 % | slow_n_fast_p and slow_cold | flow |
@@ -88,11 +90,11 @@ The figures are signoff's, on its extraction of fll_pump with wire resistance, f
 | supply (uA) | 36.27 | 35.42 | 35.18 | 37.81 | 37.41 | 36.16 | 36.33 |
 | start-up settling (us) | 10.88 | 11.73 | 12.81 | 10.08 | 10.13 | 10.79 | 10.38 |
 
-The mismatch is worst at slow_cold and slow_n_fast_p, where MN1 leaves saturation at VCTRL = 0.4 V, as on the pump alone. The pulse gain is lowest at slow_n_fast_p, 0.1 % inside its limit. The steering switches' gates rise in about 100 ps after extraction and conduct only near the top of their swing, so the pump passes less than I x 200 ps in a lone 200 ps pulse, most of all on the DN side at the slow corners.
+The mismatch is worst at slow_cold and slow_n_fast_p, where MN1 leaves saturation at VCTRL = 0.4 V, as on the pump alone. The pulse gain is lowest at slow_n_fast_p, 0.1 % inside its limit. The steering switches' gates rise in about 100 ps after extraction and conduct only near the top of their swing, so the pump passes less than I x 200 ps in a lone 200 ps pulse, most of all on the DN side at the slow corners. The pulse gain, the lone-pulse charges and the ripple were measured with ideal sources whose edges take 50 ps, with widths taken at half supply and with UP and DN ending together. With a sg13g2_buf_8 at each input less of each pulse gets through, but the charge grows faster than I x width from 200 to 250 ps, and the gain at slow_cold and slow_hot is above 125 %.
 
 The ripple misses at five corners, as it did on the extracted pump alone. The peaks are spikes of under 0.5 ns at the pulse edges. At typical with code 0 (run 2026-12-21-fll-flow, section Layout), the voltage across a filter unit moved by only 0.24 mV while its bottom plate moved by 1.2 mV against the VSS pin and VCTRL at its pin by 2.5 mV. The edges reach VCTRL through the filter's ground and the resistance of VCTRL's own wiring, not through charge on the filter.
 
-A chip is trimmed once. With one code kept over temperature the pump current moved by +0.59 % from 27 to -40 C at tt (design review H2), so a chip trimmed near the edge of its half code at 27 C can leave the pump_current row at -40 C.
+The pump_current row holds with the code chosen at each corner's own temperature and supply. A chip keeps one code, and its current then moves with temperature and supply (+0.59 % from 27 to -40 C at tt, design review H2). A chip trimmed once at 27 C and 1.2 V can therefore leave the row at either end of the range, as a ff chip does at 85 C and 1.26 V.
 
 ## Supply
 
