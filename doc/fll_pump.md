@@ -13,7 +13,7 @@ The two cells are those of `doc/charge_pump.md` and `doc/current_reference.md`. 
 | VCTRL | output | loop filter node, 0.4 to 0.8 V in use |
 | TRIM0 to TRIM3 | input | static trim code, TRIM3 is the MSB, CMOS levels |
 
-After extraction the pump passes little of a pulse shorter than 200 ps, so the edges at UP and DN decide how much of a 200 ps pulse gets through. The pulse figures under Rows hold for the benches' 50 ps edges at the pins, and with slower edges less of each pulse gets through. From a sg13g2_buf_2 at slow_cold a pulse 50 ps longer on one side than on the other leaves little net charge, so the loop has a dead zone in lock.
+After extraction the pump passes little of a pulse shorter than 200 ps, so the edges at UP and DN decide how much of a 200 ps pulse gets through. The pulse figures under Rows hold for the benches' 50 ps edges at the pins, and with slower edges less of each pulse gets through. From a sg13g2_buf_2 at slow_cold a pulse 50 ps longer on one side than on the other leaves little net charge, so the loop has a dead zone in lock (design review J1).
 
 ## Layout
 
@@ -90,7 +90,7 @@ The figures are signoff's, on its extraction of fll_pump with wire resistance, f
 | supply (uA) | 36.27 | 35.42 | 35.18 | 37.81 | 37.41 | 36.16 | 36.33 |
 | start-up settling (us) | 10.88 | 11.73 | 12.81 | 10.08 | 10.13 | 10.79 | 10.38 |
 
-The mismatch is worst at slow_cold and slow_n_fast_p, where MN1 leaves saturation at VCTRL = 0.4 V, as on the pump alone. The pulse gain is lowest at slow_n_fast_p, 0.1 % inside its limit. The steering switches' gates rise in about 100 ps after extraction and conduct only near the top of their swing, so the pump passes less than I x 200 ps in a lone 200 ps pulse, most of all on the DN side at the slow corners. The pulse gain, the lone-pulse charges and the ripple were measured with ideal sources whose edges take 50 ps, with widths taken at half supply and with UP and DN ending together. With a sg13g2_buf_8 at each input less of each pulse gets through, but the charge grows faster than I x width from 200 to 250 ps, and the gain at slow_cold and slow_hot is above 125 %.
+The mismatch is worst at slow_cold and slow_n_fast_p, where MN1 leaves saturation at VCTRL = 0.4 V, as on the pump alone. The pulse gain is lowest at slow_n_fast_p, 0.1 % inside its limit. The steering switches' gates rise in about 100 ps after extraction and conduct only near the top of their swing, so the pump passes less than I x 200 ps in a lone 200 ps pulse, most of all on the DN side at the slow corners. The pulse gain, the lone-pulse charges and the ripple were measured with ideal sources whose edges take 50 ps, with widths taken at half supply and with UP and DN ending together. With a sg13g2_buf_8 at each input the charge grows faster than I x width from 200 to 250 ps, and the gain at slow_cold and slow_hot is above 125 % (design review J1).
 
 The ripple misses at five corners, as it did on the extracted pump alone. The peaks are spikes of under 0.5 ns at the pulse edges. At typical with code 0 (run 2026-12-21-fll-flow, section Layout), the voltage across a filter unit moved by only 0.24 mV while its bottom plate moved by 1.2 mV against the VSS pin and VCTRL at its pin by 2.5 mV. The edges reach VCTRL through the filter's ground and the resistance of VCTRL's own wiring, not through charge on the filter.
 
